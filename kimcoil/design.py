@@ -1,0 +1,84 @@
+"""Design files (design/CELL.toml): one parameter set per cell, read with every field checked.
+
+A missing or garbled field is a DesignError naming the file and the field; nothing is defaulted
+silently except the fields that SCHEMA marks optional.
+"""
+
+import tomllib
+from pathlib import Path
+
+from . import KimcoilError
+
+
+class DesignError(KimcoilError):
+    pass
+
+
+# section -> field -> (type, required). Lengths are um.
+SCHEMA = {
+    "cell": {"name": (str, True), "kit": (str, True)},
+    "spiral": {
+        "shape": (str, True),
+        "turns": (int, True),
+        "d_out_um": (float, True),
+        "w_um": (float, True),
+        "s_um": (float, True),
+        "lead_um": (float, True),
+        "stub_um": (float, True),
+    },
+    "shield": {
+        "finger_um": (float, True),
+        "slot_um": (float, True),
+        "spine_um": (float, True),
+        "margin_um": (float, True),
+    },
+    "tap": {
+        "width_um": (float, True),
+        "gap_um": (float, True),
+        "strap_um": (float, True),
+    },
+}
+
+SHAPES = ("symmetric",)
+KIT = "ihp-sg13g2"  # the one kit kimcoil draws for
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: design file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise DesignError(f"{path}: not a readable TOML file: {err}") from None
+    out = {}
+    for section, fields in SCHEMA.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: section [{section}] is missing")
+        unknown = sorted(set(table) - set(fields))
+        if unknown:
+            raise DesignError(f"{path}: [{section}] has unknown field(s) {', '.join(unknown)}")
+        out[section] = {}
+        for name, (kind, required) in fields.items():
+            if name not in table:
+                if required:
+                    raise DesignError(f"{path}: field {section}.{name} is missing")
+                continue
+            value = table[name]
+            if kind is float and isinstance(value, int) and not isinstance(value, bool):
+                value = float(value)
+            if not isinstance(value, kind) or isinstance(value, bool):
+                raise DesignError(f"{path}: field {section}.{name} = {value!r} is not a {kind.__name__}")
+            if kind in (int, float) and value <= 0:
+                raise DesignError(f"{path}: field {section}.{name} = {value!r} must be above zero")
+            out[section][name] = value
+    unknown = sorted(set(data) - set(SCHEMA))
+    if unknown:
+        raise DesignError(f"{path}: unknown section(s) {', '.join(unknown)}")
+    if out["cell"]["kit"] != KIT:
+        raise DesignError(f"{path}: field cell.kit = {out['cell']['kit']!r}; kimcoil draws for {KIT} only")
+    if out["spiral"]["shape"] not in SHAPES:
+        raise DesignError(f"{path}: field spiral.shape = {out['spiral']['shape']!r}; known shapes: {', '.join(SHAPES)}")
+    out["path"] = str(path)
+    return out

@@ -1,0 +1,294 @@
+"""Spiral paths on a 45-degree grid: centre-line segments for the model, outlines for the layout.
+
+Every edge is horizontal, vertical or at 45 degrees (the kit allows only these on Metal1,
+TopMetal1 and TopMetal2), and every vertex lands on the kit's 5 nm grid. Lengths are integer
+nm inside this module. A path is a list of centre lines (a normal and a constant: nx*x + ny*y = c
+with (nx, ny) one of (0, 1), (1, 0), (1, -1), (1, 1)); its outline is the intersection of the
+offset lines. Constants are kept on a 10 nm step, so that two 45-degree lines of opposite
+slope also meet on the 5 nm grid.
+
+The symmetric spiral (architecture sec. 5): N octagonal rings, the path running clockwise from
+LA (bottom, left of centre), each ring split into a left and a right half; ring i and i+1 cross
+at the top for even i and at the bottom for odd i; the inward bridge stays on TopMetal2 and the
+outward one drops to TopMetal1 through TopVia2 arrays at stubs cut back so that TopMetal2 keeps
+the ring spacing s to the bridge. Both bridges run at 45 degrees over the same x span, so the
+two halves of the path are equally long and the centre tap sits at the path's midpoint.
+"""
+
+import dataclasses
+import math
+
+from . import KimcoilError
+
+GRID = 5  # nm, the kit's manufacturing grid
+STEP = 10  # nm, step of every line constant
+T22 = math.tan(math.radians(22.5))
+ROOT2 = math.sqrt(2.0)
+
+
+class GeometryError(KimcoilError):
+    pass
+
+
+def to_nm(um, step=20, what="length"):
+    """um -> integer nm, refusing a value off the given step (20 nm keeps half-widths on 10 nm)."""
+    value = round(um * 1000)
+    if abs(value - um * 1000) > 1e-6 or value % step:
+        raise GeometryError(f"{what} = {um} um is not a multiple of {step / 1000:g} um")
+    return value
+
+
+def snap(value, step=STEP):
+    return int(round(value / step)) * step
+
+
+def snap_up(value, step=STEP):
+    return int(math.ceil(value / step - 1e-9)) * step
+
+
+# --- lines -------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Line:
+    """nx*x + ny*y = c, run in direction d."""
+
+    n: tuple
+    c: int
+    d: tuple
+    exact: float = None  # the constant before snapping (45-degree lines)
+
+    def offset(self, delta):
+        """The parallel line at perpendicular distance delta to the left of the direction (negative:
+        to the right), its constant rounded toward this line: a width never grows past 2 delta, so a
+        gap between two drawn edges never shrinks below its exact value."""
+        left = (-self.d[1], self.d[0])
+        sign = 1 if self.n[0] * left[0] + self.n[1] * left[1] > 0 else -1
+        scale = 1.0 if 0 in self.n else ROOT2
+        base = self.c if self.exact is None else self.exact
+        value = base + sign * delta * scale
+        c = math.floor(value / STEP + 1e-9) * STEP if value > base else math.ceil(value / STEP - 1e-9) * STEP
+        return Line(self.n, c, self.d)
+
+
+def hline(y, dx):
+    return Line((0, 1), y, (dx, 0))
+
+
+def vline(x, dy):
+    return Line((1, 0), x, (0, dy))
+
+
+def dline(n, c, d):
+    """45-degree line: n = (1, -1) is x - y = c (runs along (1, 1)); n = (1, 1) is x + y = c.
+    c may be irrational (an octagon's side); the line keeps it for its offsets and snaps its own."""
+    return Line(n, snap(c), d, exact=float(c))
+
+
+def meet(a, b):
+    det = a.n[0] * b.n[1] - a.n[1] * b.n[0]
+    if det == 0:
+        raise GeometryError(f"parallel lines do not meet: {a} {b}")
+    x = a.c * b.n[1] - b.c * a.n[1]
+    y = a.n[0] * b.c - b.n[0] * a.c
+    if x % det or y % det:
+        raise GeometryError(f"lines {a} and {b} meet off the grid")
+    x, y = x // det, y // det
+    if x % GRID or y % GRID:
+        raise GeometryError(f"lines {a} and {b} meet off the {GRID} nm grid at ({x}, {y}) nm")
+    return (x, y)
+
+
+@dataclasses.dataclass
+class Run:
+    """One stretch of path on one layer: outline caps (drawn) and centre caps (for segments)."""
+
+    layer: str
+    lines: list
+    start: Line
+    end: Line
+    start_mid: Line = None
+    end_mid: Line = None
+
+    def centre_points(self):
+        lines = self.lines
+        pts = [meet(self.start_mid or self.start, lines[0])]
+        pts += [meet(a, b) for a, b in zip(lines, lines[1:])]
+        pts.append(meet(lines[-1], self.end_mid or self.end))
+        return pts
+
+    def outline(self, width):
+        left = [ln.offset(width / 2) for ln in self.lines]
+        right = [ln.offset(-width / 2) for ln in self.lines]
+        side_l = [meet(self.start, left[0])] + [meet(a, b) for a, b in zip(left, left[1:])] + [meet(left[-1], self.end)]
+        side_r = [meet(self.start, right[0])] + [meet(a, b) for a, b in zip(right, right[1:])] + [meet(right[-1], self.end)]
+        return side_l + side_r[::-1]
+
+
+def octagon_sides(a):
+    """Centre lines of ring a, clockwise from the bottom: B BL L TL T TR R BR."""
+    e = a * ROOT2
+    return {
+        "B": hline(-a, -1),
+        "BL": dline((1, 1), -e, (-1, 1)),
+        "L": vline(-a, 1),
+        "TL": dline((1, -1), -e, (1, 1)),
+        "T": hline(a, 1),
+        "TR": dline((1, 1), e, (1, -1)),
+        "R": vline(a, -1),
+        "BR": dline((1, -1), e, (-1, -1)),
+    }
+
+
+LEFT_HALF = ["B", "BL", "L", "TL", "T"]  # run upward
+RIGHT_HALF = ["T", "TR", "R", "BR", "B"]  # run downward
+
+
+def _append(lines, new):
+    for ln in new:
+        if lines and lines[-1] == ln:
+            continue
+        lines.append(ln)
+
+
+@dataclasses.dataclass
+class SymmetricSpiral:
+    """Centre lines and outlines of a symmetric centre-tapped octagonal spiral (nm)."""
+
+    turns: int
+    d_out: int
+    w: int
+    s: int
+    lead: int  # from the outer ring's outer edge down to the marker edge
+    port_len: int  # port box height at the marker edge
+    stub: int  # lead beyond the marker edge
+
+    def __post_init__(self):
+        n, w, s = self.turns, self.w, self.s
+        if n < 2:
+            raise GeometryError(f"a symmetric spiral needs at least 2 turns, not {n}")
+        self.p = w + s
+        if self.p % 20:
+            raise GeometryError("w + s must be a multiple of 0.02 um (the crossings run at 45 degrees over w + s)")
+        self.h = self.p // 2
+        self.a = [self.d_out // 2 - w // 2 - i * self.p for i in range(n)]
+        self.d_in = self.d_out - 2 * (n * w + (n - 1) * s)
+        if self.d_in <= 2 * self.p:
+            raise GeometryError(f"d_in = {self.d_in / 1000:g} um leaves no room inside {n} turns")
+        # TopMetal2 stub of the outward crossing: cut back so that its corner keeps s to the bridge
+        self.x_e = -snap_up(self.h + T22 * (w / 2 + s))
+        self.x_lead = self.p  # lead centre lines at +-(w + s): s to the centre-tap lead
+        self.y_marker = -(self.d_out // 2 + self.lead)
+        self.y_via = self.y_marker + self.port_len  # bottom of the lead's via square
+        self.runs, self.vias = self._build()
+
+    # a via square: (x0, y0, x1, y1)
+    def _build(self):
+        n, w = self.turns, self.w
+        a, h, x_e = self.a, self.h, self.x_e
+        sides = [octagon_sides(ai) for ai in a]
+        runs, vias = [], []
+        lead_la = vline(-self.x_lead, 1)
+        tm2 = Run("TopMetal2", [lead_la], hline(self.y_via, 1), None, start_mid=hline(self.y_via + w // 2, 1))
+        # inward
+        for i in range(n):
+            half = LEFT_HALF if i % 2 == 0 else RIGHT_HALF
+            _append(tm2.lines, [sides[i][k] for k in half])
+            if i < n - 1:
+                if i % 2 == 0:  # top: outer left -> inner right, TopMetal2, x + y = a_i - h
+                    _append(tm2.lines, [dline((1, 1), a[i] - h, (1, -1))])
+                else:  # bottom: outer right -> inner left, x + y = h - a_i
+                    _append(tm2.lines, [dline((1, 1), h - a[i], (-1, 1))])
+        # innermost ring continues into its other half: the centre tap is here
+        i = n - 1
+        other = RIGHT_HALF if i % 2 == 0 else LEFT_HALF
+        _append(tm2.lines, [sides[i][k] for k in other])
+        self.ct_side = "top" if i % 2 == 0 else "bottom"
+        self.ct_point = (0, a[i] if i % 2 == 0 else -a[i])
+        # outward: ring i (inner) -> ring i-1 (outer) through TopMetal1
+        for i in range(n - 1, 0, -1):
+            o = i - 1
+            if o % 2 == 0:  # crossing at the top, run along +x
+                tm2.end, tm2.end_mid = vline(x_e, 1), vline(x_e - w // 2, 1)
+                runs.append(tm2)
+                vias.append((x_e - w, a[i] - w // 2, x_e, a[i] + w // 2))
+                tm1 = Run("TopMetal1", [hline(a[i], 1), dline((1, -1), -h - a[i], (1, 1)), hline(a[o], 1)],
+                          vline(x_e - w, 1), vline(-x_e + w, 1), vline(x_e - w // 2, 1), vline(-x_e + w // 2, 1))
+                runs.append(tm1)
+                vias.append((-x_e, a[o] - w // 2, -x_e + w, a[o] + w // 2))
+                tm2 = Run("TopMetal2", [], vline(-x_e, 1), None, start_mid=vline(-x_e + w // 2, 1))
+            else:  # crossing at the bottom, run along -x (the top one turned by 180 degrees)
+                tm2.end, tm2.end_mid = vline(-x_e, 1), vline(-x_e + w // 2, 1)
+                runs.append(tm2)
+                vias.append((-x_e, -a[i] - w // 2, -x_e + w, -a[i] + w // 2))
+                tm1 = Run("TopMetal1", [hline(-a[i], -1), dline((1, -1), h + a[i], (-1, -1)), hline(-a[o], -1)],
+                          vline(-x_e + w, 1), vline(x_e - w, 1), vline(-x_e + w // 2, 1), vline(x_e - w // 2, 1))
+                runs.append(tm1)
+                vias.append((x_e - w, -a[o] - w // 2, x_e, -a[o] + w // 2))
+                tm2 = Run("TopMetal2", [], vline(x_e, 1), None, start_mid=vline(x_e - w // 2, 1))
+            half = RIGHT_HALF if o % 2 == 0 else LEFT_HALF
+            _append(tm2.lines, [sides[o][k] for k in half])
+        # ring 0's right half ends on its bottom side, running -x; the LB lead drops from it
+        _append(tm2.lines, [vline(self.x_lead, -1)])
+        tm2.end, tm2.end_mid = hline(self.y_via, 1), hline(self.y_via + w // 2, 1)
+        runs.append(tm2)
+        for xc in (-self.x_lead, self.x_lead):
+            vias.append((xc - w // 2, self.y_via, xc + w // 2, self.y_via + w))
+        return runs, vias
+
+    # --- drawn shapes ---
+    def polygons(self):
+        """{layer: [point lists]} of the spiral, its leads, the centre-tap lead and the port pads."""
+        w = self.w
+        out = {"TopMetal2": [], "TopMetal1": []}
+        for run in self.runs:
+            out[run.layer].append(run.outline(w))
+        y_end = self.y_marker - self.stub
+        if self.turns == 2:
+            # centre-tap lead: straight down from the inner ring's bottom, between the LA and LB leads
+            out["TopMetal2"].append(_box(-w // 2, y_end, w // 2, -self.a[1]))
+        for xc in (-self.x_lead, self.x_lead):  # TopMetal1 port pads of LA and LB
+            out["TopMetal1"].append(_box(xc - w // 2, y_end, xc + w // 2, self.y_via + w))
+        return out
+
+    def ports(self):
+        """Port boxes at the marker edge, x-ordered LA, LC, LB (the deck sorts terminals by x)."""
+        w, y0, y1 = self.w, self.y_marker, self.y_marker + self.port_len
+        return [
+            {"name": "LA", "layer": "TopMetal1", "box": (-self.x_lead - w // 2, y0, -self.x_lead + w // 2, y1)},
+            {"name": "LC", "layer": "TopMetal2", "box": (-w // 2, y0, w // 2, y1)},
+            {"name": "LB", "layer": "TopMetal1", "box": (self.x_lead - w // 2, y0, self.x_lead + w // 2, y1)},
+        ]
+
+    # --- model view ---
+    def segments(self):
+        """Centre-line segments from LA (marker edge) to LB, in the sense of the current LA -> LB."""
+        segs = [{"layer": "TopMetal1", "p0": (-self.x_lead, self.y_marker), "p1": (-self.x_lead, self.y_via + self.w // 2)}]
+        for run in self.runs:
+            pts = run.centre_points()
+            segs += [{"layer": run.layer, "p0": p0, "p1": p1} for p0, p1 in zip(pts, pts[1:]) if p0 != p1]
+        segs.append({"layer": "TopMetal1", "p0": (self.x_lead, self.y_via + self.w // 2), "p1": (self.x_lead, self.y_marker)})
+        for seg in segs:
+            seg["width"] = self.w
+            seg["length"] = math.dist(seg["p0"], seg["p1"])
+        return segs
+
+
+def _box(x0, y0, x1, y1):
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+def via_array(box, size=900, space=1060, enclosure=500):
+    """TopVia2 cuts filling a square landing, centred, on the 5 nm grid."""
+    x0, y0, x1, y1 = box
+    pitch = size + space
+    cuts = []
+    nx = (x1 - x0 - 2 * enclosure + space) // pitch
+    ny = (y1 - y0 - 2 * enclosure + space) // pitch
+    if nx < 1 or ny < 1:
+        raise GeometryError(f"a via landing of {(x1 - x0) / 1000:g} x {(y1 - y0) / 1000:g} um holds no TopVia2")
+    ox = snap((x0 + x1 - (nx * pitch - space)) / 2, GRID)
+    oy = snap((y0 + y1 - (ny * pitch - space)) / 2, GRID)
+    for i in range(nx):
+        for j in range(ny):
+            cuts.append(_box(ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size))
+    return cuts

@@ -1,0 +1,36 @@
+"""GDS layers of the kit (layer, datatype), as its layer map and LVS deck name them."""
+
+LAYERS = {
+    "Activ": (1, 0),
+    "Activ.nofill": (1, 23),
+    "GatPoly.nofill": (5, 23),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal1.nofill": (8, 23),
+    "Metal2.nofill": (10, 23),
+    "pSD": (14, 0),
+    "IND": (27, 0),
+    "IND.pin": (27, 2),
+    "IND.text": (27, 25),
+    "Metal3.nofill": (30, 23),
+    "PWell.block": (46, 21),
+    "Metal4.nofill": (50, 23),
+    "TEXT": (63, 0),
+    "Metal5.nofill": (67, 23),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "TopMetal1.filler": (126, 22),
+    "TopMetal1.nofill": (126, 23),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
+    "TopMetal2.filler": (134, 22),
+    "TopMetal2.nofill": (134, 23),
+}
+
+NOFILL = ["Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill", "Metal3.nofill",
+          "Metal4.nofill", "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill"]

@@ -1,0 +1,116 @@
+"""Patterned ground shield on Metal1 under an octagonal spiral (architecture sec. 5).
+
+Each of the octagon's eight wedges holds fingers orthogonal to the side above it (horizontal
+under the left and right sides, vertical under the top and bottom, at 45 degrees under the
+diagonals), so the image current, which runs along the spiral, meets a slot at every finger.
+Each half-wedge is one comb: its fingers are joined at their inner ends by short connectors
+(the spine, a staircase along the wedge's border) and its innermost finger lands on a small
+hub at the centre. So the shield is a tree: no path of shield metal closes around the centre,
+and the spines stop at the outline with no ring joining them. One strap leaves the outermost
+finger of one comb to the substrate tap: the shield's single tie to ground.
+
+Only 0/45/90-degree edges; 45-degree shapes are rectangles in (u, v) = (x - y, x + y), whose
+corners, on a 10 nm step in u and v, land on the 5 nm grid.
+"""
+
+import dataclasses
+import math
+
+from ..geometry import GeometryError, snap, snap_up, ROOT2
+
+C22 = math.cos(math.radians(22.5))
+S22 = math.sin(math.radians(22.5))
+
+# the eight symmetries of the square, applied to one octant (0 to 45 degrees)
+D4 = [
+    lambda x, y: (x, y), lambda x, y: (y, x), lambda x, y: (-y, x), lambda x, y: (x, -y),
+    lambda x, y: (-x, -y), lambda x, y: (-y, -x), lambda x, y: (y, -x), lambda x, y: (-x, y),
+]
+
+
+def _box(x0, y0, x1, y1):
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+def _uv_box(u0, v0, u1, v1):
+    return [((u + v) // 2, (v - u) // 2) for u, v in ((u0, v0), (u1, v0), (u1, v1), (u0, v1))]
+
+
+@dataclasses.dataclass
+class Shield:
+    apothem: int  # shield outline, nm
+    finger: int
+    slot: int
+    spine: int
+
+    def __post_init__(self):
+        a, wf, sl = self.apothem, self.finger, self.slot
+        self.e = snap(a * ROOT2)  # the diagonal sides: x + y = e (upper right)
+        # H comb: horizontal fingers above the x axis, below the 22.5-degree border
+        pitch = wf + sl
+        self.h_fingers, self.h_links = [], []
+        j = 0
+        while True:
+            y0 = sl // 2 + j * pitch
+            y1 = y0 + wf
+            x0 = snap_up((sl / 2 + y1 * C22) / S22)
+            if x0 + 2 * wf > a:
+                break
+            self.h_fingers.append((x0, y0, a, y1))
+            j += 1
+        for f0, f1 in zip(self.h_fingers, self.h_fingers[1:]):
+            self.h_links.append((f1[0], f0[1], f1[0] + self.spine, f1[3]))
+        # D comb: fingers along (1, 1) below the 45-degree ray, above the 22.5-degree border
+        ud, pd, u0 = snap(wf * ROOT2), snap((wf + sl) * ROOT2), snap_up(sl / 2 * ROOT2)
+        vs = snap(self.spine * ROOT2)
+        self.d_fingers, self.d_links = [], []
+        j = 0
+        while True:
+            ua = u0 + j * pd
+            ub = ua + ud
+            va = snap_up((sl + ub * (C22 + S22)) / (C22 - S22))
+            if va + 2 * ud > self.e:
+                break
+            self.d_fingers.append((ua, va, ub, self.e))
+            j += 1
+        for f0, f1 in zip(self.d_fingers, self.d_fingers[1:]):
+            self.d_links.append((f0[0], f1[1], f1[2], f1[1] + vs))
+        if len(self.h_fingers) < 2 or len(self.d_fingers) < 2:
+            raise GeometryError("the shield is too small for its finger pitch")
+        # hub: an octagon holding the innermost finger of every comb and no other; each finger
+        # enters through the hub side square to it (no acute notch): |x|, |y| <= hub, |x| + |y| <= hub_cut
+        x0, _, _, top0 = self.h_fingers[0]
+        _, v0, ub0, _ = self.d_fingers[0]
+        cut = snap_up(v0 + 700)
+        while True:
+            hub = snap_up(max(x0 + 500, (cut + ub0 + 500) / 2))
+            if cut - hub >= top0 + 250:
+                break
+            cut = snap_up(hub + top0 + 250)
+        self.hub, self.hub_cut = hub, cut
+        if self.h_fingers[1][0] < hub + sl or self.d_links[0][1] < cut + sl * ROOT2:
+            raise GeometryError("the shield's hub would touch a second finger of a comb (a closed loop)")
+
+    def octant(self):
+        polys = [_box(*f) for f in self.h_fingers + self.h_links]
+        polys += [_uv_box(*f) for f in self.d_fingers + self.d_links]
+        return polys
+
+    def polygons(self):
+        """Every Metal1 shape of the shield (nm), the hub included."""
+        h, c = self.hub, self.hub_cut
+        out = [[(c - h, -h), (h, h - c), (h, c - h), (c - h, h), (h - c, h), (-h, c - h), (-h, h - c), (h - c, -h)]]
+        for t in D4:
+            out += [[t(x, y) for x, y in poly] for poly in self.octant()]
+        return out
+
+    def fingers(self):
+        """Finger rectangles of one octant with their direction, for the geometry record."""
+        recs = [{"octant_wedge": "side", "dir": (1, 0), "poly": _box(*f)} for f in self.h_fingers]
+        recs += [{"octant_wedge": "diagonal", "dir": (1, 1), "poly": _uv_box(*f)} for f in self.d_fingers]
+        return recs
+
+    def strap_foot(self):
+        """x range of the top wedge's outermost finger (x > 0) where it meets the top side y = apothem."""
+        x0, y0, x1, y1 = self.h_fingers[-1]
+        return (y0, y1)

@@ -1,0 +1,212 @@
+"""The symmetric centre-tapped spiral cell: TopMetal2 spiral, TopMetal1 crossing, Metal1 shield.
+
+    python -m kimcoil.layout.spiral design/spiral_sym.toml build
+
+writes build/gds/CELL.gds and build/geom/CELL.json (geometry record, and apart from it the kit
+deck's reading deck_w, deck_s, deck_d, deck_nr_r that the schematic carries; design review R3).
+Both are written to temporary names and renamed only once everything is built and read back,
+so a bad design file leaves no half-written file.
+
+Kit recognition (architecture sec. 5): IND marker 27/0 over spiral and shield, port boxes on
+27/2 at the marker's bottom edge with LA, LC, LB texts on 27/25, the text `inductor3` on
+TEXT 63/0, PWell block 46/21 under the marker, no-fill layers over it. LA and LB reach the
+marker edge on TopMetal1, LC on TopMetal2, drawn left to right LA, LC, LB; no port touches a
+side edge of the core's bounding box. Substrate taps outside the marker tie the substrate
+under it (the deck's fourth terminal) to the shield's ground, the pin VSS.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import KimcoilError, design
+from ..geometry import SymmetricSpiral, to_nm, via_array, snap
+from . import deck
+from .layers import LAYERS, NOFILL
+from .shield import Shield
+
+MARKER_CLEAR = 1000  # nm, IND marker beyond the shield outline
+CONT, CONT_SPACE, CONT_ENC = 160, 180, 70
+
+
+def build(path):
+    """(klayout Layout, geometry record) for the design file at path."""
+    d = design.load(path)
+    sp, sh, tp = d["spiral"], d["shield"], d["tap"]
+    name = d["cell"]["name"]
+    try:
+        w = to_nm(sp["w_um"], what="spiral.w_um")
+        s = to_nm(sp["s_um"], what="spiral.s_um")
+        d_out = to_nm(sp["d_out_um"], what="spiral.d_out_um")
+        lead = to_nm(sp["lead_um"], what="spiral.lead_um")
+        stub = to_nm(sp["stub_um"], what="spiral.stub_um")
+        finger = to_nm(sh["finger_um"], what="shield.finger_um")
+        slot = to_nm(sh["slot_um"], what="shield.slot_um")
+        spine = to_nm(sh["spine_um"], what="shield.spine_um")
+        margin = to_nm(sh["margin_um"], what="shield.margin_um")
+        tap_w = to_nm(tp["width_um"], what="tap.width_um")
+        tap_gap = to_nm(tp["gap_um"], what="tap.gap_um")
+        strap = to_nm(tp["strap_um"], what="tap.strap_um")
+    except KimcoilError as err:
+        raise design.DesignError(f"{path}: {err}") from None
+    if sp["turns"] != 2:
+        raise design.DesignError(f"{path}: field spiral.turns = {sp['turns']}: the centre tap leaves between "
+                                 "the leads on TopMetal2 only with 2 turns; other counts are not drawn yet")
+    if lead < margin + MARKER_CLEAR + 2 * w:
+        raise design.DesignError(f"{path}: field spiral.lead_um must reach past the shield "
+                                 f"(at least shield.margin_um + {(MARKER_CLEAR + 2 * w) / 1000:g} um)")
+    g = SymmetricSpiral(sp["turns"], d_out, w, s, lead, port_len=2000, stub=stub)
+    shield = Shield(d_out // 2 + margin, finger, slot, spine)
+    A = shield.apothem
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+
+    def put(layer, poly):
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Polygon([db.Point(x, y) for x, y in poly]))
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
+
+    def text(layer, string, x, y):
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(string, x, y))
+
+    for layer, polys in g.polygons().items():
+        for poly in polys:
+            put(layer, poly)
+    for landing in g.vias:
+        for cut in via_array(landing):
+            put("TopVia2", cut)
+    # marker, recognition, no-fill
+    mk = (-A - MARKER_CLEAR, g.y_marker, A + MARKER_CLEAR, A + MARKER_CLEAR)
+    for layer in ["IND", "PWell.block"] + NOFILL:
+        box(layer, *mk)
+    text("TEXT", "inductor3", 0, A // 2)
+    for port in g.ports():
+        box("IND.pin", *port["box"])
+        x0, y0, x1, y1 = port["box"]
+        text("IND.text", port["name"], (x0 + x1) // 2, (y0 + y1) // 2)
+        # the cell's pin on the lead beyond the marker
+        yp = g.y_marker - g.stub
+        box(port["layer"] + ".pin", x0, yp, x1, yp + 2000)
+        text(port["layer"] + ".text", port["name"], (x0 + x1) // 2, yp + 1000)
+    # shield and its strap to the substrate tap above the marker
+    for poly in shield.polygons():
+        put("Metal1", poly)
+    sx0, sx1 = shield.strap_foot()
+    if sx1 - sx0 < strap:
+        sx1 = sx0 + strap
+    y_tap = mk[3] + tap_gap
+    box("Metal1", sx0, A, sx1, y_tap + tap_w)
+    tap = _tap(sx0 - 2000, y_tap, sx1 + 2000, y_tap + tap_w)
+    for layer, shapes in tap.items():
+        for b in shapes:
+            box(layer, *b)
+    box("Metal1.pin", sx0 - 2000, y_tap, sx1 + 2000, y_tap + tap_w)
+    text("Metal1.text", "VSS", (sx0 + sx1) // 2, y_tap + tap_w // 2)
+
+    reading = deck.read(cell, "inductor3")
+    if reading["terminals"] != ["LA", "LC", "LB"]:
+        raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not LA LC LB")
+    um = 1e-3
+    segs = g.segments()
+    record = {
+        "cell": name,
+        "made_by": "python -m kimcoil.layout.spiral " + str(path),
+        "geometry": {
+            "shape": "symmetric",
+            "N": g.turns,
+            "d_out_um": d_out * um,
+            "d_in_um": g.d_in * um,
+            "w_um": w * um,
+            "s_um": s * um,
+            "length_um": round(sum(x["length"] for x in segs) * um, 4),
+            "segments": [{"layer": x["layer"], "x0": x["p0"][0] * um, "y0": x["p0"][1] * um,
+                          "x1": x["p1"][0] * um, "y1": x["p1"][1] * um, "w_um": x["width"] * um}
+                         for x in segs],
+            "segments_note": "centre lines from LA to LB, each drawn in the sense of the current from LA to LB",
+            "centre_tap": {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um},
+            "shield": {
+                "layer": "Metal1",
+                "apothem_um": A * um,
+                "finger_um": finger * um,
+                "slot_um": slot * um,
+                "spine_um": spine * um,
+                "hub_half_um": shield.hub * um,
+                "hub_cut_um": shield.hub_cut * um,
+                "fingers_per_octant": len(shield.h_fingers) + len(shield.d_fingers),
+                "fingers_one_octant": [{"dir": f["dir"], "poly_um": [[x * um, y * um] for x, y in f["poly"]]}
+                                       for f in shield.fingers()],
+                "ground_strap_um": [sx0 * um, A * um, sx1 * um, (y_tap + tap_w) * um],
+            },
+            "ports": [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]} for p in g.ports()],
+            "marker_um": [v * um for v in mk],
+        },
+        "deck_w": round(reading["w"], 4),
+        "deck_s": round(reading["s"], 4),
+        "deck_d": round(reading["d"], 4),
+        "deck_nr_r": reading["nr_r"],
+        "deck_note": "the kit LVS deck's w, s, d, nr_r, read from the drawn cell by kimcoil.layout.deck",
+    }
+    return layout, record
+
+
+def _tap(x0, y0, x1, y1):
+    """A ptap strip: Activ in pSD, a row of contacts, Metal1 over it (nm boxes by layer)."""
+    shapes = {"Activ": [(x0, y0, x1, y1)], "pSD": [(x0 - 200, y0 - 200, x1 + 200, y1 + 200)], "Metal1": [(x0, y0, x1, y1)],
+              "Cont": []}
+    pitch = CONT + CONT_SPACE
+    n = (x1 - x0 - 2 * CONT_ENC - 60 + CONT_SPACE) // pitch
+    ox = snap((x0 + x1 - (n * pitch - CONT_SPACE)) / 2, 5)
+    oy = snap((y0 + y1 - CONT) / 2, 5)
+    for i in range(n):
+        shapes["Cont"].append((ox + i * pitch, oy, ox + i * pitch + CONT, oy + CONT))
+    return shapes
+
+
+def write(path, out_dir):
+    """Build the cell of design file path; write OUT/gds/CELL.gds and OUT/geom/CELL.json whole or not at all."""
+    layout, record = build(path)
+    name = record["cell"]
+    out = Path(out_dir)
+    gds, geom = out / "gds" / f"{name}.gds", out / "geom" / f"{name}.json"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    geom.parent.mkdir(parents=True, exist_ok=True)
+    tmp_gds, tmp_geom = gds.with_name(f"{name}.tmp.gds"), geom.with_name(f"{name}.tmp.json")
+    try:
+        layout.write(str(tmp_gds))
+        check = db.Layout()
+        check.read(str(tmp_gds))
+        if check.cell(name) is None:
+            raise KimcoilError(f"{tmp_gds}: written GDS lacks cell {name}")
+        tmp_geom.write_text(json.dumps(record, indent=1) + "\n")
+        os.replace(tmp_gds, gds)
+        os.replace(tmp_geom, geom)
+    finally:
+        for tmp in (tmp_gds, tmp_geom):
+            if tmp.exists():
+                tmp.unlink()
+    return gds, geom
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m kimcoil.layout.spiral DESIGN.toml OUT_DIR", file=sys.stderr)
+        return 2
+    try:
+        gds, geom = write(argv[0], argv[1])
+    except KimcoilError as err:
+        print(f"kimcoil: {err}", file=sys.stderr)
+        return 1
+    rec = json.loads(Path(geom).read_text())
+    print(f"{gds}: deck w={rec['deck_w']} s={rec['deck_s']} d={rec['deck_d']} nr_r={rec['deck_nr_r']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

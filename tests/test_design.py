@@ -1,0 +1,94 @@
+"""Design-file errors (kimcoil.design, kimcoil.layout.spiral.build) and whole-or-nothing output.
+
+Design files with faults. Each case in cases/design/ is design/spiral_sym.toml with one fault, named on
+its first line. A fault is a DesignError naming the field (or the file, for a TOML syntax
+error), and spiral.write leaves no file behind and no earlier file changed.
+"""
+
+import pathlib
+import re
+
+import pytest
+
+from kimcoil.design import DesignError
+from kimcoil.layout import spiral
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+GOOD = ROOT / "design" / "spiral_sym.toml"
+CASES = pathlib.Path(__file__).parent / "cases" / "design"
+
+# case file -> what the DesignError message must say
+BAD = {
+    "missing_w.toml": r"spiral\.w_um",
+    "garbled_w.toml": r"spiral\.w_um",
+    "broken_syntax.toml": r"broken_syntax\.toml",
+    "turns3.toml": r"spiral\.turns.*not drawn yet",
+    "nokit.toml": r"cell\.kit",
+    "off_step_s.toml": r"spiral\.s_um",
+}
+
+
+def test_every_case_file_says_what_is_wrong():
+    files = sorted(p.name for p in CASES.glob("*.toml"))
+    assert files == sorted(BAD)
+    for name in files:
+        first = (CASES / name).read_text().splitlines()[0]
+        assert first.startswith("# kimcoil test input: ") and len(first) > len("# kimcoil test input: ")
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_design_is_a_design_error_naming_the_field(name):
+    with pytest.raises(DesignError) as err:
+        spiral.build(CASES / name)
+    assert re.search(BAD[name], str(err.value)), str(err.value)
+
+
+def test_missing_and_garbled_w_say_which_fault():
+    with pytest.raises(DesignError, match=r"spiral\.w_um is missing"):
+        spiral.build(CASES / "missing_w.toml")
+    with pytest.raises(DesignError, match=r"spiral\.w_um = 'eight'"):
+        spiral.build(CASES / "garbled_w.toml")
+
+
+def _files(out):
+    return sorted(str(p.relative_to(out)) for p in out.rglob("*") if p.is_file())
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_design_writes_nothing(name, tmp_path):
+    with pytest.raises(DesignError):
+        spiral.write(CASES / name, tmp_path)
+    assert _files(tmp_path) == []  # no *.gds, *.json, *.tmp.* under gds/ or geom/
+
+
+@pytest.fixture(scope="module")
+def good_out(tmp_path_factory):
+    out = tmp_path_factory.mktemp("good")
+    gds, geom = spiral.write(GOOD, out)
+    return out, gds, geom
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_design_keeps_earlier_output(name, good_out):
+    out, gds, geom = good_out
+    before = {p: p.read_bytes() for p in (gds, geom)}
+    assert _files(out) == ["gds/spiral_sym.gds", "geom/spiral_sym.json"]
+    with pytest.raises(DesignError):
+        spiral.write(CASES / name, out)
+    assert _files(out) == ["gds/spiral_sym.gds", "geom/spiral_sym.json"]
+    for p, data in before.items():
+        assert p.read_bytes() == data
+
+
+def test_failure_after_the_gds_is_written_leaves_the_earlier_files(tmp_path, monkeypatch):
+    """A fault late in write() (here: the record cannot be serialised) renames nothing."""
+    spiral.write(GOOD, tmp_path)
+    before = {f: (tmp_path / f).read_bytes() for f in _files(tmp_path)}
+
+    def broken(*args, **kwargs):
+        raise TypeError("record not serialisable")
+
+    monkeypatch.setattr(spiral.json, "dumps", broken)
+    with pytest.raises(TypeError):
+        spiral.write(GOOD, tmp_path)
+    assert {f: (tmp_path / f).read_bytes() for f in _files(tmp_path)} == before

@@ -1,0 +1,105 @@
+"""cells/spiral_sym.sch -> SPICE netlist (xschem batch, kit rc + cells/xschemrc).
+
+Checks:
+  S1  .subckt spiral_sym LA LC LB VSS          (pin order of cells/spiral_sym.sym)
+  S2  X... LA LC LB VSS inductor3 ...           (kit inductor3 pin order LA LC LB B)
+  S3  no m= on the device line                  (design review R2)
+  S4  w, s, d, nr_r > 0
+  S5  w, s, d within 0.1 % of build/geom/spiral_sym.json; nr_r exact
+"""
+
+import json
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+GEOM = ROOT / "build" / "geom" / "spiral_sym.json"
+
+_SUFFIX = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|k|m|u|n|p|f)?$", re.I)
+
+
+def spice_value(text):
+    """'164u' -> 1.64e-4, '2' -> 2.0, '1.5meg' -> 1.5e6 (SPICE scale suffixes)."""
+    hit = _VALUE.match(text.strip())
+    if not hit:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(hit.group(1)) * _SUFFIX.get((hit.group(2) or "").lower(), 1.0)
+
+
+def test_spice_value_suffixes():
+    assert spice_value("8u") == pytest.approx(8e-6)
+    assert spice_value("164U") == pytest.approx(164e-6)
+    assert spice_value("1.5meg") == pytest.approx(1.5e6)
+    assert spice_value("3m") == pytest.approx(3e-3)
+    assert spice_value("2") == 2.0
+    assert spice_value("10e-6") == pytest.approx(1e-5)
+    for s, v in (("4n", 4e-9), ("5p", 5e-12), ("6f", 6e-15), ("7k", 7e3)):
+        assert spice_value(s) == pytest.approx(v)
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    home = tmp_path_factory.mktemp("home")
+    (home / ".xschem").mkdir()
+    cmd = [
+        "xschem", "--rcfile", "cells/xschemrc", "--tcl", "set undo_type memory",
+        "-n", "-s", "-q", "-x", "-o", str(out), "-N", "spiral_sym.spice",
+        "cells/spiral_sym.sch",
+    ]
+    run = subprocess.run(cmd, cwd=ROOT, env={**os.environ, "HOME": str(home)},
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, f"xschem exit {run.returncode}\n{run.stdout}\n{run.stderr}"
+    spice = out / "spiral_sym.spice"
+    assert spice.is_file(), f"xschem wrote no netlist\n{run.stdout}\n{run.stderr}"
+    return spice.read_text()
+
+
+@pytest.fixture(scope="module")
+def device(netlist):
+    lines = [l.split() for l in netlist.splitlines() if l[:1] in ("X", "x")]
+    assert len(lines) == 1, f"expected one X line:\n{netlist}"
+    tok = lines[0]
+    params = dict(t.split("=", 1) for t in tok if "=" in t)
+    nodes = [t for t in tok[1:] if "=" not in t]
+    return {"name": tok[0], "nodes": nodes[:-1], "model": nodes[-1], "params": params}
+
+
+def test_subckt_pins_in_symbol_order(netlist):
+    subckt = [l.split() for l in netlist.splitlines() if l.lower().startswith(".subckt")]
+    assert subckt == [[".subckt", "spiral_sym", "LA", "LC", "LB", "VSS"]], netlist
+    assert any(l.strip().lower() == ".ends" for l in netlist.splitlines()), netlist
+
+
+def test_device_is_inductor3_la_lc_lb_vss(device):
+    assert device["model"] == "inductor3"
+    assert device["nodes"] == ["LA", "LC", "LB", "VSS"]
+
+
+def test_device_has_no_m(device):
+    assert "m" not in {k.lower() for k in device["params"]}
+
+
+def test_device_geometry_positive(device):
+    p = device["params"]
+    for key in ("w", "s", "d", "nr_r"):
+        assert key in p, f"{key}= missing from {p}"
+        assert spice_value(p[key]) > 0, f"{key}={p[key]}"
+
+
+def test_schematic_matches_deck_values(device):
+    if not GEOM.is_file():
+        pytest.fail(f"{GEOM.relative_to(ROOT)} missing: run `make` first to build it")
+    geom = json.loads(GEOM.read_text())
+    p = device["params"]
+    for key in ("w", "s", "d"):
+        sch_um = spice_value(p[key]) * 1e6
+        assert sch_um == pytest.approx(float(geom[f"deck_{key}"]), rel=1e-3), \
+            f"{key}: schematic {sch_um} um, deck {geom[f'deck_{key}']} um"
+    assert spice_value(p["nr_r"]) == geom["deck_nr_r"], \
+        f"nr_r: schematic {p['nr_r']}, deck {geom['deck_nr_r']}"

@@ -1,0 +1,39 @@
+# kimcoil
+
+RF layout primitives for IHP SG13G2, in Python (klayout.db, numpy, scipy, scikit-rf, jinja2):
+spiral inductors on TopMetal2 over patterned ground shields, with the kit deck's recognition
+layers and a model of their own, and a 2.4 GHz complementary LC VCO built from them and
+signed off. Product teams call it instead of hand-drawing spirals, shields and MIM banks and
+guessing the inductance. The plan is the project's architecture; the technical basis is the
+thesis *Study and design of monolithic inductors for radio-frequency integrated circuits on
+silicon* (magister thesis, 2006; in French). There is no field solver here: the spiral model
+is kimcoil's own, from the kit's stack.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | the main job: builds every layout (build/gds), geometry record (build/geom) and schematic netlist (build/cells) from source, in a venv (.venv) it makes from PyPI |
+| `make check` | every test: the build above, pytest, the open rows of signoff/pending, and `signoff run signoff/spirals.toml` whole; fails when signoff fails |
+
+`.ci/run` installs what these use and runs `make check`; it works with an empty HOME.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`): it judges what kimcoil built (DRC, LVS, extraction, the specification's rows over corners) against the locked limits in signoff/*.limits.toml. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on signoff/pending, and is not signed off.
+- the kit ihp-sg13g2 under `$PDK_ROOT` (its ITF, KLayout decks, xschem symbols), xschem, KLayout's Python module (installed into the venv), Python 3.11 or later.
+
+## Cells
+
+| cell | what | design file | state |
+|---|---|---|---|
+| spiral_sym | symmetric centre-tapped octagonal spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal2 with TopMetal1 crossing, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | drc and lvs PASS in signoff; pex and the bench open (signoff/pending) |
+
+## Layout
+
+    design/      CELL.toml, one parameter set per cell
+    kimcoil/     stack (kit ITF), geometry (45-degree spiral paths), layout/ (spiral, shield, deck reading, layers)
+    cells/       xschem schematics and symbols
+    signoff/     configurations, locked limits, pending
+    tests/       pytest; tests/cases/ own inputs
+    docs/        review table of the design-review findings
