@@ -6,19 +6,15 @@ Deck rule (deck.py docstring, the kit KLayout LVS deck's custom extractor, calc_
       - 2 (nr_r - 1) s - 2 nr_r w, floored at 0.
 """
 
-import json
-import pathlib
 import re
 
 import klayout.db as db
 import pytest
 
-from kimcoil.layout import deck, spiral
+from kimcoil.layout import deck
 from kimcoil.layout.deck import DeckError
 from kimcoil.layout.layers import LAYERS
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "design" / "spiral_sym.toml"
 
 
 def square(gap_x=0, marker=True):
@@ -76,14 +72,6 @@ def test_port_on_left_edge_reads_d_zero_and_is_refused():
 
 
 # 12. the built spiral_sym
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    gds, geom = spiral.write(DESIGN, tmp_path_factory.mktemp("build"))
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.cell("spiral_sym"), json.loads(geom.read_text())
-
 
 def test_spiral_sym_deck_d(built):
     layout, cell, record = built

@@ -6,7 +6,6 @@ into pytest's tmp_path. Kit rules (SG13G2 layout rules): TM2.a/TM2.b 2.00 um, TM
 1.64 um, TopVia2 0.90 x 0.90 um, 5 nm grid, 0/45/90-degree edges.
 """
 
-import json
 import math
 import pathlib
 
@@ -33,14 +32,6 @@ def region(polys):
     for poly in polys:
         r.insert(db.Polygon([db.Point(x, y) for x, y in poly]))
     return r.merged()
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    gds, geom = spiral.write(DESIGN, tmp_path_factory.mktemp("build"))
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.cell("spiral_sym"), json.loads(geom.read_text())
 
 
 def layer(built, name):

@@ -29,20 +29,14 @@ EXCLUDED = [(5, 0), (5, 22), (7, 0), (32, 0), (44, 0), (33, 0), (156, 0), (28, 0
             (111, 0), (24, 0), (1, 20), (99, 31), (99, 30), (40, 0)]
 
 
-def _region(cell, layer):
-    layout = cell.layout()
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+def _region(cell, layer, kind=db.Region):
+    """The flat shapes (or texts, kind=db.Texts) of cell on layer; empty where the layer is absent."""
+    index = cell.layout().find_layer(*layer)
+    return kind() if index is None else kind(cell.begin_shapes_rec(index))
 
 
 def _texts(cell, layer):
-    layout = cell.layout()
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Texts()
-    return db.Texts(cell.begin_shapes_rec(index))
+    return _region(cell, layer, db.Texts)
 
 
 def read(cell, device="inductor3"):

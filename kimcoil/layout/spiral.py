@@ -35,23 +35,19 @@ CONT, CONT_SPACE, CONT_ENC = 160, 180, 70
 def build(path):
     """(klayout Layout, geometry record) for the design file at path."""
     d = design.load(path)
-    sp, sh, tp = d["spiral"], d["shield"], d["tap"]
+    sp = d["spiral"]
     name = d["cell"]["name"]
     try:
-        w = to_nm(sp["w_um"], what="spiral.w_um")
-        s = to_nm(sp["s_um"], what="spiral.s_um")
-        d_out = to_nm(sp["d_out_um"], what="spiral.d_out_um")
-        lead = to_nm(sp["lead_um"], what="spiral.lead_um")
-        stub = to_nm(sp["stub_um"], what="spiral.stub_um")
-        finger = to_nm(sh["finger_um"], what="shield.finger_um")
-        slot = to_nm(sh["slot_um"], what="shield.slot_um")
-        spine = to_nm(sh["spine_um"], what="shield.spine_um")
-        margin = to_nm(sh["margin_um"], what="shield.margin_um")
-        tap_w = to_nm(tp["width_um"], what="tap.width_um")
-        tap_gap = to_nm(tp["gap_um"], what="tap.gap_um")
-        strap = to_nm(tp["strap_um"], what="tap.strap_um")
+        nm = {f"{sec}.{key}": to_nm(d[sec][key], what=f"{sec}.{key}") for sec, key in
+              [("spiral", "w_um"), ("spiral", "s_um"), ("spiral", "d_out_um"), ("spiral", "lead_um"),
+               ("spiral", "stub_um"), ("shield", "finger_um"), ("shield", "slot_um"), ("shield", "spine_um"),
+               ("shield", "margin_um"), ("tap", "width_um"), ("tap", "gap_um"), ("tap", "strap_um")]}
     except KimcoilError as err:
         raise design.DesignError(f"{path}: {err}") from None
+    w, s, d_out = nm["spiral.w_um"], nm["spiral.s_um"], nm["spiral.d_out_um"]
+    lead, stub = nm["spiral.lead_um"], nm["spiral.stub_um"]
+    finger, slot, spine, margin = (nm[f"shield.{k}"] for k in ("finger_um", "slot_um", "spine_um", "margin_um"))
+    tap_w, tap_gap, strap = (nm[f"tap.{k}"] for k in ("width_um", "gap_um", "strap_um"))
     if sp["turns"] != 2:
         raise design.DesignError(f"{path}: field spiral.turns = {sp['turns']}: the centre tap leaves between "
                                  "the leads on TopMetal2 only with 2 turns; other counts are not drawn yet")
