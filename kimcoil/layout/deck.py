@@ -10,8 +10,9 @@ module reads a layout the way that deck does, on the same KLayout region operati
   w, s   = least width and least space of that TopMetal2 (projection metrics)
   d      = length of the core's bounding-box edges that meet no port-touching edge,
            less 2 (nr_r - 1) s + 2 nr_r w, floored at 0
-A reading the deck would refuse (a port count other than the device's, no marker text, any
-size not above zero) is a DeckError.
+A drawing from which the deck extracts no device (a port count other than the device's, no
+marker with the device's text) is a DeckError, and so is a reading that signoff refuses (a
+size not above zero).
 """
 
 import klayout.db as db

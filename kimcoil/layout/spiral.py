@@ -37,17 +37,14 @@ def build(path):
     d = design.load(path)
     sp = d["spiral"]
     name = d["cell"]["name"]
-    try:
-        nm = {f"{sec}.{key}": to_nm(d[sec][key], what=f"{sec}.{key}") for sec, key in
-              [("spiral", "w_um"), ("spiral", "s_um"), ("spiral", "d_out_um"), ("spiral", "lead_um"),
-               ("spiral", "stub_um"), ("shield", "finger_um"), ("shield", "slot_um"), ("shield", "spine_um"),
-               ("shield", "margin_um"), ("tap", "width_um"), ("tap", "gap_um"), ("tap", "strap_um")]}
+    try:  # every length, um -> nm on the 0.02 um step
+        nm = {sec: {key: to_nm(value, what=f"{sec}.{key}") for key, value in d[sec].items() if key.endswith("_um")}
+              for sec in ("spiral", "shield", "tap")}
     except KimcoilError as err:
         raise design.DesignError(f"{path}: {err}") from None
-    w, s, d_out = nm["spiral.w_um"], nm["spiral.s_um"], nm["spiral.d_out_um"]
-    lead, stub = nm["spiral.lead_um"], nm["spiral.stub_um"]
-    finger, slot, spine, margin = (nm[f"shield.{k}"] for k in ("finger_um", "slot_um", "spine_um", "margin_um"))
-    tap_w, tap_gap, strap = (nm[f"tap.{k}"] for k in ("width_um", "gap_um", "strap_um"))
+    w, s, d_out, lead, stub = (nm["spiral"][k] for k in ("w_um", "s_um", "d_out_um", "lead_um", "stub_um"))
+    finger, slot, spine, margin = (nm["shield"][k] for k in ("finger_um", "slot_um", "spine_um", "margin_um"))
+    tap_w, tap_gap, strap = (nm["tap"][k] for k in ("width_um", "gap_um", "strap_um"))
     if sp["turns"] != 2:
         raise design.DesignError(f"{path}: field spiral.turns = {sp['turns']}: the centre tap leaves between "
                                  "the leads on TopMetal2 only with 2 turns; other counts are not drawn yet")

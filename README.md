@@ -27,7 +27,7 @@ is kimcoil's own, from the kit's stack.
 
 | cell | what | design file | state |
 |---|---|---|---|
-| spiral_sym | symmetric centre-tapped octagonal spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal2 with TopMetal1 crossing, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | drc and lvs PASS in signoff; pex and the bench open (signoff/pending) |
+| spiral_sym | symmetric centre-tapped octagonal spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal2 with TopMetal1 crossing, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | drc and lvs PASS in `signoff run signoff/spirals.toml` (make check, 2026-12-25); pex and the bench open (signoff/pending) |
 
 ## Layout
 
