@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := spiral_sym
+CELLS   := spiral_sym spiral_sym3
 SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py)
 
 GDS     := $(CELLS:%=build/gds/%.gds)

@@ -1,19 +1,4 @@
-"""Spiral paths on a 45-degree grid: centre-line segments for the model, outlines for the layout.
-
-Every edge is horizontal, vertical or at 45 degrees (the kit allows only these on Metal1,
-TopMetal1 and TopMetal2), and every vertex lands on the kit's 5 nm grid. Lengths are integer
-nm inside this module. A path is a list of centre lines (a normal and a constant: nx*x + ny*y = c
-with (nx, ny) one of (0, 1), (1, 0), (1, -1), (1, 1)); its outline is the intersection of the
-offset lines. Constants are kept on a 10 nm step, so that two 45-degree lines of opposite
-slope also meet on the 5 nm grid.
-
-The symmetric spiral (architecture sec. 5): N octagonal rings, the path running clockwise from
-LA (bottom, left of centre), each ring split into a left and a right half; ring i and i+1 cross
-at the top for even i and at the bottom for odd i; the inward bridge stays on TopMetal2 and the
-outward one drops to TopMetal1 through TopVia2 arrays at stubs cut back so that TopMetal2 keeps
-the ring spacing s to the bridge. Both bridges run at 45 degrees over the same x span, so the
-two halves of the path are equally long and the centre tap sits at the path's midpoint.
-"""
+"""Spiral paths on a 45-degree grid: centre lines for the model, outlines for the layout."""
 
 import dataclasses
 import math
@@ -21,7 +6,8 @@ import math
 from . import KimcoilError
 
 GRID = 5  # nm, the kit's manufacturing grid
-STEP = 10  # nm, step of every line constant
+STEP = 10  # nm, step of every line constant: two 45-degree lines of opposite slope then meet on GRID
+MAX_TURNS = 4
 T22 = math.tan(math.radians(22.5))
 ROOT2 = math.sqrt(2.0)
 
@@ -164,8 +150,8 @@ class SymmetricSpiral:
 
     def __post_init__(self):
         n, w, s = self.turns, self.w, self.s
-        if n < 2:
-            raise GeometryError(f"a symmetric spiral needs at least 2 turns, not {n}")
+        if not 1 <= n <= MAX_TURNS:
+            raise GeometryError(f"a symmetric spiral is drawn with 1 to {MAX_TURNS} turns, not {n}")
         self.p = w + s
         if self.p % 20:
             raise GeometryError("w + s must be a multiple of 0.02 um (the crossings run at 45 degrees over w + s)")
@@ -180,6 +166,8 @@ class SymmetricSpiral:
         self.y_marker = -(self.d_out // 2 + self.lead)
         self.y_via = self.y_marker + self.port_len  # bottom of the lead's via square
         self.runs, self.vias = self._build()
+        self.vias1 = []  # TopVia1 landings (x0, y0, x1, y1)
+        self.tap = self._tap()
 
     # a via square: (x0, y0, x1, y1)
     def _build(self):
@@ -235,17 +223,41 @@ class SymmetricSpiral:
             vias.append((xc - w // 2, self.y_via, xc + w // 2, self.y_via + w))
         return runs, vias
 
+    def _tap(self):
+        """The centre-tap lead from the tap point to the LC port: {layer: [boxes]} (doc/spirals.rst)."""
+        w, s = self.w, self.s
+        y_end, y_ct = self.y_marker - self.stub, self.ct_point[1]
+        if self.turns <= 2:
+            self.tap_route = "direct"
+            return {"TopMetal2": [(-w // 2, y_end, w // 2, y_ct)]}
+        # N >= 3: a crossing sits on x = 0 between the tap and the leads; Metal5 underpass. Its lower
+        # TopMetal1 landing runs under the LA and LB leads (no cut there): the kit deck wants LC on
+        # the merged TopMetal2 + TopMetal1 piece that holds LB.
+        self.tap_route = "underpass"
+        y0 = self.y_via + w + s  # s above the LA and LB TopMetal1 pads
+        if y0 + w > -self.d_out // 2:
+            raise GeometryError(f"lead = {self.lead / 1000:g} um leaves no room for the centre tap's landing "
+                                f"under the LA and LB leads (needs {(self.port_len + 2 * w + s) / 1000:g} um)")
+        low = (-w // 2, y0, w // 2, y0 + w)
+        top = (-w // 2, y_ct - w // 2, w // 2, y_ct + w // 2)
+        self.vias += [low, top]
+        self.vias1 += [low, top]
+        return {
+            "TopMetal2": [(-w // 2, y_end, w // 2, y0 + w)],
+            "TopMetal1": [(-self.x_lead - w // 2, y0, self.x_lead + w // 2, y0 + w), top],
+            "Metal5": [(-w // 2, y0, w // 2, y_ct + w // 2)],
+        }
+
     # --- drawn shapes ---
     def polygons(self):
         """{layer: [point lists]} of the spiral, its leads, the centre-tap lead and the port pads."""
         w = self.w
-        out = {"TopMetal2": [], "TopMetal1": []}
+        out = {"TopMetal2": [], "TopMetal1": [], "Metal5": []}
         for run in self.runs:
             out[run.layer].append(run.outline(w))
+        for layer, boxes in self.tap.items():
+            out[layer] += [_box(*b) for b in boxes]
         y_end = self.y_marker - self.stub
-        if self.turns == 2:
-            # centre-tap lead: straight down from the inner ring's bottom, between the LA and LB leads
-            out["TopMetal2"].append(_box(-w // 2, y_end, w // 2, -self.a[1]))
         for xc in (-self.x_lead, self.x_lead):  # TopMetal1 port pads of LA and LB
             out["TopMetal1"].append(_box(xc - w // 2, y_end, xc + w // 2, self.y_via + w))
         return out
@@ -277,15 +289,19 @@ def _box(x0, y0, x1, y1):
     return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
 
 
-def via_array(box, size=900, space=1060, enclosure=500):
-    """TopVia2 cuts filling a square landing, centred, on the 5 nm grid."""
+TOPVIA2 = dict(size=900, space=1060, enclosure=500)  # TV2.a, TV2.b, TV2.c/d
+TOPVIA1 = dict(size=420, space=420, enclosure=420)  # TV1.a, TV1.b, TV1.d (Metal5 needs 0.10, TV1.c)
+
+
+def via_array(box, size, space, enclosure):
+    """Via cuts filling a landing, centred, on the 5 nm grid (rules: TOPVIA2, TOPVIA1)."""
     x0, y0, x1, y1 = box
     pitch = size + space
     cuts = []
     nx = (x1 - x0 - 2 * enclosure + space) // pitch
     ny = (y1 - y0 - 2 * enclosure + space) // pitch
     if nx < 1 or ny < 1:
-        raise GeometryError(f"a via landing of {(x1 - x0) / 1000:g} x {(y1 - y0) / 1000:g} um holds no TopVia2")
+        raise GeometryError(f"a via landing of {(x1 - x0) / 1000:g} x {(y1 - y0) / 1000:g} um holds no {size / 1000:g} um cut")
     ox = snap((x0 + x1 - (nx * pitch - space)) / 2, GRID)
     oy = snap((y0 + y1 - (ny * pitch - space)) / 2, GRID)
     for i in range(nx):

@@ -1,4 +1,4 @@
-"""Fixtures shared by the tests: spiral_sym built from its design file into pytest's tmp_path."""
+"""Fixtures shared by the tests: symmetric spirals built into pytest's tmp_path, never into build/."""
 
 import json
 import pathlib
@@ -9,12 +9,30 @@ import pytest
 from kimcoil.layout import spiral
 
 DESIGN = pathlib.Path(__file__).resolve().parents[1] / "design" / "spiral_sym.toml"
+TURNS = [1, 2, 3, 4]
+
+
+def _load(gds, geom, name):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell(name), json.loads(geom.read_text())
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """(layout, cell, geometry record) of spiral_sym, never written into build/."""
+    """(layout, cell, geometry record) of spiral_sym."""
     gds, geom = spiral.write(DESIGN, tmp_path_factory.mktemp("build"))
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.cell("spiral_sym"), json.loads(geom.read_text())
+    return _load(gds, geom, "spiral_sym")
+
+
+@pytest.fixture(scope="session", params=TURNS, ids=[f"N{n}" for n in TURNS])
+def built_n(request, tmp_path_factory):
+    """(layout, cell, geometry record) of design/spiral_sym.toml redrawn with N = 1 to 4 turns."""
+    n = request.param
+    text = DESIGN.read_text()
+    assert "turns = 2\n" in text and 'name = "spiral_sym"\n' in text
+    out = tmp_path_factory.mktemp(f"turns{n}")
+    src = out / f"spiral_sym_n{n}.toml"
+    src.write_text(text.replace("turns = 2\n", f"turns = {n}\n").replace('name = "spiral_sym"\n', f'name = "spiral_sym_n{n}"\n'))
+    gds, geom = spiral.write(src, out)
+    return _load(gds, geom, f"spiral_sym_n{n}")

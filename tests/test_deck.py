@@ -6,6 +6,7 @@ Deck rule (deck.py docstring, the kit KLayout LVS deck's custom extractor, calc_
       - 2 (nr_r - 1) s - 2 nr_r w, floored at 0.
 """
 
+import pathlib
 import re
 
 import klayout.db as db
@@ -15,6 +16,7 @@ from kimcoil.layout import deck
 from kimcoil.layout.deck import DeckError
 from kimcoil.layout.layers import LAYERS
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def square(gap_x=0, marker=True):
@@ -85,6 +87,65 @@ def test_spiral_sym_deck_d(built):
     assert r["w"] == pytest.approx(8.0, abs=0.02)
     assert (record["deck_w"], record["deck_s"], record["deck_d"], record["deck_nr_r"]) == (
         pytest.approx(r["w"], abs=5e-4), pytest.approx(r["s"], abs=5e-4), pytest.approx(r["d"], abs=5e-4), r["nr_r"])
+
+
+# 12b. where the 3-turn centre tap can leave (the deck probe of doc/spirals.rst)
+
+@pytest.fixture(scope="module")
+def sym3(tmp_path_factory):
+    """design/spiral_sym3.toml as drawn: centre tap through the Metal5 underpass."""
+    from kimcoil.layout import spiral
+    gds, _ = spiral.write(ROOT / "design" / "spiral_sym3.toml", tmp_path_factory.mktemp("sym3"))
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def _copy(layout):
+    out = db.Layout()
+    out.assign(layout)
+    return out, out.cell("spiral_sym3")
+
+
+def _shapes(layout, cell, name):
+    return cell.shapes(layout.layer(*LAYERS[name]))
+
+
+def test_sym3_as_drawn_reads_inductor3(sym3):
+    r = deck.read(sym3.cell("spiral_sym3"), "inductor3")
+    assert r["terminals"] == ["LA", "LC", "LB"]
+    assert r["nr_r"] == 4  # three spiral pieces between the TopMetal1 crossings, and the LC lead
+    assert r["d"] == pytest.approx(200 - 2 * 3 * r["s"] - 2 * 4 * r["w"], abs=1e-3)
+
+
+def test_sym3_landing_not_under_the_leads_reads_no_device(sym3):
+    """The underpass alone: the LC lead is a core piece apart from the one that holds LB."""
+    layout, cell = _copy(sym3)
+    tm1 = _shapes(layout, cell, "TopMetal1")
+    bars = [s for s in tm1.each() if s.bbox().width() > 20000 and s.bbox().height() == 8000]
+    assert len(bars) == 1
+    box = bars[0].bbox()
+    tm1.erase(bars[0])
+    tm1.insert(db.Box(-4000, box.bottom, 4000, box.top))
+    with pytest.raises(DeckError, match="no IND marker holds an inductor3"):
+        deck.read(cell, "inductor3")
+
+
+def test_sym3_tap_at_the_far_edge_reads_d_zero(sym3):
+    """LC straight up from the inner ring's top to the marker's top edge: the core's top and bottom
+    box edges both touch ports, the sides touch those, so no edge is free and d = 0."""
+    layout, cell = _copy(sym3)
+    ind = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["IND"]))).bbox()
+    for name in ("IND.pin", "IND.text"):
+        shapes = _shapes(layout, cell, name)
+        for s in list(shapes.each()):
+            if (s.text.string if s.is_text() else "") == "LC" or (not s.is_text() and s.bbox().center().x == 0):
+                shapes.erase(s)
+    _shapes(layout, cell, "TopMetal2").insert(db.Box(-4000, 70000, 4000, ind.top))
+    _shapes(layout, cell, "IND.pin").insert(db.Box(-4000, ind.top - 2000, 4000, ind.top))
+    _shapes(layout, cell, "IND.text").insert(db.Text("LC", 0, ind.top - 1000))
+    with pytest.raises(DeckError, match=r"\bd = 0\b"):
+        deck.read(cell, "inductor3")
 
 
 # 13. garbled inputs

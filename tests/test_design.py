@@ -22,7 +22,8 @@ BAD = {
     "missing_w.toml": r"spiral\.w_um",
     "garbled_w.toml": r"spiral\.w_um",
     "broken_syntax.toml": r"broken_syntax\.toml",
-    "turns3.toml": r"spiral\.turns.*not drawn yet",
+    "turns5.toml": r"spiral\.turns = 5: the symmetric spiral is drawn with 1 to 4 turns",
+    "short_lead_tap.toml": r"\[spiral\]: lead = 18 um leaves no room for the centre tap's landing",
     "nokit.toml": r"cell\.kit",
     "off_step_s.toml": r"spiral\.s_um",
 }

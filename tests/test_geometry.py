@@ -1,9 +1,11 @@
-"""SymmetricSpiral (kimcoil.geometry), Shield (kimcoil.layout.shield) and the built spiral_sym cell.
+"""SymmetricSpiral (kimcoil.geometry), Shield (kimcoil.layout.shield) and the built cells.
 
-Issue 2's geometry tests, on SymmetricSpiral(2, 200000, 8000, 2000, 30000, 2000, 6000) (nm; the values of
-design/spiral_sym.toml) and on the cell that spiral.write builds from design/spiral_sym.toml
-into pytest's tmp_path. Kit rules (SG13G2 layout rules): TM2.a/TM2.b 2.00 um, TM1.a/TM1.b
-1.64 um, TopVia2 0.90 x 0.90 um, 5 nm grid, 0/45/90-degree edges.
+On SymmetricSpiral(N, 200000, 8000, 2000, 30000, 2000, 6000) (nm; design/spiral_sym.toml) and on
+the cells that spiral.write draws from design/spiral_sym.toml with N = 1 to 4 turns (conftest
+built_n) into pytest's tmp_path. Kit rules (SG13G2 layout rules): TM2.a/TM2.b 2.00 um,
+TM1.a/TM1.b 1.64 um, Mn.a/Mn.b 0.20/0.21 um, TopVia2 0.90 um (TV2.c/d 0.50 um enclosure),
+TopVia1 0.42 um (TV1.c 0.10 um in Metal5, TV1.d 0.42 um in TopMetal1), 5 nm grid,
+0/45/90-degree edges.
 """
 
 import math
@@ -13,7 +15,7 @@ import klayout.db as db
 import pytest
 
 from kimcoil import design
-from kimcoil.geometry import SymmetricSpiral
+from kimcoil.geometry import GeometryError, SymmetricSpiral
 from kimcoil.layout import deck, spiral
 from kimcoil.layout.layers import LAYERS
 from kimcoil.layout.shield import Shield
@@ -34,24 +36,29 @@ def region(polys):
     return r.merged()
 
 
-def layer(built, name):
+def layer(built, name, absent_ok=False):
     layout, cell, _ = built
     index = layout.find_layer(*LAYERS[name])
+    if index is None and absent_ok:
+        return db.Region()
     assert index is not None, name
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 # 1. mirror symmetry about x = 0
 
-def test_spiral_outline_is_mirror_symmetric():
-    polys = spiral_nm().polygons()
-    metal = region(polys["TopMetal2"] + polys["TopMetal1"])
-    assert not metal.is_empty()
-    assert (metal ^ metal.transformed(MIRROR)).is_empty()
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_spiral_outline_is_mirror_symmetric(n):
+    polys = spiral_nm(n).polygons()
+    for layers in (["TopMetal2", "TopMetal1"], ["Metal5"]):
+        metal = region([p for name in layers for p in polys[name]])
+        assert (metal ^ metal.transformed(MIRROR)).is_empty(), layers
+    assert region(polys["TopMetal2"] + polys["TopMetal1"]).count() >= 1
 
 
-def test_built_core_is_mirror_symmetric(built):
-    core = ((layer(built, "TopMetal2") + layer(built, "TopMetal1")) & layer(built, "IND")).merged()
+def test_built_core_is_mirror_symmetric(built_n):
+    core = ((layer(built_n, "TopMetal2") + layer(built_n, "TopMetal1")) & layer(built_n, "IND")).merged()
+    assert not core.is_empty()
     assert (core ^ core.transformed(MIRROR)).is_empty()
 
 
@@ -76,31 +83,95 @@ def split_at(segs, point):
     raise AssertionError(f"{point} is not on the path")
 
 
-def test_centre_tap_halves_the_path(built):
-    ct = built[2]["geometry"]["centre_tap"]
+def test_centre_tap_halves_the_path(built_n):
+    rec = built_n[2]["geometry"]
+    ct = rec["centre_tap"]
     point = (round(ct["x_um"] * 1000), round(ct["y_um"] * 1000))
-    la_ct, ct_lb = split_at(spiral_nm().segments(), point)
+    la_ct, ct_lb = split_at(spiral_nm(rec["N"]).segments(), point)
     assert la_ct > 100000  # the tap is not at an end
     assert la_ct == pytest.approx(ct_lb, abs=1.0)
+    # even N: the midpoint is on the inner ring's bottom (lead side); odd N: on its top
+    assert ct["side"] == ("bottom" if rec["N"] % 2 == 0 else "top")
+    assert ct["route"] == ("direct" if rec["N"] <= 2 else "underpass")
 
 
-def test_lc_port_centred_on_axis(built):
-    lc = [p for p in built[2]["geometry"]["ports"] if p["name"] == "LC"]
+def _net(built, start):
+    """Shapes of TopMetal2, TopMetal1 and Metal5 joined to the start region (on TopMetal2) through
+    TopVia2 and TopVia1 cuts: {layer: Region}."""
+    metal = {name: layer(built, name, absent_ok=name == "Metal5") for name in ("TopMetal2", "TopMetal1", "Metal5")}
+    cuts = {"TopVia2": layer(built, "TopVia2"), "TopVia1": layer(built, "TopVia1", absent_ok=True)}
+    pairs = [("TopMetal2", "TopVia2", "TopMetal1"), ("TopMetal1", "TopVia1", "Metal5")]
+    net = {name: db.Region() for name in metal}
+    net["TopMetal2"] = metal["TopMetal2"].interacting(start)
+    while True:
+        before = sum(r.count() for r in net.values())
+        for upper, via, lower in pairs:
+            net[lower] = (net[lower] + metal[lower].interacting(cuts[via].interacting(net[upper]))).merged()
+            net[upper] = (net[upper] + metal[upper].interacting(cuts[via].interacting(net[lower]))).merged()
+        if sum(r.count() for r in net.values()) == before:
+            return net
+
+
+def test_centre_tap_joins_the_path_at_the_tap_point_only(built_n):
+    """LC reaches LA and LB; with the spiral's metal cut out around the tap point it reaches neither."""
+    layout, cell, rec = built_n
+    g = rec["geometry"]
+    ports = {p["name"]: db.Region(db.Box(*[round(v * 1000) for v in p["box_um"]])) for p in g["ports"]}
+    net = _net(built_n, ports["LC"])
+    assert not net["TopMetal1"].interacting(ports["LA"]).is_empty()
+    assert not net["TopMetal1"].interacting(ports["LB"]).is_empty()
+    x, y = round(g["centre_tap"]["x_um"] * 1000), round(g["centre_tap"]["y_um"] * 1000)
+    w = round(g["w_um"] * 1000)
+    cut = db.Region(db.Box(x - w, y - w // 2 - 1000, x + w, y + w // 2 + 1000))
+    copy = db.Layout()
+    copy.assign(layout)
+    top = copy.cell(cell.name)
+    for name in ("TopMetal2", "TopMetal1"):
+        index = copy.find_layer(*LAYERS[name])
+        kept = db.Region(top.begin_shapes_rec(index)) - cut
+        top.shapes(index).clear()
+        top.shapes(index).insert(kept)
+    net = _net((copy, top, rec), ports["LC"])
+    assert net["TopMetal1"].interacting(ports["LA"]).is_empty()
+    assert net["TopMetal1"].interacting(ports["LB"]).is_empty()
+
+
+def test_lc_port_centred_on_axis(built_n):
+    lc = [p for p in built_n[2]["geometry"]["ports"] if p["name"] == "LC"]
     assert len(lc) == 1
     x0, _, x1, _ = lc[0]["box_um"]
     assert x0 < 0 < x1 and x0 + x1 == pytest.approx(0, abs=1e-6)
-    x0, _, x1, _ = [p["box"] for p in spiral_nm().ports() if p["name"] == "LC"][0]
+    x0, _, x1, _ = [p["box"] for p in spiral_nm(built_n[2]["geometry"]["N"]).ports() if p["name"] == "LC"][0]
     assert x0 + x1 == 0
 
 
-# 3. TM2 and TM1 width and space against the kit minimum (euclidean)
+# 3. width and space against the kit minimum (euclidean), via sizes and enclosures
 
-@pytest.mark.parametrize("name, rule_nm", [("TopMetal2", 2000), ("TopMetal1", 1640)])
-def test_width_and_space_at_least_kit_minimum(built, name, rule_nm):
-    metal = layer(built, name)
+@pytest.mark.parametrize("name, width_nm, space_nm", [("TopMetal2", 2000, 2000), ("TopMetal1", 1640, 1640),
+                                                      ("Metal5", 200, 210)])
+def test_width_and_space_at_least_kit_minimum(built_n, name, width_nm, space_nm):
+    metal = layer(built_n, name, absent_ok=name == "Metal5")
+    if name == "Metal5" and built_n[2]["geometry"]["N"] <= 2:
+        assert metal.is_empty()  # no underpass
+        return
     assert not metal.is_empty()
-    assert metal.width_check(rule_nm).is_empty()  # TM2.a / TM1.a
-    assert metal.space_check(rule_nm).is_empty()  # TM2.b / TM1.b
+    assert metal.width_check(width_nm).is_empty()  # TM2.a / TM1.a / Mn.a
+    assert metal.space_check(space_nm).is_empty()  # TM2.b / TM1.b / Mn.b
+
+
+@pytest.mark.parametrize("via, size, enclosures", [("TopVia2", 900, [("TopMetal2", 500), ("TopMetal1", 500)]),
+                                                   ("TopVia1", 420, [("TopMetal1", 420), ("Metal5", 100)])])
+def test_via_cuts_and_enclosure(built_n, via, size, enclosures):
+    cuts = layer(built_n, via, absent_ok=via == "TopVia1")
+    if via == "TopVia1" and built_n[2]["geometry"]["N"] <= 2:
+        assert cuts.is_empty()
+        return
+    assert not cuts.is_empty()
+    for c in cuts.each():
+        assert c.is_box() and (c.bbox().width(), c.bbox().height()) == (size, size)
+    for name, enc in enclosures:
+        assert (cuts - layer(built_n, name)).is_empty(), name
+        assert cuts.enclosed_check(layer(built_n, name), enc).is_empty(), name
 
 
 def test_deck_s_is_design_s(built):
@@ -112,7 +183,7 @@ def test_deck_s_is_design_s(built):
 
 # 4. turns and segments
 
-@pytest.mark.parametrize("n", [2, 3, 4])
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
 def test_segment_count_and_turns(n):
     g = spiral_nm(n)
     segs = g.segments()
@@ -120,22 +191,42 @@ def test_segment_count_and_turns(n):
     # top side cut by a crossing); rings 1 .. N-2: 10 each; innermost ring N-1: 9 (its side at the
     # inward bridge and the tap side are one piece each, the side at the outward crossing two);
     # N-1 crossings: 1 TopMetal2 bridge + 3 TopMetal1 pieces each.
-    # 4 + 10 + 10 (N - 2) + 9 + 4 (N - 1) = 14 N - 1
-    assert len(segs) == 4 + 10 + 10 * (n - 2) + 9 + 4 * (n - 1) == 14 * n - 1
+    # 4 + 10 + 10 (N - 2) + 9 + 4 (N - 1) = 14 N - 1; N = 1: leads 4 + the one ring 9 = 13, the same
+    assert len(segs) == 14 * n - 1
+    if n >= 2:
+        assert len(segs) == 4 + 10 + 10 * (n - 2) + 9 + 4 * (n - 1)
     x_la = segs[0]["p0"][0]
     xs = {s["p0"][0] for s in segs if s["p0"][0] == s["p1"][0] and s["p0"][0] < 0 and s["p0"][0] != x_la}
     assert len(xs) == n
 
 
-def test_built_deck_nr_r(built):
-    assert built[2]["deck_nr_r"] == 2
-    assert deck.read(built[1], "inductor3")["nr_r"] == 2
+@pytest.mark.parametrize("n", [0, 5])
+def test_turn_count_out_of_range_is_refused(n):
+    with pytest.raises(GeometryError, match=rf"1 to 4 turns, not {n}"):
+        spiral_nm(n)
 
 
-# 5. grid, angles, via size
+def test_deck_reading_of_each_turn_count(built_n):
+    """The deck's nr_r counts merged TopMetal2 pieces: N where the tap lead is TopMetal2 on the
+    path (N <= 2), N + 1 where the LC lead is a TopMetal2 piece of its own past the underpass."""
+    layout, cell, rec = built_n
+    n = rec["geometry"]["N"]
+    r = deck.read(cell, "inductor3")
+    nr_r = n if n <= 2 else n + 1
+    assert r["nr_r"] == nr_r
+    assert r["terminals"] == ["LA", "LC", "LB"]
+    assert r["s"] == pytest.approx(2.0, abs=5e-4)
+    assert r["w"] == pytest.approx(8.0, abs=0.02)
+    # only the top edge of the core's box (200 um) meets no port-touching edge
+    assert r["d"] == pytest.approx(200 - 2 * (nr_r - 1) * r["s"] - 2 * nr_r * r["w"], abs=1e-3)
+    assert (rec["deck_w"], rec["deck_s"], rec["deck_d"], rec["deck_nr_r"]) == (
+        pytest.approx(r["w"], abs=5e-4), pytest.approx(r["s"], abs=5e-4), pytest.approx(r["d"], abs=5e-4), nr_r)
 
-def test_grid_and_angles(built):
-    layout, cell, _ = built
+
+# 5. grid and angles
+
+def test_grid_and_angles(built_n):
+    layout, cell, _ = built_n
     assert layout.dbu == pytest.approx(0.001)
     n = 0
     for index in layout.layer_indexes():
@@ -153,18 +244,10 @@ def test_grid_and_angles(built):
     assert n > 100
 
 
-def test_topvia2_cuts_0p90_square(built):
-    layout, cell, _ = built
-    cuts = list(db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["TopVia2"]))).each())
-    assert cuts
-    for c in cuts:
-        assert c.is_box() and (c.bbox().width(), c.bbox().height()) == (900, 900)
-
-
 # 6. shield
 
-def test_shield_in_marker_is_one_piece_without_holes(built):
-    m1 = (layer(built, "Metal1") & layer(built, "IND")).merged()
+def test_shield_in_marker_is_one_piece_without_holes(built_n):
+    m1 = (layer(built_n, "Metal1") & layer(built_n, "IND")).merged()
     assert m1.count() == 1
     assert next(m1.each()).holes() == 0
 
@@ -191,11 +274,12 @@ def _sides_above(segs, angle):
     return out
 
 
-def test_fingers_orthogonal_to_side_above(built):
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_fingers_orthogonal_to_side_above(built, n):
     sh = built[2]["geometry"]["shield"]
     nm = lambda um: round(um * 1000)
     shield = Shield(nm(sh["apothem_um"]), nm(sh["finger_um"]), nm(sh["slot_um"]), nm(sh["spine_um"]))
-    segs = spiral_nm().segments()
+    segs = spiral_nm(n).segments()
     fingers = shield.fingers()
     # h fingers: horizontal, 0 - 22.5 deg, under the vertical right side;
     # d fingers: along (1, 1), 22.5 - 45 deg, under the side of direction (-1, 1)
@@ -215,14 +299,10 @@ def test_fingers_orthogonal_to_side_above(built):
 
 # 7. ports
 
-def test_deck_terminal_order(built):
-    assert deck.read(built[1], "inductor3")["terminals"] == ["LA", "LC", "LB"]
-
-
-def test_no_port_on_core_side_edges(built):
-    core = ((layer(built, "TopMetal2") + layer(built, "TopMetal1")) & layer(built, "IND")).merged()
+def test_no_port_on_core_side_edges(built_n):
+    core = ((layer(built_n, "TopMetal2") + layer(built_n, "TopMetal1")) & layer(built_n, "IND")).merged()
     bb = core.bbox()
-    ports = list(layer(built, "IND.pin").each())
+    ports = list(layer(built_n, "IND.pin").each())
     assert len(ports) == 3
     for p in ports:
         assert bb.left < p.bbox().left and p.bbox().right < bb.right, (p, bb)

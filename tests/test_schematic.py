@@ -1,11 +1,11 @@
-"""cells/spiral_sym.sch -> SPICE netlist (xschem batch, kit rc + cells/xschemrc).
+"""cells/CELL.sch -> SPICE netlist (xschem batch, kit rc + cells/xschemrc), for each spiral cell.
 
 Checks:
-  S1  .subckt spiral_sym LA LC LB VSS          (pin order of cells/spiral_sym.sym)
+  S1  .subckt CELL LA LC LB VSS                (pin order of cells/CELL.sym)
   S2  X... LA LC LB VSS inductor3 ...           (kit inductor3 pin order LA LC LB B)
   S3  no m= on the device line                  (design review R2)
   S4  w, s, d, nr_r > 0
-  S5  w, s, d within 0.1 % of build/geom/spiral_sym.json; nr_r exact
+  S5  w, s, d within 0.1 % of build/geom/CELL.json; nr_r exact
 """
 
 import json
@@ -17,7 +17,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-GEOM = ROOT / "build" / "geom" / "spiral_sym.json"
+CELLS = ["spiral_sym", "spiral_sym3"]
 
 _SUFFIX = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|k|m|u|n|p|f)?$", re.I)
@@ -42,20 +42,25 @@ def test_spice_value_suffixes():
         assert spice_value(s) == pytest.approx(v)
 
 
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
+def netlist(cell, tmp_path_factory):
     out = tmp_path_factory.mktemp("cells")
     home = tmp_path_factory.mktemp("home")
     (home / ".xschem").mkdir()
     cmd = [
         "xschem", "--rcfile", "cells/xschemrc", "--tcl", "set undo_type memory",
-        "-n", "-s", "-q", "-x", "-o", str(out), "-N", "spiral_sym.spice",
-        "cells/spiral_sym.sch",
+        "-n", "-s", "-q", "-x", "-o", str(out), "-N", f"{cell}.spice",
+        f"cells/{cell}.sch",
     ]
     run = subprocess.run(cmd, cwd=ROOT, env={**os.environ, "HOME": str(home)},
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, f"xschem exit {run.returncode}\n{run.stdout}\n{run.stderr}"
-    spice = out / "spiral_sym.spice"
+    spice = out / f"{cell}.spice"
     assert spice.is_file(), f"xschem wrote no netlist\n{run.stdout}\n{run.stderr}"
     return spice.read_text()
 
@@ -70,9 +75,9 @@ def device(netlist):
     return {"name": tok[0], "nodes": nodes[:-1], "model": nodes[-1], "params": params}
 
 
-def test_subckt_pins_in_symbol_order(netlist):
+def test_subckt_pins_in_symbol_order(cell, netlist):
     subckt = [l.split() for l in netlist.splitlines() if l.lower().startswith(".subckt")]
-    assert subckt == [[".subckt", "spiral_sym", "LA", "LC", "LB", "VSS"]], netlist
+    assert subckt == [[".subckt", cell, "LA", "LC", "LB", "VSS"]], netlist
     assert any(l.strip().lower() == ".ends" for l in netlist.splitlines()), netlist
 
 
@@ -92,10 +97,11 @@ def test_device_geometry_positive(device):
         assert spice_value(p[key]) > 0, f"{key}={p[key]}"
 
 
-def test_schematic_matches_deck_values(device):
-    if not GEOM.is_file():
-        pytest.fail(f"{GEOM.relative_to(ROOT)} missing: run `make` first to build it")
-    geom = json.loads(GEOM.read_text())
+def test_schematic_matches_deck_values(cell, device):
+    geom_path = ROOT / "build" / "geom" / f"{cell}.json"
+    if not geom_path.is_file():
+        pytest.fail(f"{geom_path.relative_to(ROOT)} missing: run `make` first to build it")
+    geom = json.loads(geom_path.read_text())
     p = device["params"]
     for key in ("w", "s", "d"):
         sch_um = spice_value(p[key]) * 1e6

@@ -1,19 +1,4 @@
-"""The kit LVS deck's reading of a drawn inductor: w, s, d, nr_r and the terminal order.
-
-The kit's KLayout LVS deck (custom extractor, calc_ind_params) does not measure the geometry's
-w, s, d and N but its own quantities (design review R3); the schematic must carry those. This
-module reads a layout the way that deck does, on the same KLayout region operations:
-  core   = (TopMetal2 + TopMetal1) inside IND, merged
-  ports  = IND pin boxes on the core that touch the IND edge; LA, LB on TopMetal1 and LC on
-           TopMetal2 for inductor3; terminals ordered by the x of each port's first point
-  nr_r   = count of merged TopMetal2 pieces of the core
-  w, s   = least width and least space of that TopMetal2 (projection metrics)
-  d      = length of the core's bounding-box edges that meet no port-touching edge,
-           less 2 (nr_r - 1) s + 2 nr_r w, floored at 0
-A drawing from which the deck extracts no device (a port count other than the device's, no
-marker with the device's text) is a DeckError, and so is a reading that signoff refuses (a
-size not above zero).
-"""
+"""The kit LVS deck's reading of a drawn inductor: w, s, d, nr_r and the terminal order (doc/spirals.rst)."""
 
 import klayout.db as db
 

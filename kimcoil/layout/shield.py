@@ -1,17 +1,4 @@
-"""Patterned ground shield on Metal1 under an octagonal spiral (architecture sec. 5).
-
-Each of the octagon's eight wedges holds fingers orthogonal to the side above it (horizontal
-under the left and right sides, vertical under the top and bottom, at 45 degrees under the
-diagonals), so the image current, which runs along the spiral, meets a slot at every finger.
-Each half-wedge is one comb: its fingers are joined at their inner ends by short connectors
-(the spine, a staircase along the wedge's border) and its innermost finger lands on a small
-hub at the centre. So the shield is a tree: no path of shield metal closes around the centre,
-and the spines stop at the outline with no ring joining them. One strap leaves the outermost
-finger of one comb to the substrate tap: the shield's single tie to ground.
-
-Only 0/45/90-degree edges; 45-degree shapes are rectangles in (u, v) = (x - y, x + y), whose
-corners, on a 10 nm step in u and v, land on the 5 nm grid.
-"""
+"""Patterned ground shield on Metal1 under an octagonal spiral (doc/spirals.rst)."""
 
 import dataclasses
 import math
@@ -33,6 +20,7 @@ def _box(x0, y0, x1, y1):
 
 
 def _uv_box(u0, v0, u1, v1):
+    # a 45-degree rectangle in (u, v) = (x - y, x + y); u, v on 10 nm put its corners on the 5 nm grid
     return [((u + v) // 2, (v - u) // 2) for u, v in ((u0, v0), (u1, v0), (u1, v1), (u0, v1))]
 
 

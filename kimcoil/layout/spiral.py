@@ -1,18 +1,6 @@
-"""The symmetric centre-tapped spiral cell: TopMetal2 spiral, TopMetal1 crossing, Metal1 shield.
+"""Symmetric centre-tapped spiral cell: TopMetal2 spiral, TopMetal1 crossings, Metal1 shield.
 
-    python -m kimcoil.layout.spiral design/spiral_sym.toml build
-
-writes build/gds/CELL.gds and build/geom/CELL.json (geometry record, and apart from it the kit
-deck's reading deck_w, deck_s, deck_d, deck_nr_r that the schematic carries; design review R3).
-Both are written to temporary names and renamed only once everything is built and read back,
-so a bad design file leaves no half-written file.
-
-Kit recognition (architecture sec. 5): IND marker 27/0 over spiral and shield, port boxes on
-27/2 at the marker's bottom edge with LA, LC, LB texts on 27/25, the text `inductor3` on
-TEXT 63/0, PWell block 46/21 under the marker, no-fill layers over it. LA and LB reach the
-marker edge on TopMetal1, LC on TopMetal2, drawn left to right LA, LC, LB; no port touches a
-side edge of the core's bounding box. Substrate taps outside the marker tie the substrate
-under it (the deck's fourth terminal) to the shield's ground, the pin VSS.
+    python -m kimcoil.layout.spiral design/CELL.toml build    (doc/spirals.rst)
 """
 
 import json
@@ -23,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import KimcoilError, design
-from ..geometry import SymmetricSpiral, to_nm, via_array, snap
+from ..geometry import MAX_TURNS, TOPVIA1, TOPVIA2, GeometryError, SymmetricSpiral, snap, to_nm, via_array
 from . import deck
 from .layers import LAYERS, NOFILL
 from .shield import Shield
@@ -45,13 +33,16 @@ def build(path):
     w, s, d_out, lead, stub = (nm["spiral"][k] for k in ("w_um", "s_um", "d_out_um", "lead_um", "stub_um"))
     finger, slot, spine, margin = (nm["shield"][k] for k in ("finger_um", "slot_um", "spine_um", "margin_um"))
     tap_w, tap_gap, strap = (nm["tap"][k] for k in ("width_um", "gap_um", "strap_um"))
-    if sp["turns"] != 2:
-        raise design.DesignError(f"{path}: field spiral.turns = {sp['turns']}: the centre tap leaves between "
-                                 "the leads on TopMetal2 only with 2 turns; other counts are not drawn yet")
+    if not 1 <= sp["turns"] <= MAX_TURNS:
+        raise design.DesignError(f"{path}: field spiral.turns = {sp['turns']}: the symmetric spiral is drawn "
+                                 f"with 1 to {MAX_TURNS} turns")
     if lead < margin + MARKER_CLEAR + 2 * w:
         raise design.DesignError(f"{path}: field spiral.lead_um must reach past the shield "
                                  f"(at least shield.margin_um + {(MARKER_CLEAR + 2 * w) / 1000:g} um)")
-    g = SymmetricSpiral(sp["turns"], d_out, w, s, lead, port_len=2000, stub=stub)
+    try:
+        g = SymmetricSpiral(sp["turns"], d_out, w, s, lead, port_len=2000, stub=stub)
+    except GeometryError as err:
+        raise design.DesignError(f"{path}: [spiral]: {err}") from None
     shield = Shield(d_out // 2 + margin, finger, slot, spine)
     A = shield.apothem
 
@@ -71,9 +62,10 @@ def build(path):
     for layer, polys in g.polygons().items():
         for poly in polys:
             put(layer, poly)
-    for landing in g.vias:
-        for cut in via_array(landing):
-            put("TopVia2", cut)
+    for layer, landings, rule in (("TopVia2", g.vias, TOPVIA2), ("TopVia1", g.vias1, TOPVIA1)):
+        for landing in landings:
+            for cut in via_array(landing, **rule):
+                put(layer, cut)
     # marker, recognition, no-fill
     mk = (-A - MARKER_CLEAR, g.y_marker, A + MARKER_CLEAR, A + MARKER_CLEAR)
     for layer in ["IND", "PWell.block"] + NOFILL:
@@ -122,7 +114,8 @@ def build(path):
                           "x1": x["p1"][0] * um, "y1": x["p1"][1] * um, "w_um": x["width"] * um}
                          for x in segs],
             "segments_note": "centre lines from LA to LB, each drawn in the sense of the current from LA to LB",
-            "centre_tap": {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um},
+            "centre_tap": {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um, "side": g.ct_side,
+                           "route": g.tap_route},
             "shield": {
                 "layer": "Metal1",
                 "apothem_um": A * um,

@@ -1,11 +1,11 @@
-# kimcoil test input: spiral.turns = 3; only 2 turns are drawn
+# kimcoil test input: spiral.turns = 5; the symmetric spiral is drawn with 1 to 4 turns
 [cell]
 name = "spiral_sym"
 kit = "ihp-sg13g2"
 
 [spiral]
 shape = "symmetric"
-turns = 3
+turns = 5
 d_out_um = 200.0   # outer edge to outer edge across flats
 w_um = 8.0         # TopMetal2 width (TM2.a: 2.00 um min)
 s_um = 2.0         # turn spacing (TM2.b: 2.00 um min)

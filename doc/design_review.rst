@@ -1,0 +1,188 @@
+Design-review findings and what covers each
+============================================
+
+Two reviews of the plan (architecture and the locked limits in signoff/\*.limits.toml):
+the design review, findings R1 to R14, and a second review, cases 1 to 4, read from the plan
+and the specification with nothing simulated. Each row names the test or run that covers it
+today, or the part not built yet and the signoff/pending row that holds it open. Figures in
+the "failing case" column are the reviews' hand estimates, or the probe of architecture
+sec. 5 where a probe is named; none is a run of this repository.
+
+Cells: spiral_sym (2 turns) and spiral_sym3 (3 turns, centre tap through a Metal5 underpass)
+pass signoff's drc and lvs (run below); signoff/pending holds both open in pex
+(``spirals:pex:spiral_sym``, ``spirals:pex:spiral_sym3``).
+
+| Severity: **high**, a row passes that should fail, or a cell can't be signed off; **medium**, a figure is off but the verdict holds;
+| **low**, a trap for later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - Own extraction as a per-cell ``CELL_pi`` subcircuit fails "must match the schematic" and
+       holds under half of Magic's capacitance; one include definition gives the oct bench the
+       square's elements.
+     - high: pex of every spiral cell fails, or a bench reads another cell's elements.
+     - Kit device line kept; series branch (Ls, Rs) in one ``.subckt inductor`` /
+       ``inductor3`` picking elements by (w, s, d, nr_r), unknown tuple an error; Cs, Cox,
+       Csub, Rsub as plain C and R lines (architecture sec. 8).
+     - Not built yet: the pi netlister and the own extraction (``brief:r1:netlister``,
+       ``spirals:pex:spiral_sym``, ``spirals:pex:spiral_sym3``).
+   * - R2
+     - A subcircuit written LA LB LC puts OUTN on the centre tap: the tank sees Ls/2, f rises
+       about 1.41x, and LVS can't see it.
+     - high: the tank rows read Ls/2 while LVS passes.
+     - Pins in the kit symbol's order, inductor3 LA LC LB B, no ``m=`` (architecture sec. 8).
+     - ``tests/test_schematic.py``: ``test_device_is_inductor3_la_lc_lb_vss``,
+       ``test_device_has_no_m``; ``tests/test_geometry.py``: ``test_deck_reading_of_each_turn_count`` (the deck orders
+       the terminals LA, LC, LB for N = 1 to 4).
+       The .ac check of Ls between LA and LB is not built yet (own extraction,
+       ``spirals:pex:spiral_sym``).
+   * - R3
+     - The deck's w, s, d, nr_r are not the geometry's (probe: an open square read d 55, the
+       inside, and s 5, the lead gap); design values fail LVS; a port on a side edge reads
+       d = 0 and is refused.
+     - high: no spiral cell passes LVS.
+     - Two records in build/geom/CELL.json: geometry for the model, ``deck_w``, ``deck_s``,
+       ``deck_d``, ``deck_nr_r`` by the deck's definitions for the schematic; ports LA, LC, LB
+       left to right, none on a side edge (architecture sec. 3, 5).
+     - ``tests/test_deck.py``: ``test_square_reads_hand_values``,
+       ``test_port_on_left_edge_reads_d_zero_and_is_refused``, ``test_spiral_sym_deck_d``;
+       ``tests/test_schematic.py``: ``test_schematic_matches_deck_values``;
+       ``tests/test_geometry.py``: ``test_no_port_on_core_side_edges``,
+       ``test_deck_reading_of_each_turn_count`` (N = 1 to 4); ``tests/test_deck.py``:
+       ``test_sym3_*`` (3-turn centre tap: far edge d = 0, landing not under the leads no
+       device); signoff lvs of spiral_sym and spiral_sym3 (make check). Square and octagonal cells not built yet
+       (``brief:r1:spiral-square``, ``brief:r1:spiral-octagonal``).
+   * - R4
+     - Rs has no temperature term: at ss 85 C TopMetal2's rho is +20 %, Rs at 2.4 GHz +14 %;
+       a swing shown as 0.88 V p-p is about 0.78 V.
+     - high: row 3 (swing >= 0.8 V) passes where it fails.
+     - rho(T) and delta(T) through ``temper`` (architecture sec. 6).
+     - Not built yet: the pi netlister, with Rs at 85 C by hand against its .ac
+       (``brief:r1:netlister``).
+   * - R5
+     - Rs as a ``hertz`` expression is a noiseless behavioural resistor: .noise drops the
+       spiral's loss, the phase-noise sizing about 3 dB optimistic.
+     - medium: only the stretch row s1 (phase noise) reads it.
+     - ``noisy=1`` on Rs (architecture sec. 6, 9).
+     - Not built yet: the pi netlister, with its .noise against 4kT Re(Z) at 2.4 GHz
+       (``brief:r1:netlister``, ``brief:r3:pn-sizing``).
+   * - R6
+     - A shield-loop check on the whole shield net fails clean cells (the ptap ring is an
+       annulus, a multi-cut tap gives parallel edges), so the shield_loop and
+       guard_ring_removed faults are void.
+     - high: clean cells fail the check and the planted faults prove nothing.
+     - Shield shapes inside the IND marker only, via clusters as one edge, fail only on a loop
+       around the spiral's centre; each ring from its own shapes (architecture sec. 7).
+     - The shield-loop check is not built yet (``brief:r2:shield-loop-check``,
+       ``brief:r2:guard-ring-check``). Today the shield of the symmetric spiral, N = 1
+       to 4, is held to one Metal1 piece with no hole: ``tests/test_geometry.py``:
+       ``test_shield_in_marker_is_one_piece_without_holes``.
+   * - R7
+     - A run length by count lets a dead core print t90 = 87 ns and pass; the kick size sets
+       t90; a kick above 0.8 V passes at t = 0.
+     - high: row 4 (startup) passes a dead core.
+     - 100 uV kick stated in the row; at least 2.5x the bound simulated; steady amplitude from
+       the last 10 periods; unsettled or under 0.8 V prints 1e4 ns (architecture sec. 2, 9).
+     - Not built yet: the startup post script and its dead, slow and large-kick tests
+       (``vco:*``).
+   * - R8
+     - A shorted unit in the top bit stays monotonic (C(7) = 7 < C(8) = 16 LSB), so
+       vco spec:monotonic misses the planted fault.
+     - high: the fault passes where it must fail.
+     - Short a bit-2 unit (C(7) = 11 > C(8) = 8 LSB), the patch says why; a primitives
+       spec:bank_dnl entry added (architecture sec. 11).
+     - Not built yet: the three [[fault]] entries (``brief:fault:bank-unit-short``).
+   * - R9
+     - Band sized at tt: f_max(ss) about 2.47 GHz, f_min(ff) about 2.39 GHz; SRF bound taken
+       from 2.55 GHz where ff reaches about 2.75 GHz.
+     - high: row 1 fails at both extremes; a low SRF bound passes.
+     - tt design band about 2.19 to 2.67 GHz, C ratio about 1.5; SRF rows 5.5 GHz
+       (architecture sec. 9).
+     - 5.5 GHz locked in signoff/spirals.limits.toml. Not built yet: bench sym, sq, oct
+       (``spirals:spec:sym_srf``, ``spirals:spec:sq_srf``, ``spirals:spec:oct_srf``); bank C
+       ratio and tune at all corners (``primitives:*``, ``vco:*``).
+   * - R10
+     - 16 codes x 30 s a run, 23 runs, a 20-sample fault replay and pn at three corners: about
+       370 to 460 core-min, over 3 h on 2 cores.
+     - high: the vco run overruns CI's 120 min stop.
+     - One transient a tune run, codes stepped by PWL; budgets in core-min, 120 in all, timed
+       on the first extracted core (architecture sec. 9, 12).
+     - Not built yet: a timed tune run on the first extracted core (``vco:*``).
+   * - R11
+     - Phase noise of -110 dBc/Hz is 27 fs of period jitter, about the integrator's crossing
+       error; a 1 us record takes about 30 min a corner, signoff's run limit.
+     - high: the pn run meets signoff's run limit, its figure is integrator error.
+     - Noise scaled by a stated +20 dB, jitter over about 500 periods, 1/f^2 region only,
+       linearity at a second scale (architecture sec. 9).
+     - Not built yet: pn bench at tt at two scales (``brief:r3:pn-sizing``, ``vco:*``).
+   * - R12
+     - The ITF puts each conductor at the bottom of the dielectric above it: TopMetal1 to
+       TopMetal2 is 2.8 um; read as 4.8 um, Cs is 1.7x low.
+     - medium: Cs, the crossings' overlap only, is a small part of the spiral's C; the SRF
+       reads slightly high.
+     - kimcoil.stack follows the ITF rule (architecture sec. 6).
+     - ``tests/test_stack.py``: ``test_tm1_tm2_gap_is_2p8_um``,
+       ``test_tm2_z_bottom_is_sum_of_dielectrics_below``, ``test_tm2_cap_per_area_to_substrate``
+       (3.18 aF/um^2 against the hand sum of t/er), ``test_tm1_tm2_cap_per_area``.
+   * - R13
+     - Thesis eq. 3-28 to 3-31 are normalised to Z0, eq. 3-18 and 3-19 carry a sign error;
+       over a shield Csub moves Y11 + Y12 by about 1e-4, below a 7-digit print.
+     - low: a trap for the extraction code; the 2 % proof shows it, no row reads it.
+     - Errata listed (architecture sec. 6); ngspice results read at full precision.
+     - Not built yet: the scikit-rf cross-check and the 2 % extraction on a shielded spiral
+       (``brief:r1:skrf-crosscheck``, ``brief:r1:extraction``).
+   * - R14
+     - Pushing as a secant from 1.1 to 1.3 V hides a headroom knee: 150 MHz/V below 1.15 V
+       and 10 above reads 45.
+     - high: row 6 (pushing <= 60 MHz/V) passes where it fails.
+     - Largest slope over 50 mV steps (architecture sec. 2, 9).
+     - Not built yet: the push post script and its knee test (``vco:spec:pushing``).
+   * - case 1
+     - The push bench inherits the tune bench's 2 MHz error: two readings 2 MHz off in
+       opposite senses move a 50 mV slope by 80 MHz/V, so a 100 MHz/V knee can read 20.
+     - high: row 6 passes where it fails.
+     - Each push frequency read to 0.15 MHz or better, settled until successive windows agree,
+       tested on a known slope; budget re-timed.
+     - Not built yet (``vco:spec:pushing``).
+   * - case 2
+     - The symmetric spiral's turn-to-turn sidewall capacitance is in neither Cs (crossings
+       only) nor Magic's part (spiral metal removed): f reads high.
+     - high: with case 3, f_max at ss reads about 35 to 40 MHz high, beyond the 30 MHz margin.
+     - Cs adds each adjacent pair's sidewall and fringe capacitance, weighted by the square of
+       its voltage difference under differential drive. Hand estimate, not a simulation:
+       spiral_sym (2 turns) about 8 fF across LA-LB before fringe, about 3.5 MHz.
+     - Not built yet: the pi netlister (``brief:r1:netlister``) and the extracted core
+       (``vco:spec:f_max``).
+   * - case 3
+     - The wiring from the spiral to the pair and bank is an ideal short in the extracted
+       core: about 0.11 nH on 3.9 nH moves f by 1.4 %.
+     - high: f_max at ss reads high by more than the 30 MHz margin.
+     - vco_core's inductor definition carries the drawn tank wiring in the segment sum and the
+       series R.
+     - Not built yet (``vco:spec:f_max``).
+   * - case 4
+     - Pushing is bounded at the worst code but measured at codes 0 and 15 only.
+     - high: a mid code's knee passes row 6.
+     - At each corner all 16 codes over the five supplies, the largest slope reported; budget
+       re-timed.
+     - Not built yet (``vco:spec:pushing``).
+
+Runs cited
+----------
+
+- ``signoff run signoff/spirals.toml`` (make check), 2026-12-25: spiral_sym and spiral_sym3
+  drc PASS (no violation), lvs PASS (1 device and 4 ports match each, inductor3 read by the
+  kit's KLayout deck), pex open (Magic can't extract the inductor3), spec open (no bench yet);
+  verdict SIGNOFF OPEN.
+- ``make`` (``python -m kimcoil.layout.spiral design/CELL.toml build``), 2026-12-25: deck
+  reading of spiral_sym w 7.99 um, s 2.0 um, d 164.04 um, nr_r 2; of spiral_sym3 w 7.99 um,
+  s 2.0 um, d 124.08 um, nr_r 4 (w is 7.99 on the 45-degree sides, rounded to the 5 nm grid;
+  doc/spirals.rst, section 4).

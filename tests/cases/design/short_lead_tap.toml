@@ -1,0 +1,24 @@
+# kimcoil test input: 3 turns, lead_um = 18 (shield margin 0.5 um): too short for the centre tap's landing under the LA and LB leads, which needs 20 um
+[cell]
+name = "spiral_sym3"
+kit = "ihp-sg13g2"
+
+[spiral]
+shape = "symmetric"
+turns = 3
+d_out_um = 200.0   # outer edge to outer edge across flats
+w_um = 8.0         # TopMetal2 width (TM2.a: 2.00 um min)
+s_um = 2.0         # turn spacing (TM2.b: 2.00 um min)
+lead_um = 18.0     # outer ring's outer edge to the IND marker's bottom edge
+stub_um = 6.0      # leads beyond the marker edge, carrying the cell's pins
+
+[shield]
+finger_um = 1.5    # Metal1 finger width
+slot_um = 0.5      # slot between fingers (M1.b: 0.18 um min)
+spine_um = 1.5     # connector width of each comb's spine
+margin_um = 0.5    # shield outline beyond the spiral's outer edge
+
+[tap]
+width_um = 1.0     # ptap strip height, above the marker
+gap_um = 2.0       # marker edge to the tap
+strap_um = 1.5     # least width of the shield's strap to the tap

@@ -28,6 +28,7 @@ is kimcoil's own, from the kit's stack.
 | cell | what | design file | state |
 |---|---|---|---|
 | spiral_sym | symmetric centre-tapped octagonal spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal2 with TopMetal1 crossing, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | drc and lvs PASS in `signoff run signoff/spirals.toml` (make check, 2026-12-25); pex and the bench open (signoff/pending) |
+| spiral_sym3 | symmetric centre-tapped octagonal spiral, 3 turns, d_out 200 um, w 8 um, s 2 um, TopMetal2 with TopMetal1 crossings, centre tap through a Metal5 underpass, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym3.toml | drc and lvs PASS in `signoff run signoff/spirals.toml` (make check, 2026-12-25); pex and the bench open (signoff/pending) |
 
 ## Layout
 
@@ -36,4 +37,6 @@ is kimcoil's own, from the kit's stack.
     cells/       xschem schematics and symbols
     signoff/     configurations, locked limits, pending
     tests/       pytest; tests/cases/ own inputs
-    docs/        review table of the design-review findings
+    doc/         design_review.rst: the design-review findings table; spirals.rst: the spiral user guide (design file, drawing, centre tap, what the kit deck reads)
+
+Documents in doc/ are reStructuredText.
