@@ -127,8 +127,8 @@ signoff runs it) on 2026-12-25:
    * - Metal5 underpass, landing under the LA and LB leads (as drawn)
      - inductor3 LA LC LB, w = 7.99 um, s = 2 um, d = 124.08 um, nr_r = 4
 
-``kimcoil.layout.deck`` reads the same three the same way (``tests/test_deck.py``,
-``test_sym3_*``).
+``kimcoil.layout.deck`` comes to the same three verdicts (``tests/test_deck.py``,
+``test_sym3_*``: d = 0 refused, no device, and the as-drawn reading).
 
 4. What the kit's LVS deck reads
 --------------------------------
