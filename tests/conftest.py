@@ -8,7 +8,8 @@ import pytest
 
 from kimcoil.layout import spiral
 
-DESIGN = pathlib.Path(__file__).resolve().parents[1] / "design" / "spiral_sym.toml"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "spiral_sym.toml"
 TURNS = [1, 2, 3, 4]
 
 
@@ -23,6 +24,13 @@ def built(tmp_path_factory):
     """(layout, cell, geometry record) of spiral_sym."""
     gds, geom = spiral.write(DESIGN, tmp_path_factory.mktemp("build"))
     return _load(gds, geom, "spiral_sym")
+
+
+@pytest.fixture(scope="session")
+def built3(tmp_path_factory):
+    """(layout, cell, geometry record) of spiral_sym3, centre tap through the Metal5 underpass."""
+    gds, geom = spiral.write(ROOT / "design" / "spiral_sym3.toml", tmp_path_factory.mktemp("sym3"))
+    return _load(gds, geom, "spiral_sym3")
 
 
 @pytest.fixture(scope="session", params=TURNS, ids=[f"N{n}" for n in TURNS])

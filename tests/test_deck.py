@@ -1,12 +1,11 @@
 """kimcoil.layout.deck.read: the kit LVS deck's w, s, d, nr_r on hand-worked drawings.
 
 Hand-worked cases of the kit deck's inductor reading. Drawings in klayout.db, dbu 0.001 um, layers of kimcoil/layout/layers.py.
-Deck rule (deck.py docstring, the kit KLayout LVS deck's custom extractor, calc_ind_params):
+Deck rule (doc/spirals.rst, section 4; the kit KLayout LVS deck's custom extractor, calc_ind_params):
   d = length of the core's bounding-box edges meeting no port-touching edge
       - 2 (nr_r - 1) s - 2 nr_r w, floored at 0.
 """
 
-import pathlib
 import re
 
 import klayout.db as db
@@ -16,7 +15,6 @@ from kimcoil.layout import deck
 from kimcoil.layout.deck import DeckError
 from kimcoil.layout.layers import LAYERS
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def square(gap_x=0, marker=True):
@@ -91,16 +89,6 @@ def test_spiral_sym_deck_d(built):
 
 # 12b. where the 3-turn centre tap can leave (the deck probe of doc/spirals.rst)
 
-@pytest.fixture(scope="module")
-def sym3(tmp_path_factory):
-    """design/spiral_sym3.toml as drawn: centre tap through the Metal5 underpass."""
-    from kimcoil.layout import spiral
-    gds, _ = spiral.write(ROOT / "design" / "spiral_sym3.toml", tmp_path_factory.mktemp("sym3"))
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
-
-
 def _copy(layout):
     out = db.Layout()
     out.assign(layout)
@@ -111,16 +99,16 @@ def _shapes(layout, cell, name):
     return cell.shapes(layout.layer(*LAYERS[name]))
 
 
-def test_sym3_as_drawn_reads_inductor3(sym3):
-    r = deck.read(sym3.cell("spiral_sym3"), "inductor3")
+def test_sym3_as_drawn_reads_inductor3(built3):
+    r = deck.read(built3[1], "inductor3")
     assert r["terminals"] == ["LA", "LC", "LB"]
     assert r["nr_r"] == 4  # three spiral pieces between the TopMetal1 crossings, and the LC lead
     assert r["d"] == pytest.approx(200 - 2 * 3 * r["s"] - 2 * 4 * r["w"], abs=1e-3)
 
 
-def test_sym3_landing_not_under_the_leads_reads_no_device(sym3):
+def test_sym3_landing_not_under_the_leads_reads_no_device(built3):
     """The underpass alone: the LC lead is a core piece apart from the one that holds LB."""
-    layout, cell = _copy(sym3)
+    layout, cell = _copy(built3[0])
     tm1 = _shapes(layout, cell, "TopMetal1")
     bars = [s for s in tm1.each() if s.bbox().width() > 20000 and s.bbox().height() == 8000]
     assert len(bars) == 1
@@ -131,10 +119,10 @@ def test_sym3_landing_not_under_the_leads_reads_no_device(sym3):
         deck.read(cell, "inductor3")
 
 
-def test_sym3_tap_at_the_far_edge_reads_d_zero(sym3):
+def test_sym3_tap_at_the_far_edge_reads_d_zero(built3):
     """LC straight up from the inner ring's top to the marker's top edge: the core's top and bottom
     box edges both touch ports, the sides touch those, so no edge is free and d = 0."""
-    layout, cell = _copy(sym3)
+    layout, cell = _copy(built3[0])
     ind = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["IND"]))).bbox()
     for name in ("IND.pin", "IND.text"):
         shapes = _shapes(layout, cell, name)

@@ -50,10 +50,10 @@ def layer(built, name, absent_ok=False):
 @pytest.mark.parametrize("n", [1, 2, 3, 4])
 def test_spiral_outline_is_mirror_symmetric(n):
     polys = spiral_nm(n).polygons()
+    assert not region(polys["TopMetal2"] + polys["TopMetal1"]).is_empty()
     for layers in (["TopMetal2", "TopMetal1"], ["Metal5"]):
         metal = region([p for name in layers for p in polys[name]])
         assert (metal ^ metal.transformed(MIRROR)).is_empty(), layers
-    assert region(polys["TopMetal2"] + polys["TopMetal1"]).count() >= 1
 
 
 def test_built_core_is_mirror_symmetric(built_n):
