@@ -63,6 +63,12 @@ doc/reports/model.rst: design/spiral_sym.toml $(SRC) $(TMPL) $(VENV)/.done
 docs: doc/reports/optimiser.rst
 doc/reports/optimiser.rst: design/spiral_sym.toml doc/reports/optimiser/tank_probe.spice doc/reports/optimiser/bench.json $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.docs.optimiser $@
+# silicon report (kimcoil.docs.silicon: the pi against the vendor's measured L3 2n0, architecture sec. 6a;
+# tests/test_silicon.py holds it current); plots in doc/reports/silicon/
+SILICON_FIX := $(addprefix tests/fixtures/ihp-inductor-l3-2n0/,two-port-die-x2y7.s2p two-port-die-x5y8.s2p differential-die-x2y7.s1p differential-die-x5y8.s1p)
+docs: doc/reports/silicon.rst
+doc/reports/silicon.rst: $(SILICON_FIX) tests/cases/silicon/l3_2n0.toml tests/cases/silicon/l3_2n0_vendor.json $(SRC) $(VENV)/.done
+	$(PY) -m kimcoil.docs.silicon $@
 
 test: all
 	$(VENV)/bin/pytest -q

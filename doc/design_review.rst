@@ -79,22 +79,28 @@ on kimcoil's own extraction (R1) and spec (run below).
      - Rs has no temperature term: at ss 85 C TopMetal2's rho is +20 %, Rs at 2.4 GHz +14 %;
        a swing shown as 0.88 V p-p is about 0.78 V.
      - high: row 3 (swing >= 0.8 V) passes where it fails.
-     - rho(T) and delta(T) through ``temper`` (architecture sec. 6).
-     - ``tests/test_extract.py``: ``test_rs_at_85c_by_hand`` (.ac of the netlisted Rs at 85 C,
-       2.4 GHz, against eq. 2-12 by hand, within 1e-6; 85 C over 27 C is +14 %);
-       ``tests/test_model.py``: ``test_rs_at_85c_by_hand``,
-       ``test_rs_larger_when_hotter_both_orders``. Model report: spiral_sym (the tank) Q at 2.4 GHz
-       11.07 at 27 C, 9.69 at 85 C (doc/reports/model.rst).
+     - kimcoil's Rs form: every resistor of the ladders carries its layer's TC1 from the SG13G2
+       Process Specification (sec. 2.13: TopMetal2 3.8e-3/K, TopMetal1 3.7e-3/K), and at ss and
+       ff the sheet and via resistance at the specification's extremes (sec. 2.13, 2.14); the
+       series library reads the res corner from the kit's cornerRES section. Eq. 2-12, kept for
+       comparison, carries rho(T) through ``temper``.
+     - ``tests/test_model_rs.py``: ``test_corner_sheet_resistance_and_tc1_at_dc`` (DC R at ss
+       85 C and ff -40 C by hand), ``test_pi_subckt_ac_is_the_closed_form`` (.ac at each corner's
+       temperature against the closed form, 1e-8), ``test_series_library_follows_the_kits_res_corner``,
+       ``test_series_library_stops_without_a_known_res_corner``; ``tests/test_extract.py``:
+       ``test_rs_at_85c_by_hand`` (eq. 2-12). Model report: spiral_sym Q at 2.4 GHz 14.27 at
+       tt, 9.75 at ss (doc/reports/model.rst).
    * - R5
      - Rs as a ``hertz`` expression is a noiseless behavioural resistor: .noise drops the
        spiral's loss, the phase-noise sizing about 3 dB optimistic.
      - medium: only the stretch row s1 (phase noise) reads it.
-     - ``noisy=1`` on Rs (architecture sec. 6, 9).
-     - ``tests/test_extract.py``: ``test_noise_is_4kt_re_z`` (.noise of the pi at 2.4 GHz
-       against 4kT Re(Z), within 1e-6; the same pi without ``noisy=1`` reads 19.6 %). Found by
-       ``test_noise_lags_one_analysis_point``: ngspice's .noise takes the behavioural R at the
-       previous analysis point's ``hertz``; kimcoil.extract runs an .ac at the same frequency
-       first; the pn bench must too (``brief:r3:pn-sizing``).
+     - kimcoil's form is a ladder of plain R and L elements, noisy as resistors are; eq. 2-12's
+       behavioural resistor carries ``noisy=1`` (architecture sec. 6, 9).
+     - ``tests/test_model_rs.py``: ``test_ladder_noise_is_4ktr`` (.noise of the ladder pi at
+       2.4 GHz against 4kT Re(Z), 1e-3); ``tests/test_extract.py``: ``test_noise_is_4kt_re_z``
+       (eq. 2-12, within 1e-6; without ``noisy=1`` it reads 19.6 %), ``test_noise_lags_one_analysis_point``:
+       ngspice's .noise takes a behavioural R at the previous analysis point's ``hertz``;
+       kimcoil's form has no such R.
    * - R6
      - A shield-loop check on the whole shield net fails clean cells (the ptap ring is an
        annulus, a multi-cut tap gives parallel edges), so the shield_loop and
@@ -211,6 +217,36 @@ on kimcoil's own extraction (R1) and spec (run below).
        re-timed.
      - Not built yet (``vco:spec:pushing``).
 
+The model against measured silicon
+----------------------------------
+
+A review of the first release held kimcoil's pi against the one public measured SG13G2
+inductor, the kit vendor's 2-turn symmetric octagon L3 2n0 (tests/fixtures/ihp-inductor-l3-2n0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - Thesis eq. 2-12 carries the current in one skin layer (1.49 um of the 3 um TopMetal2 at
+       2.4 GHz): on L3 2n0 it read R +56 % and Q -34 % at 2.4 GHz against the differential
+       measurement (R 3.04 against 1.93 to 1.96 ohm, Q 8.6 against 12.9 to 13.0), and +16 % in R
+       already at 0.1 GHz; the tank was sized on a Q a third low and w was held to 16 um for it.
+     - high: the VCO would be sized on a tank worse than silicon (current against row 2) and the
+       tank's w, s, N chosen on the wrong physics.
+     - kimcoil's Rs form: 2-D current solves of each segment's cross-section with its
+       neighbours (kimcoil.xsection: skin, edge crowding, proximity), as R-L ladders per layer,
+       plus the via cuts of the path counted from the drawing; eq. 2-12 kept beside it in every
+       report. Nothing in the model is fitted to the measurement. The tank's new choice on this
+       form is still open (``brief:r1:tank-rechoice``).
+     - ``tests/test_silicon.py`` (bars: L within 3 %, R and Q within 10 % at 1, 2.4 and 5 GHz of
+       the mean of the two dies; misses listed on signoff/pending as ``brief:silicon:*``);
+       doc/reports/silicon.rst; ``tests/test_xsection.py`` (``test_round_wire_against_bessel``,
+       the solve against the Bessel-function impedance of a round wire).
+
 ngspice behaviour found while building the model
 ------------------------------------------------
 
@@ -237,9 +273,11 @@ Each row is a test of this repository; none is a finding of the reviews.
      - ``tests/test_extract.py``: ``test_noise_lags_one_analysis_point``, ``test_noise_is_4kt_re_z``
    * - An .op or .tran after an .ac in one ngspice session keeps the last .ac frequency: Rs
        there is Rs(f of the .ac), not Rs(f_tran).
-     - medium: a bench that runs .ac before .tran simulates the tank with the wrong loss.
-     - Benches run .op and .tran before any .ac, or in a session of their own (architecture
-       sec. 9 benches, not built yet).
+     - medium: a bench that runs .ac before .tran simulates the tank with the wrong loss (eq.
+       2-12's form only).
+     - kimcoil's form has no ``hertz``: a ladder of plain R and L holds in .op, .tran and .ac
+       alike (``tests/test_model_rs.py``: ``test_ladder_holds_in_op_and_tran``). With eq. 2-12,
+       benches run .op and .tran before any .ac, or in a session of their own.
      - ``tests/test_netlist.py``: ``test_f_tran_floor_in_op_and_tran`` (.op after a 7 GHz .ac
        reads Rs(7 GHz))
    * - ngspice rounds a number written inside a behavioural expression to 11 digits.

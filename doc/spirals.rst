@@ -62,9 +62,39 @@ earlier output as it was (``tests/test_design.py``, cases in ``tests/cases/desig
 
 writes ``build/gds/CELL.gds`` and ``build/geom/CELL.json``. The record holds two sets apart
 (design review R3): the geometry the model reads (N, d_out, d_in, w, s, the centre-line
-segments from LA to LB in the sense of the current, the centre tap, the shield, the ports) and
-the kit deck's reading ``deck_w``, ``deck_s``, ``deck_d``, ``deck_nr_r`` (section 4), which the
-schematic carries.
+segments from LA to LB in the sense of the current, the via landings, the centre tap, the
+shield, the ports) and the kit deck's reading ``deck_w``, ``deck_s``, ``deck_d``, ``deck_nr_r``
+(section 4), which the schematic carries.
+
+``vias``: one entry a landing and via layer, in drawing order, ``{"layer": "TopVia2" |
+"TopVia1", "cuts": n, "box_um": [x0, y0, x1, y1], "path": true | false}``. ``cuts`` is the
+number of cuts drawn: the landing's array (``kimcoil.geometry.via_array``: TV2.a 0.90 um cut,
+TV2.b 1.06 um space, 0.50 um enclosure; TV1.a 0.42 um cut, TV1.b 0.42 um space, 0.42 um
+enclosure) less the cuts that a metal it joins does not enclose by its rule (TV2.c/d; TV1.d in
+TopMetal1, TV1.c 0.10 um in Metal5). ``path`` is true where the series current LA -> LB passes
+(crossing landings, the lead drops to the TopMetal1 port pads), false for the centre tap's two
+landings (N >= 3, each a TopVia2 and a TopVia1 array), which carry no current under
+differential drive. ``kimcoil.geometry.via_cuts`` computes the list; the layout draws it, and
+``kimcoil.geometry.model_record`` of the same spiral, not drawn, gives the same list
+(``tests/test_vias.py``). A landing too small for one cut is a ``GeometryError`` naming it, in
+the layout and in ``model_record``. A landing whose cuts no metal encloses is one in the layout
+(naming the design file and the landing); ``model_record``, which the swept study and the
+optimiser call on spirals not drawn, records it with ``cuts`` 0.
+
+.. list-table:: Cuts per landing, ``make gds`` (2026-12-25), in drawing order
+   :header-rows: 1
+   :widths: 14 86
+
+   * - cell
+     - cuts (TopVia2, path; TopVia2, tap; TopVia1, tap)
+   * - spiral_sym
+     - 63, 64, 64, 64, 64, 64; 64, 64; 324, 324. Ring 2's TopMetal2 end at the bottom crossing
+       (x 13.15 to 29.15 um) loses its corner cut: the ring's bottom outer edge turns 45 degrees
+       at x = 66.81 tan 22.5 = 27.67 um, and the grown cut reaches past it
+   * - spiral_sym3
+     - 16, 16, 16, 16, 16, 16; 16, 16; 81, 81
+   * - spiral_sq, spiral_oct
+     - 16, 16 (LA's drop, the inner end)
 
 3. The drawing
 --------------
@@ -266,7 +296,7 @@ d_out 200 um, w 8 um, s 2 um, each over its own shield, are the library's two-po
 beside the tank's spiral_sym. ``python -m kimcoil.layout.spiral`` hands a design file whose
 shape is ``square`` or ``octagon`` to ``kimcoil.layout.spiral2``, which draws it from the
 centre lines of ``kimcoil.geometry.SquareSpiral`` / ``OctagonalSpiral`` and writes the same
-record as for spiral_sym (geometry with segments and ``part``, shield table, ports, marker,
+record as for spiral_sym (geometry with segments and ``part``, vias, shield table, ports, marker,
 ``deck_*``). The kit device is ``inductor``; the schematics ``cells/spiral_sq.sch`` and
 ``cells/spiral_oct.sch`` hold one, on ``cells/inductor.sym`` (pins p m sub in the kit
 symbol's order, no ``m=``), with the cell's ports LA LB VSS on them.
@@ -437,3 +467,8 @@ Tests: ``tests/test_layout2.py`` covers each shape for N = 1 to 4:
   orthogonal to the side above, SquareShield's limits;
 - the record against the centre lines, and ``pi_elements`` on it;
 - the bad design files in ``tests/cases/design/two_port/``.
+
+``tests/test_vias.py`` holds the record's cuts per landing to the TopVia2 and TopVia1 shapes
+of the built GDS inside each landing box (spiral_sym, spiral_sq, spiral_oct), ``model_record``
+to the drawn list, the path flags for N = 1 to 4, the counts by hand, and the landings that
+hold no cut.

@@ -521,7 +521,44 @@ def _fail(what: str, res) -> None:
     raise ExtractError(f"sweep_fit: {what} fit did not converge (status {res.status}: {res.message})")
 
 
-def sweep_fit(f, Y, port: int = 1, max_residual: float = 1e-3) -> dict:
+def _series_ladder(f, yser, cs_guess: float) -> dict:
+    """Series branch of kimcoil's form: -Y12 - j w Cs = 1 / Zs, Zs = R0 + j w Ldc + sum_k R_k b_k(f)
+    with kimcoil.xsection's ladder basis b_k (fixed poles, POLES_HZ; R0, Ldc, R_k >= 0 by NNLS,
+    each equation relative to |Zs|); Cs by a bounded 1-D search on the residual (a 61-point grid
+    from 0 to 4 x the guess, then Brent's method around the least)."""
+    from scipy.optimize import minimize_scalar, nnls
+
+    from . import xsection
+
+    w = 2 * np.pi * f
+    basis = xsection.ladder_basis(f)
+    k = basis.shape[1]
+
+    def solve(cs):
+        zs = 1 / (yser - 1j * w * cs)
+        m = np.abs(zs)[:, None]
+        a = np.vstack([np.hstack([np.ones((len(f), 1)), np.zeros((len(f), 1)), basis.real]) / m,
+                       np.hstack([np.zeros((len(f), 1)), w[:, None], basis.imag]) / m])
+        b = np.concatenate([zs.real, zs.imag]) / np.concatenate([np.abs(zs), np.abs(zs)])
+        x, rnorm = nnls(a, b, maxiter=50 * (k + 2))
+        return x, rnorm / math.sqrt(2 * len(f)), zs
+
+    hi = 4.0 * max(cs_guess, 1e-15)
+    grid = np.linspace(0.0, hi, 61)
+    errs = [solve(c)[1] for c in grid]
+    j = int(np.argmin(errs))
+    lo_b, hi_b = grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)]
+    if hi_b > lo_b:
+        r = minimize_scalar(lambda c: solve(c)[1], bounds=(lo_b, hi_b), method="bounded",
+                            options={"xatol": 1e-9 * hi, "maxiter": 200})
+        cs = float(r.x) if r.fun <= errs[j] else float(grid[j])
+    else:
+        cs = float(grid[j])
+    x, res, zs = solve(cs)
+    return {"cs": cs, "ls": float(x[1]), "r0": float(x[0]), "rk": x[2:], "res": float(res), "zs": zs}
+
+
+def sweep_fit(f, Y, port: int = 1, max_residual: float = 1e-3, series: str = "constant") -> dict:
     """Architecture sec. 6 sweep fit of the pi.
 
     Series branch: -Y12 = 1/(Rs(f) + j w Ls) + j w Cs, Ls and Cs constant, Rs per frequency:
@@ -531,9 +568,13 @@ def sweep_fit(f, Y, port: int = 1, max_residual: float = 1e-3) -> dict:
     least squares on the complex residual relative to |Y|, in log(Cox, Csub, Rsub), started from
     the low-frequency asymptote (Cox) and the linear fit of 1/(Z - 1/(j w Cox)) = 1/Rsub + j w Csub.
 
-    Returns f_hz, ls_h, cs_f, rs_ohm (array), cox_f, csub_f, rsub_ohm, residual_series and
-    residual_shunt (rms relative). A fit that does not converge, a non-positive Rs, or a residual
-    above max_residual -> ExtractError."""
+    series = "ladder": the series branch of kimcoil's form, whose L falls with f as its R rises:
+    Zs = R0 + j w Ldc + an R-L ladder on kimcoil.xsection's fixed poles (_series_ladder); ls_h is
+    then the DC inductance and l_h the series inductance Im(Zs) / w at each frequency.
+
+    Returns f_hz, ls_h, cs_f, rs_ohm (array), l_h (array), cox_f, csub_f, rsub_ohm,
+    residual_series and residual_shunt (rms relative). A fit that does not converge, a
+    non-positive Rs, or a residual above max_residual -> ExtractError."""
     f, y = _check_fy(f, Y, "sweep_fit")
     if len(f) < 3:
         raise ExtractError(f"sweep_fit: {len(f)} frequencies; it wants at least 3")
@@ -557,12 +598,18 @@ def sweep_fit(f, Y, port: int = 1, max_residual: float = 1e-3) -> dict:
         ls, cs = x[0] * ls0, x[1] * cscale
         return zs(cs).imag / (w * ls) - 1
 
+    if series not in ("constant", "ladder"):
+        raise ExtractError(f"sweep_fit: series form {series!r} is neither 'constant' nor 'ladder'")
     r1 = least_squares(res_ser, [1.0, cs0 / cscale], bounds=([1e-6, 0.0], [np.inf, np.inf]), xtol=1e-15, ftol=1e-15, gtol=1e-15, max_nfev=2000)
     if not r1.success:
         _fail("series", r1)
     ls, cs = r1.x[0] * ls0, r1.x[1] * cscale
-    rs = zs(cs).real
     res_series = float(np.sqrt(np.mean(r1.fun**2)))
+    if series == "ladder":
+        lf = _series_ladder(f, yser, max(cs, cs0))
+        ls, cs, res_series = lf["ls"], lf["cs"], lf["res"]
+    rs = zs(cs).real
+    l_f = zs(cs).imag / w
     if np.any(rs <= 0):
         k = int(np.argmin(rs))
         raise ExtractError(f"sweep_fit: Rs = {rs[k]:.6g} ohm at {f[k]:.6g} Hz is not above zero")
@@ -603,6 +650,7 @@ def sweep_fit(f, Y, port: int = 1, max_residual: float = 1e-3) -> dict:
         "ls_h": float(ls),
         "cs_f": float(cs),
         "rs_ohm": rs,
+        "l_h": l_f,
         "cox_f": cox,
         "csub_f": csub,
         "rsub_ohm": rsub,

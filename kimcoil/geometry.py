@@ -3,6 +3,8 @@
 import dataclasses
 import math
 
+import klayout.db as db
+
 from . import KimcoilError
 
 GRID = 5  # nm, the kit's manufacturing grid
@@ -169,8 +171,8 @@ class SymmetricSpiral:
         self.x_lead = self.p  # lead centre lines at +-(w + s): s to the centre-tap lead
         self.y_marker = -(self.d_out // 2 + self.lead)
         self.y_via = self.y_marker + self.port_len  # bottom of the lead's via square
-        self.runs, self.vias = self._build()
-        self.vias1 = []  # TopVia1 landings (x0, y0, x1, y1)
+        self.runs, self.vias = self._build()  # TopVia2 landings of the series path (x0, y0, x1, y1)
+        self.tap_vias = []  # the centre tap's landings, each with a TopVia2 and a TopVia1 array
         self.tap = self._tap()
 
     # a via square: (x0, y0, x1, y1)
@@ -244,13 +246,18 @@ class SymmetricSpiral:
                                 f"under the LA and LB leads (needs {(self.port_len + 2 * w + s) / 1000:g} um)")
         low = (-w // 2, y0, w // 2, y0 + w)
         top = (-w // 2, y_ct - w // 2, w // 2, y_ct + w // 2)
-        self.vias += [low, top]
-        self.vias1 += [low, top]
+        self.tap_vias = [low, top]
         return {
             "TopMetal2": [(-w // 2, y_end, w // 2, y0 + w)],
             "TopMetal1": [(-self.x_lead - w // 2, y0, self.x_lead + w // 2, y0 + w), top],
             "Metal5": [(-w // 2, y0, w // 2, y_ct + w // 2)],
         }
+
+    def landings(self):
+        """Via landings in drawing order: (layer, box, path); path: the landing carries the series
+        current LA -> LB (crossings, lead drops), not the centre tap's (no current in differential drive)."""
+        return ([("TopVia2", b, True) for b in self.vias] + [("TopVia2", b, False) for b in self.tap_vias]
+                + [("TopVia1", b, False) for b in self.tap_vias])
 
     # --- drawn shapes ---
     def polygons(self):
@@ -402,6 +409,22 @@ class _TwoPortSpiral:
                 (self.x_lead - w // 2, -a[-1] - w // 2, self.x_lead + w // 2, -a[-1] + w // 2)]
         return [tm2, tm1], vias
 
+    def landings(self):
+        """Via landings in drawing order: (layer, box, path); both carry the series current."""
+        return [("TopVia2", b, True) for b in self.vias]
+
+    def polygons(self):
+        """{layer: [point lists]}: the TopMetal2 path from LA's via to the inner end, the TopMetal1
+        underpass from the inner end down past the marker (LB's lead and pad), and LA's TopMetal1
+        port pad from below the marker up over its via."""
+        w, x = self.w, self.x_lead
+        out = {"TopMetal2": [], "TopMetal1": []}
+        for run in self.runs:
+            out[run.layer].append(run.outline(w))
+        y_end = self.y_marker - self.stub
+        out["TopMetal1"].append(_box(-x - w // 2, y_end, -x + w // 2, self.y_via + w))
+        return out
+
     def ports(self):
         """Port boxes at the marker edge, LA left, LB right."""
         w, y0, y1 = self.w, self.y_marker, self.y_marker + self.port_len
@@ -457,10 +480,13 @@ class OctagonalSpiral(_TwoPortSpiral):
         return (a - self.w / 2) * T22
 
 
-def model_record(spiral):
+def model_record(spiral, vias=None):
     """The geometry record (the "geometry" of build/geom/CELL.json: shape, N, d_out_um, d_in_um, w_um,
-    s_um, length_um, segments in um with part) of a SymmetricSpiral, SquareSpiral or OctagonalSpiral,
-    for shapes not drawn yet and for the swept study (kimcoil.docs.formulas)."""
+    s_um, length_um, segments in um with part, vias) of a SymmetricSpiral, SquareSpiral or
+    OctagonalSpiral, for shapes not drawn yet and for the swept study (kimcoil.docs.formulas).
+    vias: via_cuts(spiral), when the caller has it (the layout draws the same list); without it a
+    landing that holds no cut both metals enclose is recorded with cuts 0 (the layout refuses that
+    spiral)."""
     if isinstance(spiral, SymmetricSpiral):
         shape = "symmetric"
     elif isinstance(spiral, _TwoPortSpiral):
@@ -479,6 +505,7 @@ def model_record(spiral):
         "length_um": round(sum(x["length"] for x in segs) * um, 4),
         "segments": [{"layer": x["layer"], "x0": x["p0"][0] * um, "y0": x["p0"][1] * um, "x1": x["p1"][0] * um,
                       "y1": x["p1"][1] * um, "w_um": x["width"] * um, "part": x["part"]} for x in segs],
+        "vias": via_table(via_cuts(spiral, empty_ok=True) if vias is None else vias),
     }
 
 
@@ -488,20 +515,78 @@ def _box(x0, y0, x1, y1):
 
 TOPVIA2 = dict(size=900, space=1060, enclosure=500)  # TV2.a, TV2.b, TV2.c/d
 TOPVIA1 = dict(size=420, space=420, enclosure=420)  # TV1.a, TV1.b, TV1.d (Metal5 needs 0.10, TV1.c)
+# via layer -> (array rule, each cut's enclosure by the metals it joins, nm: TV2.c, TV2.d; TV1.d, TV1.c)
+VIA_RULES = {"TopVia2": (TOPVIA2, (("TopMetal2", 500), ("TopMetal1", 500))),
+             "TopVia1": (TOPVIA1, (("TopMetal1", 420), ("Metal5", 100)))}
 
 
 def via_array(box, size, space, enclosure):
-    """Via cuts filling a landing, centred, on the 5 nm grid (rules: TOPVIA2, TOPVIA1)."""
+    """Via cuts filling a landing, centred, on the 5 nm grid (rules: TOPVIA2, TOPVIA1): boxes
+    (x0, y0, x1, y1), column by column."""
     x0, y0, x1, y1 = box
     pitch = size + space
-    cuts = []
     nx = (x1 - x0 - 2 * enclosure + space) // pitch
     ny = (y1 - y0 - 2 * enclosure + space) // pitch
     if nx < 1 or ny < 1:
         raise GeometryError(f"a via landing of {(x1 - x0) / 1000:g} x {(y1 - y0) / 1000:g} um holds no {size / 1000:g} um cut")
     ox = snap((x0 + x1 - (nx * pitch - space)) / 2, GRID)
     oy = snap((y0 + y1 - (ny * pitch - space)) / 2, GRID)
-    for i in range(nx):
-        for j in range(ny):
-            cuts.append(_box(ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size))
-    return cuts
+    xs, ys = [ox + i * pitch for i in range(nx)], [oy + j * pitch for j in range(ny)]
+    return [(x, y, x + size, y + size) for x in xs for y in ys]
+
+
+def via_cuts(spiral, empty_ok=False):
+    """The cuts drawn in each via landing of a spiral: [{"layer", "box", "path", "cuts"}] (nm), in
+    drawing order. A landing's cuts are its via_array less the cuts that a metal it joins does not
+    enclose by its rule (VIA_RULES): a landing square that runs past the point where a ring's flat
+    side turns 45 degrees (wide turns) loses the cuts in that corner. The layout draws this list;
+    model_record counts it. A landing that holds no cut is a GeometryError naming it; with empty_ok
+    a landing that holds no enclosed cut is returned with none (model_record: a spiral not drawn).
+
+    A cut grown by the enclosure e lies inside the metal where it overlaps no part of its array's
+    surround (the box of the cuts grown by e) outside the metal grown by e (a Minkowski sum with the
+    square of half-side e, exact on 45-degree edges). Each metal rule is one boolean over all the
+    surrounds it applies to; a metal that covers them keeps every cut."""
+    out = []
+    for layer, box, path in spiral.landings():
+        try:
+            cuts = via_array(box, **VIA_RULES[layer][0])
+        except GeometryError as err:
+            raise GeometryError(f"{_landing(layer, box)}: {err}") from None
+        out.append({"layer": layer, "box": box, "path": path, "cuts": cuts})
+    span = [v["cuts"][0][:2] + v["cuts"][-1][2:] for v in out]  # via_array's first and last cut: its box
+    polys = spiral.polygons()
+    for metal, e in sorted({rule for v in out for rule in VIA_RULES[v["layer"]][1]}):
+        group = [(v, b) for v, b in zip(out, span) if (metal, e) in VIA_RULES[v["layer"]][1]]
+        surrounds = [db.Box(*b).enlarged(db.Vector(e, e)) for v, b in group]
+        outside = db.Region(surrounds) - db.Region([db.Polygon([db.Point(x, y) for x, y in p])
+                                                    for p in polys.get(metal, [])])
+        if outside.is_empty():
+            continue
+        grown = outside.minkowski_sum(db.Box(-e, -e, e, e))
+        hit = {p.bbox() for p in _shapes(surrounds).overlapping(outside).each()}
+        for (v, _), box in zip(group, surrounds):
+            if box in hit:
+                lost = {p.bbox().p1 for p in _shapes([db.Box(*c) for c in v["cuts"]]).overlapping(grown).each()}
+                v["cuts"] = [c for c in v["cuts"] if db.Point(c[0], c[1]) not in lost]
+    for v in out:
+        if not v["cuts"] and not empty_ok:
+            raise GeometryError(f"{_landing(v['layer'], v['box'])} holds no cut that both metals enclose")
+    return out
+
+
+def _shapes(boxes):
+    """A Region of the boxes, each its own shape (not merged with a neighbour it touches)."""
+    region = db.Region(boxes)
+    region.merged_semantics = False
+    return region
+
+
+def _landing(layer, box):
+    return f"the {layer} landing {[v / 1000 for v in box]} um"
+
+
+def via_table(vias):
+    """The record's "vias" of a via_cuts list: layer, cuts, box_um, path, one entry a landing."""
+    return [{"layer": v["layer"], "cuts": len(v["cuts"]), "box_um": [round(c * 1e-3, 4) for c in v["box"]],
+             "path": v["path"]} for v in vias]

@@ -7,15 +7,27 @@ resistance to its ground tie). A centre-tapped spiral (inductor3) splits the ser
 into two equal halves at LC: exact for differential drive, kimcoil's own approximation for
 common mode.
 
-Rs(f, T), thesis eq. 2-12 with rho(T) and the skin depth from rho(T) (design review R4):
+Rs(f, T) comes in two forms (rs_form):
 
-    rho(T)   = rho_27 (1 + TC1 (T - 27))
-    delta    = sqrt(rho(T) / (pi f mu0))
-    Rs(f, T) = sum over conductor parts of  squares * rho(T) / (delta (1 - exp(-t / delta)))
+- "kimcoil" (the default): the metal's R(f) and its small L(f) change from 2-D current solves
+  of each segment's cross-section (kimcoil.xsection: the strips of its side, filaments across w
+  and t, skin, edge crowding and proximity), as an R-L ladder per conductor layer fitted to the
+  solve over 0.1 to 20 GHz, plus the cut resistance of every via landing of the path. Plain R
+  and L elements: valid in .op, .tran, .ac, .sp and .noise alike.
+- "eq2-12": the thesis's form, eq. 2-12, kept for comparison:
 
-In a netlist f is ngspice's `hertz` where it is above zero (.ac, .sp) and the parameter f_tran
-where it is zero (.op, .tran); T is `temper`. kimcoil.netlist writes the same expression as
-rs() below.
+      rho(T)   = rho_27 (1 + TC1 (T - 27))
+      delta    = sqrt(rho(T) / (pi f mu0))
+      Rs(f, T) = sum over conductor parts of  squares * rho(T) / (delta (1 - exp(-t / delta)))
+
+  In a netlist f is ngspice's `hertz` where it is above zero (.ac, .sp) and the parameter
+  f_tran where it is zero (.op, .tran); T is `temper`. kimcoil.netlist writes the same
+  expression as RsPart.rs below.
+
+Corners (signoff/spirals.limits.toml: tt res typ cap typ; ss res wcs cap wcs; ff res bcs cap
+bcs): the sheet resistance and via resistance at the SG13G2 Process Specification's extremes
+(sec. 2.13, 2.14), and the oxide capacitances at the extremes of its capacitance per area
+(sec. 2.17; the document gives layer thicknesses as targets only, sec. 2.16).
 """
 
 from __future__ import annotations
@@ -23,24 +35,62 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from . import KimcoilError
+from .xsection import Ladder
 
 MU0 = 4e-7 * math.pi  # H/m
-F_TRAN_HZ = 2.4e9  # Rs frequency in .op and .tran: the tank's
+F_TRAN_HZ = 2.4e9  # eq. 2-12's Rs frequency in .op and .tran: the tank's
+
+RS_FORMS = ("kimcoil", "eq2-12")
+
+# --- SG13G2 Process Specification (Rev. 1.2, 2023-12-20) ------------------------------------------
+# sec. 2.13: sheet resistance min / target / max (mohm/sq) and TC1 (1/K; no TC2 is given)
+SPEC_RSH = {"TopMetal2": (7.5, 11.0, 14.5), "TopMetal1": (15.0, 18.0, 21.0), "Metal5": (73.0, 88.0, 103.0)}
+SPEC_TC1 = {"TopMetal2": 3.8e-3, "TopMetal1": 3.7e-3, "Metal5": 3.5e-3}
+# sec. 2.14: via resistance min / target / max (ohm a cut); the document gives no TC1 for vias,
+# so a via's resistance is held at its 27 C figure at every temperature
+SPEC_RV = {"TopVia2": (0.5, 1.1, 2.2), "TopVia1": (1.0, 2.2, 4.0)}
+# sec. 2.17: capacitance per area min / target / max (aF/um^2) of the dielectric between two
+# levels; kimcoil scales each gap's thickness by target / extreme (sec. 2.16 gives targets only)
+SPEC_CA = (
+    ("substrate", "Metal1", (31.0, 37.0, 43.0)),  # CAMET1SUB
+    ("Metal1", "Metal2", (54.0, 68.0, 82.0)),  # CAMET1/2
+    ("Metal2", "Metal3", (54.0, 68.0, 82.0)),
+    ("Metal3", "Metal4", (54.0, 68.0, 82.0)),
+    ("Metal4", "Metal5", (54.0, 68.0, 82.0)),  # CAMET4/5
+    ("Metal5", "TopMetal1", (36.0, 42.5, 49.0)),  # CATOPMET1
+    ("TopMetal1", "TopMetal2", (10.0, 13.0, 16.0)),  # CATOPMET2
+)
+SPEC_DOC = "SG13G2 Process Specification (Rev. 1.2)"
+# corner -> (res, cap), as signoff/spirals.limits.toml names them
+CORNERS = {"tt": ("typ", "typ"), "ss": ("wcs", "wcs"), "ff": ("bcs", "bcs")}
+_EXTREME = {"bcs": 0, "typ": 1, "wcs": 2}  # index into the (min, target, max) triples
 
 
 class ModelError(KimcoilError):
     """A geometry record or stack that the model can't use; the message names the field."""
 
 
+def spec_k(table: dict, name: str, res: str) -> float:
+    """Factor of the res corner (typ, bcs, wcs) on `name`'s figure in a (min, target, max) table."""
+    if res not in _EXTREME:
+        raise ModelError(f"res corner {res!r} is not typ, bcs or wcs")
+    if name not in table:
+        raise ModelError(f"{name}: no figure in the {SPEC_DOC} table kimcoil carries (known: {', '.join(table)})")
+    v = table[name]
+    return v[_EXTREME[res]] / v[1]
+
+
 @dataclass(frozen=True)
 class RsPart:
-    """One conductor layer of the series path: its squares (sum of l / w) and metal."""
+    """One conductor layer of the series path for eq. 2-12: its squares (sum of l / w) and metal."""
 
     layer: str
     squares: float  # sum over the layer's segments of length / width
     t_m: float  # thickness, m
-    rho27_ohm_m: float  # resistivity at 27 C, ohm m (ITF RPSQ x thickness)
+    rho27_ohm_m: float  # resistivity at 27 C and the Pi's res corner, ohm m (RPSQ x thickness x corner)
     tc1: float  # 1/K
 
     def rs(self, f_hz: float, temp_c: float = 27.0) -> float:
@@ -50,10 +100,22 @@ class RsPart:
         delta = math.sqrt(rho / (math.pi * f_hz * MU0))
         return self.squares * rho / (delta * -math.expm1(-self.t_m / delta))
 
+    def rs_array(self, f_hz, temp_c: float = 27.0) -> np.ndarray:
+        """rs over an array of frequencies above zero."""
+        f = np.asarray(f_hz, dtype=float)
+        rho = self.rho27_ohm_m * (1.0 + self.tc1 * (temp_c - 27.0))
+        delta = np.sqrt(rho / (math.pi * f * MU0))
+        return self.squares * rho / (delta * -np.expm1(-self.t_m / delta))
+
 
 @dataclass(frozen=True)
 class Pi:
-    """Pi elements of one spiral. cox_f, csub_f, rsub_ohm are per port (eq. 2-14 to 2-16)."""
+    """Pi elements of one spiral. cox_f, csub_f, rsub_ohm are per port (eq. 2-14 to 2-16).
+
+    ladders empty: Rs by eq. 2-12 over rs_parts. ladders given: kimcoil's form, the sum of the
+    ladders (typical values at 27 C) scaled by the res corner `res` and each ladder's TC1; ls_h is
+    then the DC inductance (Greenhouse), and the ladders carry the change of L with f.
+    """
 
     cell: str
     ls_h: float
@@ -67,10 +129,41 @@ class Pi:
     deck: tuple | None = None  # (w_um, s_um, d_um, nr_r) as the kit deck reads them
     f_tran_hz: float = F_TRAN_HZ
     notes: dict = field(default_factory=dict, compare=False)
+    ladders: tuple[Ladder, ...] = ()
+    res: str = "typ"
+    cap: str = "typ"
+
+    @property
+    def rs_form(self) -> str:
+        return "kimcoil" if self.ladders else "eq2-12"
+
+    def z_series(self, f_hz, temp_c: float = 27.0):
+        """Series branch Rs(f) + j w L(f) (ohm), array over f_hz > 0: the netlists' series branch."""
+        f = np.asarray(f_hz, dtype=float)
+        w = 2.0 * math.pi * f
+        if not self.ladders:
+            if np.any(f <= 0.0):
+                rs = np.vectorize(lambda x: sum(p.rs(x, temp_c) for p in self.rs_parts))(f)
+            else:
+                rs = np.zeros_like(f)
+                for p in self.rs_parts:
+                    rs = rs + p.rs_array(f, temp_c)
+            return rs + 1j * w * self.ls_h
+        z = 1j * w * self.ls_h
+        for lad in self.ladders:
+            z = z + lad.z_extra(f, temp_c, lad.k_res(self.res))
+        return z
 
     def rs(self, f_hz: float, temp_c: float = 27.0) -> float:
-        """Series resistance, ohm, at f_hz and temp_c (the netlist's expression)."""
-        return sum(p.rs(f_hz, temp_c) for p in self.rs_parts)
+        """Series resistance, ohm, at f_hz and temp_c (the netlist's R at that frequency)."""
+        if not self.ladders:
+            return sum(p.rs(f_hz, temp_c) for p in self.rs_parts)
+        return float(np.real(self.z_series(float(f_hz), temp_c)))
+
+    def l_series(self, f_hz, temp_c: float = 27.0):
+        """Series inductance Im(Z_series) / w, H."""
+        f = np.asarray(f_hz, dtype=float)
+        return np.imag(self.z_series(f, temp_c)) / (2.0 * math.pi * f)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -81,12 +174,18 @@ class Pi:
 #
 # Ls    kimcoil.formulas.greenhouse over every segment of the record, leads included: the pi
 #       sits between the ports LA and LB (thesis eq. 2-1 to 2-4, corrected: doc/thesis-errata.rst).
-# Rs    one RsPart per conductor layer of the path: squares = sum l / w, t and rho_27 = RPSQ x t
-#       from the ITF (kimcoil.stack), TC1 of the kit's metal model (.subckt Rparasitic of
-#       resistors_mod.lib), thesis eq. 2-12. The TopVia2 arrays of the path are not in eq. 2-12
-#       and not in Rs: the record carries no cut counts. The SG13G2 Process Specification
-#       (Rev. 1.2, sec. 2.13) lists TC1RSTM2 = 3800 ppm/K and TC1RSTM1 = 3700 ppm/K against the
-#       model file's 3530 ppm/K; tc1= takes either.
+# Rs    kimcoil's form (rs_ladders): for each segment of the path, its stretches (cut where a
+#       neighbour starts or ends) are 2-D cross-sections of the segment and the parallel
+#       segments of its layer whose centre lines lie within max(N, 2) (w + s) of it and share
+#       the stretch (the other turns of its side, the other lead), each carrying the path current
+#       in its own sense; kimcoil.xsection solves each for the segment's Z per length less its DC
+#       value, times the stretch's length. Per layer: DC R = squares x RPSQ (ITF) and that sum of
+#       extras, fitted by an R-L ladder (kimcoil.xsection.fit_ladder). TC1 per layer from the
+#       process specification (SPEC_TC1; the kit model file's Rparasitic carries the generic
+#       3.53e-3/K, kit_tc1() reads it; tc1= overrides every layer). Vias: every path landing of
+#       the record's `vias` adds RPV (ITF) / cuts.
+#       eq. 2-12 (rs_parts): one RsPart per conductor layer: squares = sum l / w, t and
+#       rho_27 = RPSQ x t from the ITF, the same TC1; vias are not in eq. 2-12 and not added.
 # Cs    (a) thesis eq. 2-13's overlap term, from the drawing: every pair of segment rectangles
 #       (centre line +- w/2, no end extension) on different layers that overlap and are not
 #       joined end to end (a via) adds overlap area x the stack's parallel-plate
@@ -407,13 +506,18 @@ def _conductor(stack, layer: str, where: str):
     return stack.conductors[layer]
 
 
-def rs_parts(g: dict, stack, tc1: float) -> tuple[RsPart, ...]:
-    """One RsPart per conductor layer of the path, in order of first appearance (eq. 2-12).
+def layer_tc1(layer: str, tc1: float | None = None) -> float:
+    """TC1 (1/K) of a layer: tc1 when given, else the process specification's (SPEC_TC1)."""
+    if tc1 is not None:
+        return _num(tc1, "tc1")
+    if layer not in SPEC_TC1:
+        raise ModelError(f"{layer}: no TC1 in the {SPEC_DOC} table kimcoil carries (known: {', '.join(SPEC_TC1)})")
+    return SPEC_TC1[layer]
 
-    Via resistance is not in eq. 2-12 and not here: the record carries no cut counts (the ITF's
-    VIA RPV would give it). On spiral_sym the four TopVia2 landings of the path, 16 cuts of
-    1.1 ohm each by the ITF, would add 4 x 1.1 / 16 = 0.275 ohm.
-    """
+
+def rs_parts(g: dict, stack, tc1: float | None = None, res: str = "typ") -> tuple[RsPart, ...]:
+    """One RsPart per conductor layer of the path, in order of first appearance (eq. 2-12), at the
+    res corner's sheet resistance. Via resistance is not in eq. 2-12 and not here."""
     squares: dict[str, float] = {}
     for k, s in enumerate(g["segments"]):
         _conductor(stack, s["layer"], f"geometry.segments[{k}].layer")
@@ -423,8 +527,120 @@ def rs_parts(g: dict, stack, tc1: float) -> tuple[RsPart, ...]:
     for layer, sq in squares.items():
         c = stack.conductor(layer)
         t = c.thickness_um * 1e-6
-        parts.append(RsPart(layer=layer, squares=sq, t_m=t, rho27_ohm_m=c.rpsq_ohm * t, tc1=tc1))
+        k = spec_k(SPEC_RSH, layer, res) if res != "typ" else 1.0
+        parts.append(RsPart(layer=layer, squares=sq, t_m=t, rho27_ohm_m=c.rpsq_ohm * t * k,
+                            tc1=layer_tc1(layer, tc1)))
     return tuple(parts)
+
+
+def _stretch_sections(segs: list, reach_um: float):
+    """For each segment a: [(length_um, strips, senses)] of its stretches. strips[0] is a at
+    lateral offset 0; the others are the parallel same-layer segments within reach_um (centre
+    line to centre line) that cover the stretch, at their signed lateral offsets, sense +1 where
+    they run the same way as a, -1 against. Neighbours that touch or overlap a laterally are the
+    same conductor (a joint) and are not counted."""
+    out = []
+    for a in segs:
+        ex, ey = a.d
+        ta0 = a.p0[0] * ex + a.p0[1] * ey
+        ta1 = ta0 + a.length
+        nbrs = []
+        for b in segs:
+            if b is a or b.layer != a.layer:
+                continue
+            bx, by = b.d
+            if abs(ex * by - ey * bx) > 1e-9:
+                continue
+            off = ex * (b.p0[1] - a.p0[1]) - ey * (b.p0[0] - a.p0[0])
+            if abs(off) > reach_um + _NUM_TOL or abs(off) < (a.w + b.w) / 2 + _NUM_TOL:
+                continue
+            tb = sorted((b.p0[0] * ex + b.p0[1] * ey, b.p1[0] * ex + b.p1[1] * ey))
+            lo, hi = max(ta0, tb[0]), min(ta1, tb[1])
+            if hi - lo > _NUM_TOL:
+                nbrs.append((lo, hi, off, b.w, 1.0 if bx * ex + by * ey > 0 else -1.0))
+        cuts = sorted({ta0, ta1} | {v for n in nbrs for v in n[:2]})
+        parts = []
+        for t0, t1 in zip(cuts, cuts[1:]):
+            if t1 - t0 <= _NUM_TOL:
+                continue
+            mid = 0.5 * (t0 + t1)
+            act = [n for n in nbrs if n[0] < mid < n[1]]
+            parts.append((t1 - t0, [(0.0, a.w)] + [(n[2], n[3]) for n in act], [1.0] + [n[4] for n in act]))
+        out.append(parts)
+    return out
+
+
+def rs_ladders(g: dict, stack, tc1: float | None = None, f_hz=None) -> tuple[tuple, dict]:
+    """kimcoil's Rs: one Ladder per conductor layer of the path (DC R = squares x RPSQ; the
+    stretches' skin, edge and proximity extras from kimcoil.xsection, fitted over f_hz) and one
+    per via layer of the record's path landings (R = RPV / cuts each; no frequency term).
+
+    Returns (ladders, notes): notes hold the solve's R(f) per layer over f_hz (extra_<layer>),
+    the stretch count and the via figures.
+    """
+    from . import xsection
+
+    f = np.asarray(xsection.FIT_HZ if f_hz is None else f_hz, dtype=float)
+    segs = _segs(g)
+    n_turns, w_rec, s_rec = int(g["N"]), float(g["w_um"]), float(g["s_um"])
+    reach = max(n_turns, 2) * (w_rec + s_rec)
+    sections = _stretch_sections(segs, reach)
+    layers: dict[str, dict] = {}
+    for a, parts in zip(segs, sections):
+        c = _conductor(stack, a.layer, f"geometry.segments[{a.k}].layer")
+        d = layers.setdefault(a.layer, {"r0": 0.0, "extra": np.zeros(len(f), dtype=complex), "n": 0})
+        d["r0"] += c.rpsq_ohm * a.length / a.w
+        t = c.thickness_um
+        rho = c.rpsq_ohm * t * 1e-6
+        for length, strips, senses in parts:
+            full = [(x, w, c.z_bottom_um, t) for x, w in strips]
+            d["extra"] += length * 1e-6 * xsection.strip_extra(full, senses, 0, rho, f)
+            d["n"] += 1
+    ladders, notes = [], {"rs_reach_um": reach, "rs_fit_hz": f.tolist()}
+    for layer, d in layers.items():
+        lad = xsection.fit_ladder(layer, d["r0"], d["extra"], f, layer_tc1(layer, tc1),
+                                  k_bcs=spec_k(SPEC_RSH, layer, "bcs"), k_wcs=spec_k(SPEC_RSH, layer, "wcs"))
+        ladders.append(lad)
+        notes[f"rs_solve_{layer}"] = (d["r0"] + d["extra"].real).tolist()
+        notes[f"ls_solve_delta_{layer}"] = (d["extra"].imag / (2 * math.pi * f)).tolist()
+        notes[f"rs_stretches_{layer}"] = d["n"]
+        notes[f"rs_fit_error_{layer}"] = lad.fit_error
+    ladders += via_ladders(g, stack, notes)
+    return tuple(ladders), notes
+
+
+def via_ladders(g: dict, stack, notes: dict | None = None) -> list:
+    """One Ladder (no branches) per via layer of the record's path landings: R = sum RPV / cuts
+    (ITF), corner factors from the process specification (SPEC_RV), TC1 0 (none is specified)."""
+    from . import xsection
+
+    vias = _field(g, "vias", "geometry")
+    if not isinstance(vias, list):
+        raise ModelError("geometry.vias is not a list of landings")
+    by_layer: dict[str, list] = {}
+    for k, v in enumerate(vias):
+        where = f"geometry.vias[{k}]"
+        layer = _field(v, "layer", where)
+        cuts = _field(v, "cuts", where)
+        path = _field(v, "path", where)
+        if not isinstance(path, bool):
+            raise ModelError(f"{where}.path = {path!r} is not true or false")
+        if isinstance(cuts, bool) or not isinstance(cuts, int) or cuts < 1:
+            raise ModelError(f"{where}.cuts = {cuts!r} is not a whole number of cuts >= 1")
+        if path:
+            by_layer.setdefault(layer, []).append(cuts)
+    out = []
+    for layer, cuts in by_layer.items():
+        via = [v for v in stack.vias if v.name == layer]
+        if len(via) != 1:
+            raise ModelError(f"geometry.vias: {layer!r} is no VIA of {stack.path}; "
+                             f"known: {', '.join(v.name for v in stack.vias)}")
+        r = sum(via[0].rpv_ohm / n for n in cuts)
+        out.append(xsection.Ladder(layer, r, (), (), 0.0, 0.0, spec_k(SPEC_RV, layer, "bcs"),
+                                   spec_k(SPEC_RV, layer, "wcs")))
+        if notes is not None:
+            notes[f"vias_{layer}"] = {"landings": len(cuts), "cuts": cuts, "r_ohm": r, "rpv_ohm": via[0].rpv_ohm}
+    return out
 
 
 # --- Cs --------------------------------------------------------------------------------------
@@ -577,13 +793,13 @@ def _areas_by_layer(g: dict) -> dict[str, float]:
     return areas
 
 
-def cox_per_port(g: dict, stack, shield_layer: str | None = None) -> float:
+def cox_per_port(g: dict, stack, shield_layer: str | None = None, cap: str = "typ") -> float:
     """Thesis eq. 2-14, F per port: sum over layers of l w C/A / 2 (C/A to the substrate, or to
-    the shield layer's top)."""
+    the shield layer's top), at the cap corner (cap_factor)."""
     total_af = 0.0
     for layer, a in _areas_by_layer(g).items():
         cpa = stack.cap_per_area(layer) if shield_layer is None else stack.cap_per_area(layer, shield_layer)
-        total_af += a * cpa
+        total_af += a * cpa * _cap_to(stack, layer, shield_layer, cap)
     return total_af * 1e-18 / 2
 
 
@@ -694,9 +910,57 @@ def shield_elements(g: dict, stack) -> dict:
             "rsub_diff_ohm": 2 * r_combs, "n_combs": n_combs, "r_b_um": r_b}
 
 
+# --- the cap corner ----------------------------------------------------------------------------
+
+def _gap_scales(stack, cap: str) -> list[tuple[float, float, float]]:
+    """(z_lo, z_hi, thickness scale) of each gap of SPEC_CA at the cap corner: target / extreme
+    of the gap's capacitance per area (thicker where C is least). Gaps whose levels the stack
+    lacks are skipped."""
+    if cap not in _EXTREME:
+        raise ModelError(f"cap corner {cap!r} is not typ, bcs or wcs")
+    out = []
+    for lo, hi, v in SPEC_CA:
+        if hi not in stack.conductors or (lo != "substrate" and lo not in stack.conductors):
+            continue
+        z_lo = 0.0 if lo == "substrate" else stack.conductor(lo).z_top_um
+        z_hi = stack.conductor(hi).z_bottom_um
+        out.append((z_lo, z_hi, v[1] / v[_EXTREME[cap]]))
+    return out
+
+
+def cap_factor(stack, z_lo: float, z_hi: float, cap: str) -> float:
+    """C(cap corner) / C(typ) of the layered dielectric between two heights (um): each slice's
+    t / er in series, the parts that lie in a gap of SPEC_CA scaled by that gap's thickness
+    scale; slices beside a conductor (no gap figure) are held at the ITF's thickness."""
+    if cap == "typ":
+        return 1.0
+    gaps = _gap_scales(stack, cap)
+    cuts = sorted({z_lo, z_hi} | {z for d in stack.dielectrics for z in (d.z_bottom_um, d.z_top_um)
+                                  if z_lo < z < z_hi} | {z for g0, g1, _ in gaps for z in (g0, g1) if z_lo < z < z_hi})
+    typ = corner = 0.0
+    for a, b in zip(cuts, cuts[1:]):
+        if b - a <= 0.0:
+            continue
+        mid = 0.5 * (a + b)
+        er = [d.er for d in stack.dielectrics if d.z_bottom_um <= mid < d.z_top_um]
+        if not er:
+            raise ModelError(f"cap_factor: no dielectric at z = {mid:g} um")
+        k = [sc for g0, g1, sc in gaps if g0 <= mid < g1]
+        typ += (b - a) / er[0]
+        corner += (b - a) / er[0] * (k[0] if k else 1.0)
+    return typ / corner
+
+
+def _cap_to(stack, layer: str, other: str | None, cap: str) -> float:
+    """cap_factor between a layer's bottom and the substrate (other None) or the top of `other`."""
+    z_hi = stack.conductor(layer).z_bottom_um
+    z_lo = 0.0 if other is None else stack.conductor(other).z_top_um
+    return cap_factor(stack, z_lo, z_hi, cap)
+
+
 # --- the pi ----------------------------------------------------------------------------------
 
-def cs_overlap(g: dict, stack) -> dict:
+def cs_overlap(g: dict, stack, cap: str = "typ") -> dict:
     """Thesis eq. 2-13's term from the drawing: crossings (see crossings()) x overlap x C/A.
 
     cs_f: unweighted, across the ports as in eq. 2-13; n: crossings (_crossing_count), n_pairs:
@@ -709,7 +973,8 @@ def cs_overlap(g: dict, stack) -> dict:
     cross = crossings(g)
     c_sum = c_w = 0.0
     for i, j, a in cross:
-        c = a * stack.cap_per_area(segs[i].layer, segs[j].layer) * 1e-18
+        lo, hi = sorted((segs[i].layer, segs[j].layer), key=lambda n: stack.conductor(n).z_bottom_um)
+        c = a * stack.cap_per_area(segs[i].layer, segs[j].layer) * 1e-18 * _cap_to(stack, hi, lo, cap)
         poly = _clip(_rect(segs[i]), _rect(segs[j]))
         cx = sum(p[0] for p in poly) / len(poly)
         cy = sum(p[1] for p in poly) / len(poly)
@@ -743,15 +1008,23 @@ def _crossing_count(cross) -> int:
 
 
 def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple | None = None,
-                tc1: float | None = None, centre_tap: bool | None = None) -> Pi:
+                tc1: float | None = None, centre_tap: bool | None = None, rs_form: str = "kimcoil",
+                corner: str = "tt") -> Pi:
     """Pi elements of the spiral whose record geometry is `geometry` (see the notes above).
 
     stack: a kimcoil.stack.Stack (None: the kit's ITF). shield: over the record's shield (its
-    `shield` table is then required). tc1: 1/K, None reads the kit's (kit_tc1). centre_tap:
-    None takes shape == "symmetric". notes: the intermediate figures, SI units.
+    `shield` table is then required). tc1: 1/K for every layer, None takes each layer's from the
+    process specification (SPEC_TC1). centre_tap: None takes shape == "symmetric". rs_form:
+    "kimcoil" (cross-section solve, ladders, vias; needs geometry.vias) or "eq2-12" (the thesis's).
+    corner: tt, ss or ff (CORNERS: res and cap corner). notes: the intermediate figures, SI units.
     """
     check_geometry(geometry, f"{cell}: geometry")
     g = geometry
+    if rs_form not in RS_FORMS:
+        raise ModelError(f"{cell}: rs_form {rs_form!r} is not one of {', '.join(RS_FORMS)}")
+    if corner not in CORNERS:
+        raise ModelError(f"{cell}: corner {corner!r} is not one of {', '.join(CORNERS)}")
+    res, cap = CORNERS[corner]
     if stack is None:
         stack = _stack.load()
     for k, s in enumerate(g["segments"]):
@@ -762,17 +1035,18 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
         centre_tap = g["shape"] == "symmetric"
     if centre_tap and "centre_tap" not in g:
         raise ModelError(f"{cell}: centre-tapped but geometry.centre_tap is missing")
-    tc1_source = "tc1="
-    if tc1 is None:
-        tc1, tc1_source = kit_tc1(), f"$PDK_ROOT/{RESISTORS_LIB_REL} .subckt {TC1_SUBCKT}"
-    tc1 = _num(tc1, "tc1")
+    if rs_form == "kimcoil" and "vias" not in g:
+        raise ModelError(f"{cell}: geometry.vias is missing (the cut count of every landing; kimcoil's Rs adds "
+                         "their resistance)")
+    tc1_source = "tc1=" if tc1 is not None else f"{SPEC_DOC}, sec. 2.13 (TC1 per layer)"
     sh = shield_elements(g, stack) if shield else None
 
     from . import formulas  # Ls: Greenhouse over the drawn segments, leads included
 
     ls_h = float(formulas.greenhouse(g["segments"], stack))
-    parts = rs_parts(g, stack, tc1)
-    ov = cs_overlap(g, stack)
+    parts = rs_parts(g, stack, tc1, res)
+    ladders, rs_notes = rs_ladders(g, stack, tc1) if rs_form == "kimcoil" else ((), {})
+    ov = cs_overlap(g, stack, cap)
     pairs = turn_pairs(g, stack, centre_tap)
     cs_turn = sum(p["c_f"] for p in pairs)
     cs_tap = sum(p["c_f"] for p in pairs if p["tap"])
@@ -784,9 +1058,12 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
     notes = {
         "length_um": sum(s.length for s in _segs(g)),
         "area_um2": sum(_areas_by_layer(g).values()),
-        "tc1_per_k": tc1,
+        "tc1_per_k": {p.layer: p.tc1 for p in parts},
         "tc1_source": tc1_source,
-        "vias": "TopVia2 arrays of the path not in Rs (no cut counts in the record)",
+        "rs_form": rs_form,
+        "corner": corner,
+        "res": res,
+        "cap": cap,
         "rs_dc_27_ohm": sum(p.rs(0.0, 27.0) for p in parts),
         "n_crossings": ov["n"],
         "cs_overlap_f": ov["cs_f"],
@@ -797,21 +1074,73 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
         "cs_tap_f": cs_tap,
         "centre_tap_coupling": tap_note,
     }
+    notes.update(rs_notes)
+    if ladders:
+        notes["rs_dc_27_ohm"] = sum(lad.r0 * lad.k_res(res) for lad in ladders)
     for layer in sorted({p["layer"] for p in pairs}):
         es, ef = side_eps(stack, layer, float(g["w_um"]), float(g["s_um"]))
         notes[f"eps_side_{layer}"] = es
         notes[f"eps_fringe_{layer}"] = ef
     if sh is not None:
-        cox = cox_per_port(g, stack, sh["layer"])
-        csub, rsub = sh["csub_f"], sh["rsub_ohm"]
+        cox = cox_per_port(g, stack, sh["layer"], cap)
+        k_sh = _cap_to(stack, sh["layer"], None, cap)
+        csub, rsub = sh["csub_f"] * k_sh, sh["rsub_ohm"]
         notes.update({f"shield_{k}": v for k, v in sh.items() if k not in ("csub_f", "rsub_ohm")})
     else:
-        cox = cox_per_port(g, stack)
+        cox = cox_per_port(g, stack, None, cap)
         csub, rsub = substrate_per_port(g)
     notes.update({"h_eff_m": h_eff_m(g), "rho_si_ohm_m": RHO_SI_OHM_M, "eps_si": EPS_SI})
     return Pi(cell=cell, ls_h=ls_h, rs_parts=parts, cs_f=ov["cs_f"] + cs_turn, cox_f=cox,
               csub_f=csub, rsub_ohm=rsub, centre_tap=bool(centre_tap), shield=bool(shield),
-              deck=deck, notes=notes)
+              deck=deck, notes=notes, ladders=ladders, res=res, cap=cap)
+
+
+# --- Y, S and Touchstone ---------------------------------------------------------------------
+
+def y_matrix(pi: Pi, f_hz, temp_c: float = 27.0) -> np.ndarray:
+    """Y (nf, 2, 2) of the pi between LA (port 1) and LB (port 2), LC open, B grounded: closed form
+    of the netlists' circuit (Pi.z_series, Cs, and per port Cox to Csub || Rsub)."""
+    f = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    if np.any(~np.isfinite(f)) or np.any(f <= 0.0):
+        raise ModelError(f"y_matrix: frequencies must be finite and above zero, not {f_hz!r}")
+    w = 2.0 * math.pi * f
+    ys = 1.0 / pi.z_series(f, temp_c) + 1j * w * pi.cs_f
+    ysh = 1.0 / (1.0 / (1j * w * pi.cox_f) + 1.0 / (1.0 / pi.rsub_ohm + 1j * w * pi.csub_f))
+    y = np.empty((len(f), 2, 2), dtype=complex)
+    y[:, 0, 0] = y[:, 1, 1] = ys + ysh
+    y[:, 0, 1] = y[:, 1, 0] = -ys
+    return y
+
+
+S2P_HZ = (1e8, 2e10, 200)  # Touchstone sweep: 0.1 to 20 GHz, 200 points, linear
+
+
+def network(pi: Pi, f_hz=None, temp_c: float = 27.0, z0: float = 50.0):
+    """scikit-rf Network of the pi's two-port S at z0 ohm (default sweep S2P_HZ)."""
+    import skrf
+
+    f = np.linspace(*S2P_HZ[:2], S2P_HZ[2]) if f_hz is None else np.asarray(f_hz, dtype=float)
+    y = y_matrix(pi, f, temp_c)
+    freq = skrf.Frequency.from_f(f, unit="Hz")
+    s = skrf.network.y2s(y, z0)
+    return skrf.Network(frequency=freq, s=s, z0=z0, name=pi.cell)
+
+
+def write_s2p(pi: Pi, path, f_hz=None, temp_c: float = 27.0, z0: float = 50.0) -> pathlib.Path:
+    """The pi's two-port S (z0 ohm) as Touchstone through scikit-rf, written whole or not at all;
+    the header comments name the model, its form, corner and temperature."""
+    from . import write_text
+
+    p = pathlib.Path(path)
+    if p.suffix.lower() != ".s2p":
+        raise ModelError(f"{p}: a two-port Touchstone file ends in .s2p")
+    net = network(pi, f_hz, temp_c, z0)
+    body = net.write_touchstone(return_string=True, form="ri", write_z0=False, skrf_comment=False,
+                                format_spec_A="{:.12e}", format_spec_B="{:.12e}", format_spec_freq="{:.12e}")
+    head = (f"! {pi.cell}: two-port S of kimcoil's pi model (kimcoil.model; no field solver), LA port 1, "
+            f"LB port 2, LC open, substrate grounded\n"
+            f"! Rs form {pi.rs_form}; res {pi.res}, cap {pi.cap}; {temp_c:g} C; {z0:g} ohm\n")
+    return write_text(p, head + body)
 
 
 # --- CLI -------------------------------------------------------------------------------------
@@ -825,14 +1154,27 @@ def _eng(x: float, unit: str) -> str:
 def report(pi: Pi, f_hz: float = F_TRAN_HZ, temp_c: float = 27.0) -> str:
     """The elements in engineering units, one a line."""
     n = pi.notes
+    tc1 = ", ".join(f"{k} {v * 1e3:.3g}e-3/K" for k, v in n["tc1_per_k"].items())
+    form = ("kimcoil's (2-D cross-section solves, R-L ladders, vias)" if pi.rs_form == "kimcoil"
+            else "thesis eq. 2-12 (vias not counted)")
     lines = [
         f"{pi.cell}: pi elements (kimcoil.model; shield: {'yes' if pi.shield else 'no'}; "
-        f"centre tap: {'yes' if pi.centre_tap else 'no'})",
-        f"  Ls    {pi.ls_h * 1e9:9.4f} nH    Greenhouse over the drawn segments, leads included",
+        f"centre tap: {'yes' if pi.centre_tap else 'no'}; res {pi.res}, cap {pi.cap})",
+        f"  Ls    {pi.ls_h * 1e9:9.4f} nH    Greenhouse over the drawn segments, leads included (DC)",
+        f"  Rs    form: {form}; TC1 {tc1}",
     ]
     for t in (temp_c, 85.0) if temp_c != 85.0 else (temp_c,):
         lines.append(f"  Rs    {pi.rs(f_hz, t):9.4f} ohm   at {f_hz / 1e9:g} GHz, {t:g} C "
-                     f"(DC {pi.rs(0.0, t):.4f} ohm; TC1 {n['tc1_per_k'] * 1e3:.3g}e-3/K; vias not counted)")
+                     f"(DC {pi.rs(0.0, t):.4f} ohm; L there {float(pi.l_series(f_hz, t)) * 1e9:.4f} nH)")
+    if pi.rs_form == "kimcoil":
+        for lad in pi.ladders:
+            if lad.rk:
+                lines.append(f"        {lad.layer}: DC {lad.r0:.4f} ohm at 27 C, ladder of {len(lad.rk)} branches, "
+                             f"fit error {lad.fit_error:.2%} in R over 0.1 to 20 GHz")
+            else:
+                v = n.get(f"vias_{lad.layer}", {})
+                lines.append(f"        {lad.layer}: {lad.r0:.4f} ohm, {v.get('landings', '?')} path landings, "
+                             f"cuts {v.get('cuts', '?')} x {v.get('rpv_ohm', float('nan')):g} ohm (ITF)")
     lines += [
         f"  Cs    {pi.cs_f * 1e15:9.3f} fF    overlap {n['cs_overlap_f'] * 1e15:.3f} fF "
         f"({n['n_crossings']} crossing(s); eq. 2-13 by hand {n['cs_eq213_hand_f'] * 1e15:.3f} fF) "
@@ -845,8 +1187,8 @@ def report(pi: Pi, f_hz: float = F_TRAN_HZ, temp_c: float = 27.0) -> str:
         f"  Rsub  {_eng(pi.rsub_ohm, 'ohm'):>12s}  per port"
         + (f", shield to its tie (differential {_eng(n['shield_rsub_diff_ohm'], 'ohm')})" if pi.shield
            else ", eq. 2-15"),
-        f"  substrate: rho {n['rho_si_ohm_m'] * 100:g} ohm cm, er {n['eps_si']:g} (SG13G2 Process "
-        f"Specification Rev. 1.2, sec. 2.13 and 1.1); h_eff {n['h_eff_m'] * 1e6:g} um (kimcoil's, d_out / 2)",
+        f"  substrate: rho {n['rho_si_ohm_m'] * 100:g} ohm cm, er {n['eps_si']:g} ({SPEC_DOC}, "
+        f"sec. 2.13 and 1.1); h_eff {n['h_eff_m'] * 1e6:g} um (kimcoil's, d_out / 2)",
     ]
     if pi.deck is not None:
         lines.append(f"  deck  w {pi.deck[0]:g} um, s {pi.deck[1]:g} um, d {pi.deck[2]:g} um, nr_r {pi.deck[3]}")
@@ -861,16 +1203,24 @@ def main(argv=None) -> int:
     ap.add_argument("record", help="build/geom/CELL.json")
     ap.add_argument("--shield", action=argparse.BooleanOptionalAction, default=None,
                     help="over the record's shield (default: when the record has one)")
+    ap.add_argument("--rs-form", choices=RS_FORMS, default="kimcoil", help="Rs form (default kimcoil)")
+    ap.add_argument("--corner", choices=tuple(CORNERS), default="tt", help="res and cap corner (default tt)")
+    ap.add_argument("--temp", type=float, default=27.0, help="temperature, C (default 27)")
+    ap.add_argument("--s2p", metavar="FILE", help="write the pi's two-port S at 50 ohm, 0.1 to 20 GHz (Touchstone)")
     args = ap.parse_args(argv)
     try:
         rec = load_record(args.record)
         shield = ("shield" in rec["geometry"]) if args.shield is None else args.shield
         pi = pi_elements(rec["geometry"], _stack.load(), cell=rec["cell"], shield=shield,
-                         deck=record_deck(rec))
+                         deck=record_deck(rec), rs_form=args.rs_form, corner=args.corner)
+        if args.s2p:
+            write_s2p(pi, args.s2p, temp_c=args.temp)
     except KimcoilError as e:
         print(f"kimcoil.model: {e}", file=sys.stderr)
         return 1
-    print(report(pi))
+    print(report(pi, temp_c=args.temp))
+    if args.s2p:
+        print(f"wrote {args.s2p}")
     return 0
 
 

@@ -9,10 +9,16 @@
 - shunt_lines(pi, nodes, prefix): Cs, Cox, Csub, Rsub as plain C and R lines for the extracted
   netlist beside the kit device line.
 
-Rs(f, T) is a behavioural resistor (`r={expr}`, `noisy=1`, design review R5) whose expression is
-kimcoil.model's RsPart.rs: thesis eq. 2-12 summed over parts, rho(T) through `temper` (design
-review R4), f = hertz where hertz > 0 (.ac, .sp), else f_tran (.op, .tran). Numbers are printed
-with 17 significant digits.
+Rs(f, T) in kimcoil's form (kimcoil.model's default) is a chain of plain R and L elements: per
+conductor layer a DC resistor and the R || L branches of its ladder (kimcoil.xsection), and a
+resistor of the path's via cuts; tc1 on every R (ngspice's tnom 27 C). It holds in .op, .tran, .ac,
+.sp and .noise alike. The series inductor is Ls less the ladders' DC inductance. In the series
+library the res corner comes from the kit's cornerRES section as the deck loads it (KIT_RES_*).
+
+Rs(f, T) in the thesis's form (eq. 2-12, rs_form "eq2-12") is a behavioural resistor (`r={expr}`,
+`noisy=1`, design review R5) whose expression is kimcoil.model's RsPart.rs: eq. 2-12 summed over
+parts, rho(T) through `temper` (design review R4), f = hertz where hertz > 0 (.ac, .sp), else f_tran
+(.op, .tran). Numbers are printed with 17 significant digits.
 """
 
 from __future__ import annotations
@@ -25,6 +31,7 @@ import jinja2
 
 from . import KimcoilError, write_text
 from .model import MU0, Pi, RsPart
+from .xsection import Ladder
 
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 DECK_TOL_UM = 1e-3  # (w, s, d) match window of series_library, um (nr_r exact)
@@ -93,6 +100,21 @@ def check_pi(pi: Pi) -> None:
     _positive(pi.f_tran_hz, f"{cell}: f_tran_hz")
     if not pi.rs_parts:
         raise NetlistError(f"{cell}: rs_parts is empty (no conductor in the series path)")
+    for k, lad in enumerate(pi.ladders):
+        where = f"{cell}: ladders[{k}]"
+        if not isinstance(lad, Ladder):
+            raise NetlistError(f"{where} is not a kimcoil.xsection.Ladder: {lad!r}")
+        _positive(lad.r0, f"{where} ({lad.layer}): r0")
+        if len(lad.rk) != len(lad.fk):
+            raise NetlistError(f"{where} ({lad.layer}): {len(lad.rk)} branch resistances for {len(lad.fk)} corners")
+        for j, (r, fk) in enumerate(zip(lad.rk, lad.fk)):
+            if _finite(r, f"{where} ({lad.layer}): rk[{j}]") < 0.0:
+                raise NetlistError(f"{where} ({lad.layer}): rk[{j}] = {r!r} is negative")
+            _positive(fk, f"{where} ({lad.layer}): fk[{j}]")
+        _finite(lad.tc1, f"{where} ({lad.layer}): tc1")
+        _positive(lad.k_res(pi.res), f"{where} ({lad.layer}): res factor ({pi.res})")
+    if pi.ladders and _l0(pi) <= 0.0:
+        raise NetlistError(f"{cell}: Ls {pi.ls_h!r} H is not above the ladders' DC inductance {pi.ls_h - _l0(pi)!r} H")
     for k, p in enumerate(pi.rs_parts):
         if not isinstance(p, RsPart):
             raise NetlistError(f"{cell}: rs_parts[{k}] is not a kimcoil.model.RsPart: {p!r}")
@@ -165,6 +187,77 @@ def _behavioural_r(expr: str, scale: str = "") -> str:
     return f"r={{{scale}({expr})}} noisy=1"
 
 
+# ---------------------------------------------------------------- R-L ladders (kimcoil's Rs)
+
+
+def _l0(pi: Pi) -> float:
+    """The series inductor beside the ladders: Ls less their DC inductance (sum of L_k)."""
+    return pi.ls_h - sum(sum(lad.lk) for lad in pi.ladders)
+
+
+def _ladder_chain(elements, a: str, b: str, tag: str) -> list[str]:
+    """Series chain from node a to node b. elements: ("R", value, tc1) for a lone resistor, or
+    ("RL", r, tc1, l) for R || L; values are SPICE numbers or {expressions} as strings."""
+    lines, node = [], a
+    for k, el in enumerate(elements):
+        nxt = b if k == len(elements) - 1 else f"{tag}{k + 1}"
+        if el[0] == "R":
+            lines.append(f"R{tag}{k} {node} {nxt} {el[1]} tc1={el[2]}")
+        else:
+            lines.append(f"R{tag}{k} {node} {nxt} {el[1]} tc1={el[2]}")
+            lines.append(f"L{tag}{k} {node} {nxt} {el[3]}")
+        node = nxt
+    return lines
+
+
+def _ladder_elements(pi: Pi, half: bool) -> list[tuple]:
+    """The ladders of pi at its res corner as chain elements (numbers, 17 digits); half: every
+    R and L halved (one half of a centre-tapped spiral)."""
+    h = 0.5 if half else 1.0
+    out = []
+    for lad in pi.ladders:
+        k = lad.k_res(pi.res)
+        out.append(("R", g17(h * k * lad.r0), g17(lad.tc1)))
+        for r, lk in lad.branches():
+            out.append(("RL", g17(h * k * r), g17(lad.tc1), g17(h * lk)))
+    return out
+
+
+def _ladders_note(pi: Pi) -> str:
+    return "; ".join(
+        f"{lad.layer} DC {lad.r0:.6g} ohm, {len(lad.branches())} branches, tc1 {lad.tc1:.6g}/K, "
+        f"res bcs x{lad.k_bcs:.6g} wcs x{lad.k_wcs:.6g}" for lad in pi.ladders)
+
+
+def pi_ladder_subckt(pi: Pi, name: str) -> str:
+    """pi_subckt of a Pi in kimcoil's form (R-L ladders)."""
+    if pi.centre_tap:
+        series = ([f"L1 LA n1 {g17(_l0(pi) / 2)}"] + _ladder_chain(_ladder_elements(pi, True), "n1", "LC", "a")
+                  + _ladder_chain(_ladder_elements(pi, True), "LC", "n2", "b") + [f"L2 n2 LB {g17(_l0(pi) / 2)}"])
+    else:
+        series = [f"L1 p n1 {g17(_l0(pi))}"] + _ladder_chain(_ladder_elements(pi, False), "n1", "m", "a")
+    return _render(
+        "pi_ladder_subckt.spice.j2",
+        name=name,
+        cell=pi.cell,
+        centre_tap=bool(pi.centre_tap),
+        shield=bool(pi.shield),
+        res=pi.res,
+        cap=pi.cap,
+        ls_nh="%.6g" % (pi.ls_h * 1e9),
+        cs_ff="%.6g" % (pi.cs_f * 1e15),
+        cox_ff="%.6g" % (pi.cox_f * 1e15),
+        csub_ff="%.6g" % (pi.csub_f * 1e15),
+        rsub_ohm="%.6g" % pi.rsub_ohm,
+        ladders=_ladders_note(pi),
+        series=series,
+        cs=g17(pi.cs_f),
+        cox=g17(pi.cox_f),
+        csub=g17(pi.csub_f),
+        rsub=g17(pi.rsub_ohm),
+    )
+
+
 # ---------------------------------------------------------------- pi_subckt
 
 
@@ -180,6 +273,8 @@ def pi_subckt(pi: Pi, name: str | None = None) -> str:
     name = f"{pi.cell}_pi" if name is None else name
     if not isinstance(name, str) or not _NAME_RE.match(name):
         raise NetlistError(f"{pi.cell}: subcircuit name {name!r} is no SPICE name")
+    if pi.ladders:
+        return pi_ladder_subckt(pi, name)
     expr = rs_expr(len(pi.rs_parts))
     return _render(
         "pi_subckt.spice.j2",
@@ -235,6 +330,20 @@ def _library(device: str, centre_tap: bool, pis: list[Pi]) -> dict:
     for k in range(len(conds), 0, -1):
         sel = f"({conds[k - 1]} ? {k} : {sel})"
     sel = "{" + sel + "}"
+    forms = {p.rs_form for p in pis}
+    if len(forms) > 1:
+        raise NetlistError(f"{device}: cells {', '.join(p.cell for p in pis)} mix Rs forms {sorted(forms)}: "
+                           "one library holds one form")
+    cells = [
+        dict(cell=p.cell, w_um="%.6g" % w, s_um="%.6g" % s, d_um="%.6g" % d, nr_r=nr,
+             ls_nh="%.6g" % (p.ls_h * 1e9),
+             parts=_ladders_note(p) if p.ladders else _parts_note(p.rs_parts))
+        for p, (w, s, d, nr) in zip(pis, decks)
+    ]
+    if forms == {"kimcoil"}:
+        lad = _library_ladder(device, centre_tap, pis, sel)
+        return dict(device=device, centre_tap=centre_tap, pins="LA LC LB B" if centre_tap else "p m sub",
+                    sel=sel, cells=cells, **lad)
     nparts = max([len(p.rs_parts) for p in pis] + [1])
     params = [
         f"ls={_chain([g17(p.ls_h) for p in pis])}",
@@ -252,18 +361,6 @@ def _library(device: str, centre_tap: bool, pis: list[Pi]) -> dict:
         params.append(f"rho_{k}={_chain([field(p, 'rho27_ohm_m', '1') for p in pis])}")
         params.append(f"tk_{k}={_chain([field(p, 'tc1', '0') for p in pis])}")
     expr = rs_expr(nparts, "ftran")
-    cells = [
-        dict(
-            cell=p.cell,
-            w_um="%.6g" % w,
-            s_um="%.6g" % s,
-            d_um="%.6g" % d,
-            nr_r=nr,
-            ls_nh="%.6g" % (p.ls_h * 1e9),
-            parts=_parts_note(p.rs_parts),
-        )
-        for p, (w, s, d, nr) in zip(pis, decks)
-    ]
     return dict(
         device=device,
         centre_tap=centre_tap,
@@ -273,7 +370,78 @@ def _library(device: str, centre_tap: bool, pis: list[Pi]) -> dict:
         cells=cells,
         r_full=_behavioural_r(expr),
         r_half=_behavioural_r(expr, "0.5*"),
+        kind="eq2-12",
     )
+
+
+# the res corner reaches a deck only as the kit's cornerRES section: its rsh_rsil is 6.02 (res_bcs),
+# 7.0 (res_typ) or 7.98 (res_wcs) ohm/sq; any other value (or none) stops ngspice
+KIT_RES_PARAM = "rsh_rsil"
+KIT_RES_VALUES = {"bcs": 6.02, "typ": 7.0, "wcs": 7.98}
+
+
+def kit_res_line(res: str = "typ") -> str:
+    """The .param line of the kit's cornerRES section `res` that the series library reads, for a
+    deck that does not load the kit's models (kimcoil's own benches)."""
+    if res not in KIT_RES_VALUES:
+        raise NetlistError(f"res corner {res!r} is not one of {', '.join(KIT_RES_VALUES)}")
+    return f".param {KIT_RES_PARAM}={KIT_RES_VALUES[res]:g}  $ the kit's cornerRES res_{res} value (kimcoil.netlist)"
+
+
+def _kit_corner_factor(wcs: str, bcs: str) -> str:
+    """An expression of the kit's rsh_rsil: wcs at res_wcs, 1 at res_typ, bcs at res_bcs, else 1/0."""
+    v = KIT_RES_VALUES
+    return (f"{{abs({KIT_RES_PARAM}-{v['wcs']:g})<1e-6 ? {wcs} : (abs({KIT_RES_PARAM}-{v['typ']:g})<1e-6 ? 1 : "
+            f"(abs({KIT_RES_PARAM}-{v['bcs']:g})<1e-6 ? {bcs} : 1/0))}}")
+
+
+def _library_ladder(device: str, centre_tap: bool, pis: list[Pi], sel: str) -> dict:
+    """The kimcoil-form library of one device: one topology for every cell (each layer's DC
+    resistor and every branch some cell uses), each value a chain over the cells by `sel`."""
+    from .xsection import R_FLOOR
+
+    slots: list[str] = []
+    for p in pis:
+        for lad in p.ladders:
+            if lad.layer not in slots:
+                slots.append(lad.layer)
+    by = [{lad.layer: lad for lad in p.ladders} for p in pis]
+    params = [f"l0={_chain([g17(_l0(p)) for p in pis])}", "l0_half={l0/2}"]
+    full, half_a, half_b = [], [], []
+    for j, layer in enumerate(slots):
+        lads = [b.get(layer) for b in by]
+        fks = {lad.fk for lad in lads if lad is not None and lad.rk}
+        if len(fks) > 1:
+            raise NetlistError(f"{device}: the {layer} ladders of {', '.join(p.cell for p in pis)} use different poles")
+        fk = next(iter(fks)) if fks else ()
+        params.append(f"tc_{j}={_chain([g17(lad.tc1) if lad else '0' for lad in lads])}")
+        params.append(f"kr_{j}=" + _kit_corner_factor(_chain([g17(lad.k_wcs) if lad else '1' for lad in lads])[1:-1],
+                                                      _chain([g17(lad.k_bcs) if lad else '1' for lad in lads])[1:-1]))
+        params.append(f"r_{j}={_chain([g17(lad.r0) if lad else g17(R_FLOOR) for lad in lads])}")
+        els = [("R", f"{{r_{j}*kr_{j}}}", f"{{tc_{j}}}", f"{{0.5*r_{j}*kr_{j}}}")]
+        for k, f_k in enumerate(fk):
+            rs = [lad.rk[k] if lad and lad.rk else 0.0 for lad in lads]
+            if not any(r > 0.0 for r in rs):
+                continue
+            rs = [r if r > 0.0 else R_FLOOR for r in rs]
+            params.append(f"r_{j}_{k}={_chain([g17(r) for r in rs])}")
+            params.append(f"l_{j}_{k}={_chain([g17(r / (2 * math.pi * f_k)) for r in rs])}")
+            els.append(("RL", f"{{r_{j}_{k}*kr_{j}}}", f"{{tc_{j}}}", f"{{l_{j}_{k}}}",
+                        f"{{0.5*r_{j}_{k}*kr_{j}}}", f"{{0.5*l_{j}_{k}}}"))
+        for el in els:
+            if el[0] == "R":
+                full.append(("R", el[1], el[2]))
+                half_a.append(("R", el[3], el[2]))
+            else:
+                full.append(("RL", el[1], el[2], el[3]))
+                half_a.append(("RL", el[4], el[2], el[5]))
+    half_b = list(half_a)
+    if centre_tap:
+        series = (["L1 LA n1 {l0_half}"] + _ladder_chain(half_a, "n1", "LC", "a")
+                  + _ladder_chain(half_b, "LC", "n2", "b") + ["L2 n2 LB {l0_half}"])
+    else:
+        series = ["L1 p n1 {l0}"] + _ladder_chain(full, "n1", "m", "a")
+    return dict(params=params, series=series, kind="ladder")
 
 
 def series_library(pis) -> str:

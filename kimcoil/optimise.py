@@ -56,6 +56,10 @@ STEP_UM = 0.02  # every length of the drawing: half of each on the geometry's 10
 STEP_NM = 20
 TM2_MIN_UM = TM2_MIN / 1000  # TM2.a width, TM2.b space
 SHAPES = ("square", "octagon", "symmetric")
+# The searches of doc/reports/optimiser.rst were run on thesis eq. 2-12 with the kit model file's
+# TC1 (3.53e-3/K); the optimiser keeps that form until they are run again on kimcoil's
+# (kimcoil.model's default), which moves the tank's w, s and N.
+RS_FORM = "eq2-12"
 OCTAGON_AREA = 2.0 * (math.sqrt(2.0) - 1.0)  # area / (across-flats)^2 of a regular octagon
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_DESIGN = ROOT / "design" / "spiral_sym.toml"
@@ -182,28 +186,17 @@ def area_um2(shape: str, d_out_um: float) -> float:
 # --- closed-form Y of the pi ---------------------------------------------------------------------
 
 def rs_array(pi: _model.Pi, f_hz, temp_c: float = TEMP_C) -> np.ndarray:
-    """pi.rs over an array of frequencies (> 0): thesis eq. 2-12 summed over the parts."""
-    f = np.asarray(f_hz, dtype=float)
-    out = np.zeros_like(f)
-    for p in pi.rs_parts:
-        rho = p.rho27_ohm_m * (1.0 + p.tc1 * (temp_c - 27.0))
-        delta = np.sqrt(rho / (math.pi * f * _model.MU0))
-        out = out + p.squares * rho / (delta * -np.expm1(-p.t_m / delta))
-    return out
+    """pi's series R over an array of frequencies (> 0) (kimcoil.model.Pi.z_series)."""
+    return np.real(pi.z_series(np.asarray(f_hz, dtype=float), temp_c))
 
 
 def y_matrix(pi: _model.Pi, f_hz, temp_c: float = TEMP_C) -> np.ndarray:
-    """Y (nf, 2, 2) of the pi between LA (port 1) and LB (port 2), LC open, B grounded."""
-    f = np.atleast_1d(np.asarray(f_hz, dtype=float))
-    if np.any(~np.isfinite(f)) or np.any(f <= 0.0):
-        raise OptimiseError(f"y_matrix: frequencies must be finite and above zero, not {f_hz!r}")
-    w = 2.0 * math.pi * f
-    ys = 1.0 / (rs_array(pi, f, temp_c) + 1j * w * pi.ls_h) + 1j * w * pi.cs_f
-    ysh = 1.0 / (1.0 / (1j * w * pi.cox_f) + 1.0 / (1.0 / pi.rsub_ohm + 1j * w * pi.csub_f))
-    y = np.empty((len(f), 2, 2), dtype=complex)
-    y[:, 0, 0] = y[:, 1, 1] = ys + ysh
-    y[:, 0, 1] = y[:, 1, 0] = -ys
-    return y
+    """Y (nf, 2, 2) of the pi between LA (port 1) and LB (port 2), LC open, B grounded
+    (kimcoil.model.y_matrix); a frequency at or below zero is an OptimiseError."""
+    try:
+        return _model.y_matrix(pi, f_hz, temp_c)
+    except _model.ModelError as err:
+        raise OptimiseError(str(err).replace("y_matrix:", "y_matrix:", 1)) from None
 
 
 def q_at(pi: _model.Pi, f_hz: float, temp_c: float = TEMP_C) -> float:
@@ -285,7 +278,7 @@ class PiModel:
 
     def pi(self, shape, n, d_out_um, w_um, s_um, shield: bool, cell: str = "opt") -> _model.Pi:
         g = record(shape, n, d_out_um, w_um, s_um, self.fixed, shield)
-        return _model.pi_elements(g, self.stack, cell=cell, shield=shield, tc1=self.tc1)
+        return _model.pi_elements(g, self.stack, cell=cell, shield=shield, tc1=self.tc1, rs_form=RS_FORM)
 
     def point(self, shape, n, d_out_um, w_um, s_um, shield: bool) -> Point:
         self.calls["point"] += 1

@@ -334,7 +334,7 @@ def test_record_geometry_is_the_centre_lines(cell2):
     rec = cell2[2]
     sp = spiral_of(rec)
     mr = model_record(sp)
-    for key in ("shape", "N", "d_out_um", "d_in_um", "w_um", "s_um", "length_um", "segments"):
+    for key in ("shape", "N", "d_out_um", "d_in_um", "w_um", "s_um", "length_um", "segments", "vias"):
         assert rec["geometry"][key] == mr[key], key
     assert {s["part"] for s in rec["geometry"]["segments"]} == {"lead", "body"}
     assert [p["name"] for p in rec["geometry"]["ports"]] == ["LA", "LB"]

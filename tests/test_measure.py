@@ -234,7 +234,8 @@ def test_bench_against_y_by_ac(bench, cell, tmp_path, capsys):
     run.mkdir()
     (run / ".spiceinit").write_text("set num_threads=1\n")
     body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    (run / "run.sp").write_text(f"* {bench} at 27 C\n.temp 27\n.include {lib}\n.include {extracted}\n{body}")
+    (run / "run.sp").write_text(f"* {bench} at 27 C\n.temp 27\n{n.kit_res_line()}\n.include {lib}\n"
+                                f".include {extracted}\n{body}")
     sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
                          env={**os.environ, "HOME": str(run), "OMP_NUM_THREADS": "1"})
     assert sim.returncode == 0, sim.stdout + sim.stderr
@@ -242,7 +243,7 @@ def test_bench_against_y_by_ac(bench, cell, tmp_path, capsys):
     assert code == 0, err
     # second simulation: y_by_ac's Y11 is the same one-port (port 2 shorted, LC open, VSS grounded)
     roles = tuple({"LA": "1", "LB": "2", "LC": "open", "VSS": "gnd"}[q] for q in sch["ports"])
-    text = lib.read_text() + "\n" + extracted.read_text()
+    text = n.kit_res_line() + "\n" + lib.read_text() + "\n" + extracted.read_text()
     f, y = x.y_by_ac(text, cell, roles, ("dec", 100, 1e8, 1e11))
     assert figs["srf_ghz"] == pytest.approx(x.srf(f, y) / 1e9, rel=1e-5)
     fq, yq = x.y_by_ac(text, cell, roles, F_Q)

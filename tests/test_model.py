@@ -304,7 +304,9 @@ def test_pi_fields(sym_pis, built_n2):
     assert pi.cs_f == pytest.approx(n["cs_overlap_f"] + n["cs_turn_f"])
     assert n["n_crossings"] == 1
     assert n["length_um"] == pytest.approx(built_n2[2]["geometry"]["length_um"], abs=1e-3)
-    assert n["tc1_per_k"] == pytest.approx(3.53e-3)
+    # process specification, sec. 2.13: TC1RSTM1 3700 ppm/K, TC1RSTM2 3800 ppm/K
+    assert n["tc1_per_k"] == {"TopMetal1": pytest.approx(3.7e-3), "TopMetal2": pytest.approx(3.8e-3)}
+    assert [p.tc1 for p in pi.rs_parts] == [pytest.approx(3.7e-3), pytest.approx(3.8e-3)]
 
 
 def test_cli_prints_the_elements(built, tmp_path, capsys):
@@ -361,7 +363,10 @@ def test_missing_resistors_lib(tmp_path, monkeypatch, stack):
         kit_tc1(tmp_path / "resistors_mod.lib")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ModelError, match="resistors_mod.lib"):
-        pi_elements(ONE, stack, cell="case", shield=False)
+        kit_tc1()
+    # the pi takes each layer's TC1 from the process specification, not from the kit's model file
+    pi = pi_elements(ONE, stack, cell="case", shield=False, rs_form="eq2-12")
+    assert pi.rs_parts[0].tc1 == pytest.approx(3.8e-3)
 
 
 @pytest.mark.parametrize("case, what", [

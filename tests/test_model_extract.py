@@ -40,15 +40,37 @@ def test_sweep_fit_returns_every_element_within_2_percent(geometries, st, shape,
     pi = model.pi_elements(geometries[shape], st, cell=f"m_{shape}", shield=shield)
     assert pi.centre_tap == (shape == "symmetric")
     pins = extract.CENTRE_TAP if pi.centre_tap else extract.TWO_PORT
+    assert pi.rs_form == "kimcoil"
     f, y = extract.y_by_ac(netlist.pi_subckt(pi), f"m_{shape}_pi", pins, SWEEP)
-    fit = extract.sweep_fit(f, y)
+    fit = extract.sweep_fit(f, y, series="ladder")
     assert fit["ls_h"] == pytest.approx(pi.ls_h, rel=0.02)
     assert fit["cs_f"] == pytest.approx(pi.cs_f, rel=0.02)
     assert fit["cox_f"] == pytest.approx(pi.cox_f, rel=0.02)
     assert fit["csub_f"] == pytest.approx(pi.csub_f, rel=0.02)
     assert fit["rsub_ohm"] == pytest.approx(pi.rsub_ohm, rel=0.02)
-    for fk, rk in zip(f, fit["rs_ohm"]):
+    for fk, rk, lk in zip(f, fit["rs_ohm"], fit["l_h"]):
         assert rk == pytest.approx(pi.rs(fk, 27.0), rel=0.02)
+        assert lk == pytest.approx(float(pi.l_series(fk, 27.0)), rel=0.02)
+
+
+@pytest.mark.parametrize("shape", ["square", "symmetric"])
+def test_eq212_form_still_fits_with_a_constant_ls(geometries, st, shape):
+    """The thesis's form (Rs by eq. 2-12, Ls constant): the constant-Ls sweep fit returns it."""
+    pi = model.pi_elements(geometries[shape], st, cell=f"e_{shape}", shield=True, rs_form="eq2-12")
+    pins = extract.CENTRE_TAP if pi.centre_tap else extract.TWO_PORT
+    f, y = extract.y_by_ac(netlist.pi_subckt(pi), f"e_{shape}_pi", pins, SWEEP)
+    fit = extract.sweep_fit(f, y)
+    assert fit["ls_h"] == pytest.approx(pi.ls_h, rel=0.02)
+    assert fit["cs_f"] == pytest.approx(pi.cs_f, rel=0.02)
+
+
+def test_constant_ls_fit_misses_kimcoils_form(geometries, st):
+    """kimcoil's L falls with f as R rises (about 3 % from 0.1 to 10 GHz here): the constant-Ls fit
+    can't hold it to 1e-3 and says so."""
+    pi = model.pi_elements(geometries["symmetric"], st, cell="k_sym", shield=False)
+    f, y = extract.y_by_ac(netlist.pi_subckt(pi), "k_sym_pi", extract.CENTRE_TAP, SWEEP)
+    with pytest.raises(extract.ExtractError, match="series residual"):
+        extract.sweep_fit(f, y)
 
 
 def test_shield_changes_the_shunt_the_fit_reads(geometries, st):
@@ -58,6 +80,6 @@ def test_shield_changes_the_shunt_the_fit_reads(geometries, st):
     for shield in (False, True):
         pi = model.pi_elements(g, st, cell="m_oct", shield=shield)
         f, y = extract.y_by_ac(netlist.pi_subckt(pi), "m_oct_pi", extract.TWO_PORT, SWEEP)
-        fits[shield] = extract.sweep_fit(f, y)
+        fits[shield] = extract.sweep_fit(f, y, series="ladder")
     assert fits[True]["rsub_ohm"] < fits[False]["rsub_ohm"] / 100
     assert fits[True]["csub_f"] > 10 * fits[False]["csub_f"]

@@ -186,7 +186,7 @@ def roles(sch):
 
 def ls_by_ac(text, cell, sch, pi):
     lib = n.series_library([pi])
-    f, y = x.y_by_ac(lib + "\n" + text, cell, roles(sch), F_LS)
+    f, y = x.y_by_ac(n.kit_res_line() + "\n" + lib + "\n" + text, cell, roles(sch), F_LS)
     return float((1 / -y[0, 1, 0]).imag / (2 * np.pi * f[0]))
 
 

@@ -500,7 +500,10 @@ def _render(out_rst, rec, bench, probe, get, lead_kept, plots) -> str:
           "optimiser/study_a.png, study_b.png, study_c.png, tank.png.", ""]
     # 1 method
     L += ["1. Method", "---------", ""]
-    L += ["- Figures: Ls Greenhouse over the drawn segments, body and leads (kimcoil.formulas), Rs(2.4 GHz) by "
+    L += ["- Rs form: thesis eq. 2-12 with the kit model file's TC1 (kimcoil.optimise.RS_FORM), the form these "
+          "searches were run on. kimcoil.model's default is now kimcoil's own form (2-D cross-section solves, "
+          "doc/reports/model.rst, which prints the chosen tank under both); the searches have not been run on it.",
+          "- Figures: Ls Greenhouse over the drawn segments, body and leads (kimcoil.formulas), Rs(2.4 GHz) by "
           "thesis eq. 2-12, Q and self-resonance from the pi's Y in closed form (the first zero of Im(Y11)); the "
           "closed form equals ngspice .ac of kimcoil.netlist.pi_subckt to 1e-9 (tests/test_optimise.py).",
           "- Area: the outline, d_out^2 (square), 2 (sqrt 2 - 1) d_out^2 (octagon, symmetric; d_out across flats).",

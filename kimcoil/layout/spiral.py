@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import KimcoilError, design
-from ..geometry import MAX_TURNS, TOPVIA1, TOPVIA2, GeometryError, SymmetricSpiral, snap, to_nm, via_array
+from ..geometry import MAX_TURNS, GeometryError, SymmetricSpiral, model_record, snap, to_nm, via_cuts
 from . import deck
 from .layers import LAYERS, NOFILL
 from .shield import Shield
@@ -59,47 +59,28 @@ def build(path):
     shield = Shield(d_out // 2 + margin, finger, slot, spine)
 
     layout, cell, put, box, text = new_cell(name)
-    metal = {}
     for layer, polys in g.polygons().items():
         for poly in polys:
             put(layer, poly)
-        metal[layer] = db.Region([db.Polygon([db.Point(x, y) for x, y in poly]) for poly in polys]).merged()
-    for layer, landings, rule in (("TopVia2", g.vias, TOPVIA2), ("TopVia1", g.vias1, TOPVIA1)):
-        for landing in landings:
-            cuts = [cut for cut in via_array(landing, **rule) if _enclosed(cut, ENCLOSED_BY[layer], metal)]
-            if not cuts:
-                raise GeometryError(f"{name}: the {layer} landing {[v / 1000 for v in landing]} um holds no cut "
-                                    "that both metals enclose")
-            for cut in cuts:
-                put(layer, cut)
+    vias = draw_vias(box, g, path)
     mk, strap_box = surround(put, box, text, g, shield, "inductor3", strap, tap_gap, tap_w)
 
     reading = deck.read(cell, "inductor3")
     if reading["terminals"] != ["LA", "LC", "LB"]:
         raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not LA LC LB")
     um = 1e-3
-    segs = g.segments()
+    geometry = model_record(g, vias)
+    geometry["segments_note"] = "centre lines from LA to LB, each drawn in the sense of the current from LA to LB"
+    geometry["centre_tap"] = {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um, "side": g.ct_side,
+                              "route": g.tap_route}
+    geometry["shield"] = shield_table(shield, strap_box)
+    geometry["ports"] = [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]}
+                         for p in g.ports()]
+    geometry["marker_um"] = [v * um for v in mk]
     record = {
         "cell": name,
         "made_by": "python -m kimcoil.layout.spiral " + str(path),
-        "geometry": {
-            "shape": "symmetric",
-            "N": g.turns,
-            "d_out_um": d_out * um,
-            "d_in_um": g.d_in * um,
-            "w_um": w * um,
-            "s_um": s * um,
-            "length_um": round(sum(x["length"] for x in segs) * um, 4),
-            "segments": [{"layer": x["layer"], "x0": x["p0"][0] * um, "y0": x["p0"][1] * um,
-                          "x1": x["p1"][0] * um, "y1": x["p1"][1] * um, "w_um": x["width"] * um, "part": x["part"]}
-                         for x in segs],
-            "segments_note": "centre lines from LA to LB, each drawn in the sense of the current from LA to LB",
-            "centre_tap": {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um, "side": g.ct_side,
-                           "route": g.tap_route},
-            "shield": shield_table(shield, strap_box),
-            "ports": [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]} for p in g.ports()],
-            "marker_um": [v * um for v in mk],
-        },
+        "geometry": geometry,
         "deck_w": round(reading["w"], 4),
         "deck_s": round(reading["s"], 4),
         "deck_d": round(reading["d"], 4),
@@ -107,6 +88,20 @@ def build(path):
         "deck_note": "the kit LVS deck's w, s, d, nr_r, read from the drawn cell by kimcoil.layout.deck",
     }
     return layout, record
+
+
+def draw_vias(box, g, path):
+    """Draw the cuts of every via landing of spiral g (kimcoil.geometry.via_cuts) and return the
+    list, which the record counts. A landing that holds no cut is a GeometryError naming the
+    design file and the landing."""
+    try:
+        vias = via_cuts(g)
+    except GeometryError as err:
+        raise GeometryError(f"{path}: {err}") from None
+    for v in vias:
+        for cut in v["cuts"]:
+            box(v["layer"], *cut)
+    return vias
 
 
 def new_cell(name):
@@ -176,23 +171,6 @@ def shield_table(shield, strap_box):
                                for f in shield.fingers()],
         "ground_strap_um": [v * um for v in strap_box],
     }
-
-
-# each cut's enclosure by the metals it joins, nm (TV2.c, TV2.d; TV1.d, TV1.c)
-ENCLOSED_BY = {"TopVia2": (("TopMetal2", 500), ("TopMetal1", 500)), "TopVia1": (("TopMetal1", 420), ("Metal5", 100))}
-
-
-def _enclosed(cut, rules, metal):
-    """Whether the cut, grown by each metal's enclosure, lies inside that metal. A landing square
-    that runs past the point where a ring's flat side turns 45 degrees (wide turns) loses the cuts
-    in that corner, which the metal can't enclose."""
-    xs, ys = [p[0] for p in cut], [p[1] for p in cut]
-    box = db.Box(min(xs), min(ys), max(xs), max(ys))
-    for layer, e in rules:
-        grown = db.Region(box.enlarged(db.Vector(e, e)))
-        if not (grown - metal.get(layer, db.Region())).is_empty():
-            return False
-    return True
 
 
 def _tap(x0, y0, x1, y1):

@@ -8,8 +8,7 @@ Built through kimcoil.layout.spiral, which hands it every design file whose spir
 """
 
 from .. import KimcoilError, design
-from ..geometry import (TOPVIA2, GeometryError, OctagonalSpiral, SquareSpiral, model_record,
-                        via_array)
+from ..geometry import GeometryError, OctagonalSpiral, SquareSpiral, model_record
 from . import deck
 from .shield import Shield, SquareShield
 
@@ -22,7 +21,7 @@ PORT_LEN = 2000  # nm, IND pin box height at the marker's bottom edge
 
 def build(path, d):
     """(klayout Layout, geometry record) of the two-port spiral of design file path, loaded as d."""
-    from .spiral import lengths_nm, new_cell, shield_table, surround  # shared with the symmetric cell
+    from .spiral import draw_vias, lengths_nm, new_cell, shield_table, surround  # shared with the symmetric cell
 
     sp = d["spiral"]
     name = d["cell"]["name"]
@@ -45,12 +44,10 @@ def build(path, d):
         raise design.DesignError(f"{path}: [shield]: {err}") from None
 
     layout, cell, put, box, text = new_cell(name)
-    for layer, polys in polygons(g).items():
+    for layer, polys in g.polygons().items():
         for poly in polys:
             put(layer, poly)
-    for landing in g.vias:
-        for cut in via_array(landing, **TOPVIA2):
-            put("TopVia2", cut)
+    vias = draw_vias(box, g, path)
     mk, strap_box = surround(put, box, text, g, shield, DECK_TEXT, strap, tap_gap, tap_w)
     ports = g.ports()
 
@@ -58,7 +55,7 @@ def build(path, d):
     if reading["terminals"] != ["LA", "LB"]:
         raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not LA LB")
     um = 1e-3
-    geometry = model_record(g)
+    geometry = model_record(g, vias)
     geometry["segments_note"] = "centre lines from LA to LB, each drawn in the sense of the current from LA to LB"
     geometry["shield"] = shield_table(shield, strap_box)
     geometry["ports"] = [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]}
@@ -77,17 +74,3 @@ def build(path, d):
     }
     return layout, record
 
-
-def polygons(g):
-    """{layer: [point lists]} of a SquareSpiral or OctagonalSpiral: the TopMetal2 path from LA's via
-    to the inner end, the TopMetal1 underpass from the inner end down past the marker (LB's lead
-    and pad), and LA's TopMetal1 port pad from below the marker up over its via."""
-    w = g.w
-    out = {"TopMetal2": [], "TopMetal1": []}
-    for run in g.runs:
-        out[run.layer].append(run.outline(w))
-    x = g.x_lead
-    y_end = g.y_marker - g.stub
-    out["TopMetal1"].append([(-x - w // 2, y_end), (-x + w // 2, y_end), (-x + w // 2, g.y_via + w),
-                             (-x - w // 2, g.y_via + w)])
-    return out

@@ -31,10 +31,15 @@ SIGNOFF PASS (drc, lvs, pex on kimcoil's own extraction, spec at tt, ss, ff, fau
 
 | cell | what | design file | self-resonance, worst (ss) | Q at 2.4 GHz, tt / ss (stretch, at least 10) |
 |---|---|---|---|---|
-| spiral_sym | the VCO's tank, chosen by the optimiser (doc/reports/optimiser.rst, sec. 6): symmetric centre-tapped octagonal spiral, 3 turns, d_out 205.62 um, w 16 um, s 2 um, TopMetal2 with TopMetal1 crossings, centre tap through a Metal5 underpass, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | 13.60 GHz | 11.06 / 9.68: met at tt and ff, missed at ss |
+| spiral_sym | the VCO's tank, chosen by the optimiser on thesis eq. 2-12 (doc/reports/optimiser.rst, sec. 6; not yet chosen again on kimcoil's Rs form, signoff/pending `brief:r1:tank-rechoice`): symmetric centre-tapped octagonal spiral, 3 turns, d_out 205.62 um, w 16 um, s 2 um, TopMetal2 with TopMetal1 crossings, centre tap through a Metal5 underpass, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | 13.89 GHz | 14.26 / 9.78: met at tt and ff, missed at ss |
 | spiral_sym3 | symmetric, 3 turns, d_out 200 um, w 8 um, s 2 um, centre tap through a Metal5 underpass; kit device `inductor3` | design/spiral_sym3.toml | no bench (no row names it) | - |
-| spiral_sq | square spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over a square Metal1 shield; kit device `inductor` | design/spiral_sq.toml | 19.09 GHz | 5.82 / 5.10, missed |
-| spiral_oct | octagonal spiral, 3 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over an octagonal Metal1 shield; kit device `inductor` | design/spiral_oct.toml | 15.34 GHz | 7.64 / 6.68, missed |
+| spiral_sq | square spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over a square Metal1 shield; kit device `inductor` | design/spiral_sq.toml | 19.43 GHz | 9.15 / 6.11, missed (met at ff) |
+| spiral_oct | octagonal spiral, 3 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over an octagonal Metal1 shield; kit device `inductor` | design/spiral_oct.toml | 15.58 GHz | 11.63 / 7.91: met at tt and ff, missed at ss |
+
+Figures from `signoff run signoff/spirals.toml` (build/signoff/spirals/spec/values.csv, 2026-12-25).
+The ss corner takes the sheet resistance at the process specification's maximum (TopMetal2 +32 %).
+In the extracted netlists the pi's Cs, Cox and Csub stay at their typical values at ss and ff
+(signoff's pex reads only plain numbers; signoff/pending `brief:r1:cap-corner-extracted`).
 
 `make check-layout` judges every cell's shield for a closed loop around the spiral's centre
 (kimcoil.checks.shield_loop, doc/checks.rst).
@@ -42,34 +47,51 @@ SIGNOFF PASS (drc, lvs, pex on kimcoil's own extraction, spec at tt, ss, ff, fau
 ## Model
 
 kimcoil's own pi model (thesis ch. 2; no field solver): Ls by Greenhouse's segment sum on the
-drawn centre lines, Rs(f, T) by thesis eq. 2-12 with rho(T), Cs from the crossings and the
-turn-to-turn pairs, Cox, Csub, Rsub from the kit ITF and the SG13G2 Process Specification.
+drawn centre lines; Rs(f, T) from 2-D current solves of each segment's cross-section with its
+neighbours (kimcoil.xsection: skin, edge crowding, proximity) as an R-L ladder per layer, plus
+the via cuts of the path, TC1 per layer and the corners' sheet resistance from the SG13G2
+Process Specification; Cs from the crossings and the turn-to-turn pairs; Cox, Csub, Rsub from
+the kit ITF and the process specification. The thesis's eq. 2-12 (one skin layer) stays
+selectable (`--rs-form eq2-12`) and is printed beside it in every report. The netlists are plain
+R, L and C: valid in .op, .tran, .ac, .sp and .noise.
+
 spiral_sym over its shield, from doc/reports/model.rst (`make docs`, ngspice-45 .ac, 27 C):
 
-| Ls | Rs at 2.4 GHz | Q at 2.4 GHz | self-resonance |
-|---|---|---|---|
-| 1.750 nH | 2.30 ohm | 11.07 (9.69 at 85 C) | 13.8 GHz |
+| Ls (DC) | L at 2.4 GHz | Rs at 2.4 GHz | Q at 2.4 GHz | self-resonance |
+|---|---|---|---|---|
+| 1.750 nH | 1.701 nH | 1.73 ohm (eq. 2-12: 2.30) | 14.27 (eq. 2-12: 11.07); 12.39 at 85 C; 9.75 at ss | 14.1 GHz |
 
-The optimiser (kimcoil.optimise, doc/reports/optimiser.rst) chose it: tank L 1.75 nH from the
-band plan, then the symmetric spiral of best Q at 2.4 GHz over its shield, w held to 16 um
-(eq. 2-12 has no current crowding).
+Against silicon (doc/reports/silicon.rst, `make docs`): the kit vendor's measured 2-turn octagon
+L3 2n0 (tests/fixtures/ihp-inductor-l3-2n0), drawn by kimcoil's generator
+(tests/cases/silicon/l3_2n0.toml); the bars and their misses are in that report and on
+signoff/pending (`brief:silicon:*`).
+
+`python -m kimcoil.model build/geom/CELL.json --s2p CELL.s2p` writes the pi's two-port S at
+50 ohm, 0.1 to 20 GHz, as Touchstone (scikit-rf), so a user's own simulator reads the same
+figures (`--corner ss|ff`, `--temp`, `--rs-form`, `--no-shield`).
+
+The optimiser (kimcoil.optimise, doc/reports/optimiser.rst) chose spiral_sym on eq. 2-12: tank
+L 1.75 nH from the band plan, then the symmetric spiral of best Q at 2.4 GHz over its shield,
+w held to 16 um; its searches have not been run on kimcoil's form yet.
 
 ## Layout
 
     design/      CELL.toml, one parameter set per cell
     kimcoil/     stack (kit ITF), geometry (45-degree spiral paths: symmetric, square, octagonal),
-                 formulas (Greenhouse, modified Wheeler, current sheet, Neumann), model (pi elements),
+                 formulas (Greenhouse, modified Wheeler, current sheet, Neumann), model (pi elements,
+                 Touchstone), xsection (2-D cross-section current solve, R-L ladders),
                  netlist (pi subcircuits, series library; templates/), extract (ngspice .ac/.sp, raw
                  reader, S to Y, thesis equations, sweep fit), docs/ (report generators),
                  layout/ (spiral, shield, deck reading, layers)
     cells/       xschem schematics and symbols
     signoff/     configurations, locked limits, pending
-    tests/       pytest; tests/cases/ own inputs
+    tests/       pytest; tests/cases/ own inputs; tests/fixtures/ files from elsewhere (measured silicon)
     doc/         design_review.rst: the design-review findings table; spirals.rst: the spiral user guide (design file, drawing, centre tap, what the kit deck reads);
                  thesis-errata.rst: the thesis equations kimcoil corrects; reports/formulas.rst: the three
                  inductance formulas on 531 spirals (generated); reports/model.rst: spiral_sym's pi
                  elements, Q and self-resonance, and the thesis equations' bias (generated);
                  reports/optimiser.rst: the thesis's s, w and N studies on the kit stack, the tank's
-                 choice, speed (generated); checks.rst: the shield-loop check
+                 choice, speed (generated); reports/silicon.rst: the model against the kit vendor's
+                 measured inductor (generated); checks.rst: the shield-loop check
 
 Documents in doc/ are reStructuredText.
