@@ -241,9 +241,9 @@ inductor, the kit vendor's 2-turn symmetric octagon L3 2n0 (tests/fixtures/ihp-i
        neighbours (kimcoil.xsection: skin, edge crowding, proximity), as R-L ladders per layer,
        plus the via cuts of the path counted from the drawing; eq. 2-12 kept beside it in every
        report. Nothing in the model is fitted to the measurement. The tank's new choice on this
-       form is still open (``brief:r1:tank-rechoice``).
+       form is still open (``brief:r1:optimiser``).
      - ``tests/test_silicon.py`` (bars: L within 3 %, R and Q within 10 % at 1, 2.4 and 5 GHz of
-       the mean of the two dies; misses listed on signoff/pending as ``brief:silicon:*``);
+       the mean of the two dies; misses listed on signoff/pending as ``brief:r1:extraction:silicon-*``);
        doc/reports/silicon.rst; ``tests/test_xsection.py`` (``test_round_wire_against_bessel``,
        the solve against the Bessel-function impedance of a round wire).
 

@@ -338,8 +338,9 @@ reads it as it stands: 8 combs. Its area comes within 0.5 % of the drawn Metal1
 0.5 um at least; at 0.48 um it comes within a slot of the second finger, and the build refuses
 it (``tests/cases/design/two_port/square_finger_under_hub.toml``).
 
-Pi elements, ``python -m kimcoil.model build/geom/CELL.json`` (over the shield, 27 C), and modified
-Wheeler (eq. 2-6..2-8) by hand, 2026-12-25:
+Pi elements, ``python -m kimcoil.model build/geom/CELL.json`` (over the shield, 27 C; Rs in
+kimcoil's form, and with ``--rs-form eq2-12`` the thesis's), and modified Wheeler (eq. 2-6..2-8)
+by hand, 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +348,7 @@ Wheeler (eq. 2-6..2-8) by hand, 2026-12-25:
 
    * - cell
      - Ls nH
-     - Rs 2.4 GHz ohm
+     - Rs 2.4 GHz ohm (eq. 2-12)
      - Cs fF
      - Cox fF
      - Csub fF
@@ -355,7 +356,7 @@ Wheeler (eq. 2-6..2-8) by hand, 2026-12-25:
      - Wheeler nH (leads not counted)
    * - spiral_sq
      - 1.672
-     - 4.254
+     - 2.674 (4.254)
      - 17.83
      - 23.47
      - 476.5
@@ -363,7 +364,7 @@ Wheeler (eq. 2-6..2-8) by hand, 2026-12-25:
      - 1.68
    * - spiral_oct
      - 2.596
-     - 4.992
+     - 3.235 (4.992)
      - 13.59
      - 27.55
      - 386.5

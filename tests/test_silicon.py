@@ -24,9 +24,9 @@ DATA = ("two-port-die-x2y7.s2p", "two-port-die-x5y8.s2p", "differential-die-x2y7
 
 # Listed misses: kimcoil's form on the generator drawing, mean of the two dies (doc/reports/silicon.rst, sec. 6).
 MISSES = {
-    "brief:silicon:r_5ghz": "listed miss: signoff/pending row brief:silicon:r_5ghz; best figure R +14.07 % at 5 GHz "
+    "brief:r1:extraction:silicon-r-5ghz": "listed miss: signoff/pending row brief:r1:extraction:silicon-r-5ghz; best figure R +14.07 % at 5 GHz "
                             "(2.4981 ohm against 2.1900 ohm), bar 10 %",
-    "brief:silicon:q_5ghz": "listed miss: signoff/pending row brief:silicon:q_5ghz; best figure Q +11.06 % at 5 GHz "
+    "brief:r1:extraction:silicon-q-5ghz": "listed miss: signoff/pending row brief:r1:extraction:silicon-q-5ghz; best figure Q +11.06 % at 5 GHz "
                             "(19.15 against 17.24), bar 10 %",
 }
 

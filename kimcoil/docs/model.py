@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import KimcoilError, write_text, extract, model, netlist, stack as _stack
+from . import list_table
 from ..layout import spiral
 
 F_SWEEP = ("dec", 100, 1e8, 4e10)  # .ac sweep: 100 points a decade, 0.1 to 40 GHz
@@ -67,12 +68,7 @@ def _at(f, values, f0):
     return float(values[k])
 
 
-def _table(header, rows, widths=None):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for r, row in enumerate([header] + rows):
-        for c, cell in enumerate(row):
-            out.append(("   * - " if c == 0 else "     - ") + str(cell))
-    return out + [""]
+_table = list_table  # kimcoil.docs
 
 
 def _pct(a, b):

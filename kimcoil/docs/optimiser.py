@@ -26,6 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import KimcoilError, write_text
+from . import list_table
 from .. import optimise as o
 
 COMMAND = "python -m kimcoil.docs.optimiser doc/reports/optimiser.rst"
@@ -71,12 +72,7 @@ class ReportError(KimcoilError):
 
 # --- small helpers --------------------------------------------------------------------------------
 
-def _table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        for c, cell in enumerate(row):
-            out.append(("   * - " if c == 0 else "     - ") + str(cell))
-    return out + [""]
+_table = list_table  # kimcoil.docs
 
 
 def _geom(p: o.Point, lead_um: float) -> dict:

@@ -30,6 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import KimcoilError, write_text, model, stack as _stack
+from . import list_table
 from ..layout import spiral
 from ..measure import silicon as si
 
@@ -187,19 +188,15 @@ def bars(data) -> list[dict]:
 
 
 def bar_key(name: str, f_hz: float) -> str:
-    """brief:silicon:<figure>_<f>ghz, the pending key of a missed bar."""
-    return f"brief:silicon:{name}_{f_hz / 1e9:g}ghz"
+    """brief:r1:extraction:silicon-<figure>-<f>ghz, the pending key of a missed bar (a narrowing of the
+    locked row brief:r1:extraction: the thesis's extraction quantities of the measured two-port)."""
+    return f"brief:r1:extraction:silicon-{name}-{f_hz / 1e9:g}ghz"
 
 
 # ---------------------------------------------------------------- text
 
 
-def _table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        for c, cell in enumerate(row):
-            out.append(("   * - " if c == 0 else "     - ") + str(cell))
-    return out + [""]
+_table = list_table  # kimcoil.docs
 
 
 def _pct(e, digits=1):

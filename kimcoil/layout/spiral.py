@@ -69,24 +69,10 @@ def build(path):
     if reading["terminals"] != ["LA", "LC", "LB"]:
         raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not LA LC LB")
     um = 1e-3
-    geometry = model_record(g, vias)
-    geometry["segments_note"] = "centre lines from LA to LB, each drawn in the sense of the current from LA to LB"
-    geometry["centre_tap"] = {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um, "side": g.ct_side,
-                              "route": g.tap_route}
-    geometry["shield"] = shield_table(shield, strap_box)
-    geometry["ports"] = [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]}
-                         for p in g.ports()]
-    geometry["marker_um"] = [v * um for v in mk]
-    record = {
-        "cell": name,
-        "made_by": "python -m kimcoil.layout.spiral " + str(path),
-        "geometry": geometry,
-        "deck_w": round(reading["w"], 4),
-        "deck_s": round(reading["s"], 4),
-        "deck_d": round(reading["d"], 4),
-        "deck_nr_r": reading["nr_r"],
-        "deck_note": "the kit LVS deck's w, s, d, nr_r, read from the drawn cell by kimcoil.layout.deck",
-    }
+    tap = {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um, "side": g.ct_side, "route": g.tap_route}
+    record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,
+                         "the kit LVS deck's w, s, d, nr_r, read from the drawn cell by kimcoil.layout.deck",
+                         centre_tap=tap)
     return layout, record
 
 
@@ -102,6 +88,30 @@ def draw_vias(box, g, path):
         for cut in v["cuts"]:
             box(v["layer"], *cut)
     return vias
+
+
+def cell_record(path, name, g, vias, shield, strap_box, mk, reading, deck_note, centre_tap=None):
+    """build/geom/CELL.json of a drawn spiral: the geometry record (model_record with the drawn vias,
+    the centre tap when there is one, shield table, ports, marker) and the deck's reading."""
+    um = 1e-3
+    geometry = model_record(g, vias)
+    geometry["segments_note"] = "centre lines from LA to LB, each drawn in the sense of the current from LA to LB"
+    if centre_tap is not None:
+        geometry["centre_tap"] = centre_tap
+    geometry["shield"] = shield_table(shield, strap_box)
+    geometry["ports"] = [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]}
+                         for p in g.ports()]
+    geometry["marker_um"] = [v * um for v in mk]
+    return {
+        "cell": name,
+        "made_by": "python -m kimcoil.layout.spiral " + str(path),
+        "geometry": geometry,
+        "deck_w": round(reading["w"], 4),
+        "deck_s": round(reading["s"], 4),
+        "deck_d": round(reading["d"], 4),
+        "deck_nr_r": reading["nr_r"],
+        "deck_note": deck_note,
+    }
 
 
 def new_cell(name):

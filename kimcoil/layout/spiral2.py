@@ -8,7 +8,7 @@ Built through kimcoil.layout.spiral, which hands it every design file whose spir
 """
 
 from .. import KimcoilError, design
-from ..geometry import GeometryError, OctagonalSpiral, SquareSpiral, model_record
+from ..geometry import GeometryError, OctagonalSpiral, SquareSpiral
 from . import deck
 from .shield import Shield, SquareShield
 
@@ -21,7 +21,7 @@ PORT_LEN = 2000  # nm, IND pin box height at the marker's bottom edge
 
 def build(path, d):
     """(klayout Layout, geometry record) of the two-port spiral of design file path, loaded as d."""
-    from .spiral import draw_vias, lengths_nm, new_cell, shield_table, surround  # shared with the symmetric cell
+    from .spiral import cell_record, draw_vias, lengths_nm, new_cell, surround  # shared with the symmetric cell
 
     sp = d["spiral"]
     name = d["cell"]["name"]
@@ -49,28 +49,12 @@ def build(path, d):
             put(layer, poly)
     vias = draw_vias(box, g, path)
     mk, strap_box = surround(put, box, text, g, shield, DECK_TEXT, strap, tap_gap, tap_w)
-    ports = g.ports()
 
     reading = deck.read(cell, DECK_TEXT)
     if reading["terminals"] != ["LA", "LB"]:
         raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not LA LB")
-    um = 1e-3
-    geometry = model_record(g, vias)
-    geometry["segments_note"] = "centre lines from LA to LB, each drawn in the sense of the current from LA to LB"
-    geometry["shield"] = shield_table(shield, strap_box)
-    geometry["ports"] = [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]}
-                         for p in ports]
-    geometry["marker_um"] = [v * um for v in mk]
-    record = {
-        "cell": name,
-        "made_by": "python -m kimcoil.layout.spiral " + str(path),
-        "geometry": geometry,
-        "deck_w": round(reading["w"], 4),
-        "deck_s": round(reading["s"], 4),
-        "deck_d": round(reading["d"], 4),
-        "deck_nr_r": reading["nr_r"],
-        "deck_note": (f"the kit LVS deck's w, s, d, nr_r of its device {DECK_DEVICE} (marker text {DECK_TEXT}), "
-                      "read from the drawn cell by kimcoil.layout.deck"),
-    }
+    record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,
+                         f"the kit LVS deck's w, s, d, nr_r of its device {DECK_DEVICE} (marker text {DECK_TEXT}), "
+                         "read from the drawn cell by kimcoil.layout.deck")
     return layout, record
 

@@ -31,7 +31,7 @@ SIGNOFF PASS (drc, lvs, pex on kimcoil's own extraction, spec at tt, ss, ff, fau
 
 | cell | what | design file | self-resonance, worst (ss) | Q at 2.4 GHz, tt / ss (stretch, at least 10) |
 |---|---|---|---|---|
-| spiral_sym | the VCO's tank, chosen by the optimiser on thesis eq. 2-12 (doc/reports/optimiser.rst, sec. 6; not yet chosen again on kimcoil's Rs form, signoff/pending `brief:r1:tank-rechoice`): symmetric centre-tapped octagonal spiral, 3 turns, d_out 205.62 um, w 16 um, s 2 um, TopMetal2 with TopMetal1 crossings, centre tap through a Metal5 underpass, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | 13.89 GHz | 14.26 / 9.78: met at tt and ff, missed at ss |
+| spiral_sym | the VCO's tank, chosen by the optimiser on thesis eq. 2-12 (doc/reports/optimiser.rst, sec. 6; not yet chosen again on kimcoil's Rs form, signoff/pending `brief:r1:optimiser`): symmetric centre-tapped octagonal spiral, 3 turns, d_out 205.62 um, w 16 um, s 2 um, TopMetal2 with TopMetal1 crossings, centre tap through a Metal5 underpass, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | 13.89 GHz | 14.26 / 9.78: met at tt and ff, missed at ss |
 | spiral_sym3 | symmetric, 3 turns, d_out 200 um, w 8 um, s 2 um, centre tap through a Metal5 underpass; kit device `inductor3` | design/spiral_sym3.toml | no bench (no row names it) | - |
 | spiral_sq | square spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over a square Metal1 shield; kit device `inductor` | design/spiral_sq.toml | 19.43 GHz | 9.15 / 6.11, missed (met at ff) |
 | spiral_oct | octagonal spiral, 3 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over an octagonal Metal1 shield; kit device `inductor` | design/spiral_oct.toml | 15.58 GHz | 11.63 / 7.91: met at tt and ff, missed at ss |
@@ -64,7 +64,7 @@ spiral_sym over its shield, from doc/reports/model.rst (`make docs`, ngspice-45 
 Against silicon (doc/reports/silicon.rst, `make docs`): the kit vendor's measured 2-turn octagon
 L3 2n0 (tests/fixtures/ihp-inductor-l3-2n0), drawn by kimcoil's generator
 (tests/cases/silicon/l3_2n0.toml); the bars and their misses are in that report and on
-signoff/pending (`brief:silicon:*`).
+signoff/pending (`brief:r1:extraction:silicon-*`).
 
 `python -m kimcoil.model build/geom/CELL.json --s2p CELL.s2p` writes the pi's two-port S at
 50 ohm, 0.1 to 20 GHz, as Touchstone (scikit-rf), so a user's own simulator reads the same
