@@ -1,5 +1,5 @@
 """Series impedance of a spiral's metal from 2-D current solves of its cross-sections
-(architecture sec. 6, "Rs(f, T)"; thesis sec. 2-2-2 for the skin-effect term it replaces).
+(architecture sec. 6, "Rs(f, T)"; thesis sec. 2-3-1, eq. 2-12, for the skin-effect term it replaces).
 
 This is a lumped model's skin-effect term computed from the kit stack, not a field solver of
 the whole coil. Each straight stretch of a spiral segment is taken as an infinitely long
