@@ -575,8 +575,9 @@ def rs_ladders(g: dict, stack, tc1: float | None = None, f_hz=None) -> tuple[tup
     stretches' skin, edge and proximity extras from kimcoil.xsection, fitted over f_hz) and one
     per via layer of the record's path landings (R = RPV / cuts each; no frequency term).
 
-    Returns (ladders, notes): notes hold the solve's R(f) per layer over f_hz (extra_<layer>),
-    the stretch count and the via figures.
+    Returns (ladders, notes): notes hold the solve's R(f) (rs_solve_<layer>) and L change from DC
+    (ls_solve_delta_<layer>) per layer over f_hz, the stretch count, the fit error and the via
+    figures (vias_<layer>).
     """
     from . import xsection
 

@@ -229,6 +229,16 @@ def _ladders_note(pi: Pi) -> str:
         f"res bcs x{lad.k_bcs:.6g} wcs x{lad.k_wcs:.6g}" for lad in pi.ladders)
 
 
+def _pi_fields(pi: Pi, name: str) -> dict:
+    """Template fields both pi subcircuits share: name, flags, the shunt and Cs (17 digits) and
+    their header figures."""
+    return dict(name=name, cell=pi.cell, centre_tap=bool(pi.centre_tap), shield=bool(pi.shield),
+                ls_nh="%.6g" % (pi.ls_h * 1e9), cs_ff="%.6g" % (pi.cs_f * 1e15),
+                cox_ff="%.6g" % (pi.cox_f * 1e15), csub_ff="%.6g" % (pi.csub_f * 1e15),
+                rsub_ohm="%.6g" % pi.rsub_ohm, cs=g17(pi.cs_f), cox=g17(pi.cox_f), csub=g17(pi.csub_f),
+                rsub=g17(pi.rsub_ohm))
+
+
 def pi_ladder_subckt(pi: Pi, name: str) -> str:
     """pi_subckt of a Pi in kimcoil's form (R-L ladders)."""
     if pi.centre_tap:
@@ -238,23 +248,11 @@ def pi_ladder_subckt(pi: Pi, name: str) -> str:
         series = [f"L1 p n1 {g17(_l0(pi))}"] + _ladder_chain(_ladder_elements(pi, False), "n1", "m", "a")
     return _render(
         "pi_ladder_subckt.spice.j2",
-        name=name,
-        cell=pi.cell,
-        centre_tap=bool(pi.centre_tap),
-        shield=bool(pi.shield),
         res=pi.res,
         cap=pi.cap,
-        ls_nh="%.6g" % (pi.ls_h * 1e9),
-        cs_ff="%.6g" % (pi.cs_f * 1e15),
-        cox_ff="%.6g" % (pi.cox_f * 1e15),
-        csub_ff="%.6g" % (pi.csub_f * 1e15),
-        rsub_ohm="%.6g" % pi.rsub_ohm,
         ladders=_ladders_note(pi),
         series=series,
-        cs=g17(pi.cs_f),
-        cox=g17(pi.cox_f),
-        csub=g17(pi.csub_f),
-        rsub=g17(pi.rsub_ohm),
+        **_pi_fields(pi, name),
     )
 
 
@@ -278,15 +276,6 @@ def pi_subckt(pi: Pi, name: str | None = None) -> str:
     expr = rs_expr(len(pi.rs_parts))
     return _render(
         "pi_subckt.spice.j2",
-        name=name,
-        cell=pi.cell,
-        centre_tap=bool(pi.centre_tap),
-        shield=bool(pi.shield),
-        ls_nh="%.6g" % (pi.ls_h * 1e9),
-        cs_ff="%.6g" % (pi.cs_f * 1e15),
-        cox_ff="%.6g" % (pi.cox_f * 1e15),
-        csub_ff="%.6g" % (pi.csub_f * 1e15),
-        rsub_ohm="%.6g" % pi.rsub_ohm,
         parts=_parts_note(pi.rs_parts),
         params=[const_params()] + [part_params(k, p) for k, p in enumerate(pi.rs_parts)],
         f_tran=g17(pi.f_tran_hz),
@@ -294,10 +283,7 @@ def pi_subckt(pi: Pi, name: str | None = None) -> str:
         ls_half=g17(pi.ls_h / 2),
         r_full=_behavioural_r(expr),
         r_half=_behavioural_r(expr, "0.5*"),
-        cs=g17(pi.cs_f),
-        cox=g17(pi.cox_f),
-        csub=g17(pi.csub_f),
-        rsub=g17(pi.rsub_ohm),
+        **_pi_fields(pi, name),
     )
 
 

@@ -8,3 +8,15 @@ def list_table(header, rows) -> list[str]:
         for c, cell in enumerate(row):
             out.append(("   * - " if c == 0 else "     - ") + str(cell))
     return out + [""]
+
+
+def write_report(out_rst, text: str, error=None) -> str:
+    """Write a report's text whole or not at all (kimcoil.write_text); an OSError becomes `error`
+    (default KimcoilError) naming the file. Returns the text."""
+    from .. import KimcoilError, write_text
+
+    try:
+        write_text(out_rst, text)
+    except OSError as err:
+        raise (error or KimcoilError)(f"{out_rst}: cannot write the report: {err}") from None
+    return text

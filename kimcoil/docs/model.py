@@ -17,8 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import KimcoilError, write_text, extract, model, netlist, stack as _stack
-from . import list_table
+from .. import KimcoilError, extract, model, netlist, stack as _stack
+from . import list_table, write_report
 from ..layout import spiral
 
 F_SWEEP = ("dec", 100, 1e8, 4e10)  # .ac sweep: 100 points a decade, 0.1 to 40 GHz
@@ -277,11 +277,7 @@ def build_report(design_path, out_rst, plots=True) -> str:
     text = "\n".join(L).rstrip("\n") + "\n"
     if plots:
         _plots(out_rst.parent / out_rst.stem, {**runs, **{f"{k}, eq. 2-12": v for k, v in runs_eq.items()}})
-    try:
-        write_text(out_rst, text)
-    except OSError as err:
-        raise KimcoilError(f"{out_rst}: cannot write the report: {err}") from None
-    return text
+    return write_report(out_rst, text)
 
 
 def main(argv=None) -> int:

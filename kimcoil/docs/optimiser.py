@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import KimcoilError, write_text
-from . import list_table
+from . import list_table, write_report
 from .. import optimise as o
 
 COMMAND = "python -m kimcoil.docs.optimiser doc/reports/optimiser.rst"
@@ -641,11 +641,7 @@ def _render(out_rst, rec, bench, probe, get, lead_kept, plots) -> str:
     text = "\n".join(L).rstrip("\n") + "\n"
     if plots:
         _plots(out_rst.parent / out_rst.stem, sweeps, scan_rows)
-    try:
-        write_text(out_rst, text)
-    except OSError as err:
-        raise ReportError(f"{out_rst}: cannot write the report: {err}") from None
-    return text
+    return write_report(out_rst, text, ReportError)
 
 
 def _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx) -> list:

@@ -29,8 +29,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import KimcoilError, write_text, model, stack as _stack
-from . import list_table
+from .. import KimcoilError, model, stack as _stack
+from . import list_table, write_report
 from ..layout import spiral
 from ..measure import silicon as si
 
@@ -531,11 +531,7 @@ def build_report(out_rst, fixture=None, case=None, vendor=None, plots=True) -> s
     text = render(data)
     if plots:
         _plots(out_rst.parent / out_rst.stem, data)
-    try:
-        write_text(out_rst, text)
-    except OSError as err:
-        raise SiliconReportError(f"{out_rst}: cannot write the report: {err}") from None
-    return text
+    return write_report(out_rst, text, SiliconReportError)
 
 
 def main(argv=None) -> int:
