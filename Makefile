@@ -5,6 +5,9 @@ PYTHON  ?= python3
 VENV    := .venv
 # python on this tree's own sources, ahead of the venv's editable install (it points at one checkout)
 PY      := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+# one BLAS thread a process: the cross-section solves (kimcoil.fd2d) run one SuperLU each
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 CELLS   := spiral_sym spiral_sym3 spiral_sq spiral_oct
 SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py)
 

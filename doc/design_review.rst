@@ -88,8 +88,8 @@ on kimcoil's own extraction (R1) and spec (run below).
        85 C and ff -40 C by hand), ``test_pi_subckt_ac_is_the_closed_form`` (.ac at each corner's
        temperature against the closed form, 1e-8), ``test_series_library_follows_the_kits_res_corner``,
        ``test_series_library_stops_without_a_known_res_corner``; ``tests/test_extract.py``:
-       ``test_rs_at_85c_by_hand`` (eq. 2-12). Model report: spiral_sym Q at 2.4 GHz 14.27 at
-       tt, 9.75 at ss (doc/reports/model.rst).
+       ``test_rs_at_85c_by_hand`` (eq. 2-12). Model report: spiral_sym Q at 2.4 GHz 14.08 at
+       tt, 9.62 at ss (doc/reports/model.rst).
    * - R5
      - Rs as a ``hertz`` expression is a noiseless behavioural resistor: .noise drops the
        spiral's loss, the phase-noise sizing about 3 dB optimistic.
@@ -198,10 +198,12 @@ on kimcoil's own extraction (R1) and spec (run below).
        its voltage difference under differential drive. Hand estimate, not a simulation:
        the first spiral_sym (2 turns, now tests/cases/reference/sym_n2.toml) about 8 fF across
        LA-LB before fringe, about 3.5 MHz.
-     - kimcoil.model: Cs = crossing overlap + turn-to-turn sidewall and fringe pairs, each
-       weighted by (du/L)^2; ``tests/test_model.py``: ``test_pair_weight_ends``,
-       ``test_u_pair_weighted_by_voltage_difference``, ``test_c_per_length_tm2_by_hand``.
-       spiral_sym: 19.97 fF turn to turn, 6.81 fF overlap (doc/reports/model.rst). The
+     - kimcoil.model: Cs = crossing overlap + turn-to-turn pairs, each weighted by (du/L)^2,
+       the pairs' coupling from a 2-D solve over the shield (kimcoil.shunt.pair_coupling);
+       ``tests/test_model.py``: ``test_pair_weight_ends``,
+       ``test_u_pair_weighted_by_voltage_difference``; ``tests/test_shunt.py``:
+       ``test_coupled_strips_even_odd_against_doubled_grid``.
+       spiral_sym: 16.07 fF turn to turn, 6.81 fF overlap (doc/reports/model.rst). The
        extracted core is not built yet (``vco:spec:f_max``).
    * - case 3
      - The wiring from the spiral to the pair and bank is an ideal short in the extracted
@@ -246,6 +248,26 @@ inductor, the kit vendor's 2-turn symmetric octagon L3 2n0 (tests/fixtures/ihp-i
        the mean of the two dies; misses listed on signoff/pending as ``brief:r1:extraction:silicon-*``);
        doc/reports/silicon.rst; ``tests/test_xsection.py`` (``test_round_wire_against_bessel``,
        the solve against the Bessel-function impedance of a round wire).
+   * - The pi's shunt by eq. 2-14 (the plate under the metal) and eq. 2-15/2-16 (a slab
+       d_out / 2 deep under the metal's area) on L3 2n0, against the mean of the dies: shunt C
+       per port -71 %, -76 %, -77 % and G -27 %, -54 %, -64 % at 1, 2.4, 5 GHz (Cox 30.5
+       against 55 to 59 fF by the dies' fit, Csub 7.8 against 45 fF, Rsub 6.8 against 1.0 to
+       1.4 kohm); Q +11 % at 5 GHz. At w/h about 1 the fringe is as large as the plate, and the
+       substrate's current spreads from the whole footprint to its tie.
+     - high: over the shield half of Cox is in the tank's resonance: 20 to 30 fF of its 2.5 pF,
+       10 to 15 MHz, half the band plan's 30 MHz margin.
+     - The shunt from 2-D solves of the cross-section on the kit stack (kimcoil.fd2d, a
+       finite-volume solve; kimcoil.shunt): the turns as rings, Cox with its fringe, the lossy
+       epi and bulk in one complex solve at 2.4 GHz returning to a tie ring at the cell's
+       outline, the turn coupling for Cs over the same ground. Nothing fitted to the dies. Now
+       C +14.6 %, +16.7 % and G -3.7 %, +17.9 % at 1 and 2.4 GHz; the tank over its shield:
+       Cox 75.5 against 52.0 fF per port, self-resonance 12.73 against 14.10 GHz, Q at 2.4 GHz
+       14.08 against 14.27 (doc/reports/model.rst, sec. 4). R and Q at 5 GHz and the
+       self-resonance (-5.75 %) stay listed misses (``brief:r1:extraction:silicon-*``).
+     - ``tests/test_silicon.py`` (shunt rows: C within 20 %, G within 30 % at 1 and 2.4 GHz;
+       self-resonance within 5 %); doc/reports/silicon.rst (secs. 6, 7); ``tests/test_shunt.py``
+       (microstrip against Hammerstad and Jensen, plates by hand, coupled strips against a
+       doubled grid, a lossy slab by hand below and above the relaxation, a disk's rho / 4a).
 
 ngspice behaviour found while building the model
 ------------------------------------------------

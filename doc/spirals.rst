@@ -6,8 +6,9 @@ TopMetal2 over a Metal1 patterned ground shield, with the recognition layers tha
 KLayout LVS deck reads as ``inductor3`` or ``inductor``, and writes what the model and the
 schematic need. The generator draws the symmetric centre-tapped octagon (``shape =
 "symmetric"``, sections 3 to 8) and the two-port square and octagon (``shape = "square"``,
-``"octagon"``, section 9), each of 1 to 4 turns. There is no field solver here: the spiral's
-model is kimcoil's own, from the kit's stack.
+``"octagon"``, section 9), each of 1 to 4 turns. There is no field solver of the whole coil
+here: the spiral's model is kimcoil's own lumped pi, from the kit's stack, with 2-D solves of
+cross-sections for Rs and for the shunt (README, "Model").
 
 1. The design file
 ------------------

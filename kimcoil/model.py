@@ -44,6 +44,7 @@ MU0 = 4e-7 * math.pi  # H/m
 F_TRAN_HZ = 2.4e9  # eq. 2-12's Rs frequency in .op and .tran: the tank's
 
 RS_FORMS = ("kimcoil", "eq2-12")
+SHUNT_FORMS = ("kimcoil", "eq2-14")  # the cross-section solve (kimcoil.shunt); the thesis's eq. 2-13 to 2-16
 
 # --- SG13G2 Process Specification (Rev. 1.2, 2023-12-20) ------------------------------------------
 # sec. 2.13: sheet resistance min / target / max (mohm/sq) and TC1 (1/K; no TC2 is given)
@@ -202,21 +203,33 @@ class Pi:
 #       drawn straight on one layer (route "direct") is a conductor at u = L / 2 (mid voltage;
 #       no current under differential drive) and counts as a neighbour; a tap through an
 #       underpass (route "underpass") is not in the record and not counted.
-#       c' = eps0 [eps_side t / g + eps_fringe K(k') / K(k)], k = g / (g + 2 w), k' = sqrt(1 - k^2):
-#       the parallel-plate sidewall of the two facing metal sides (t thick, g apart) plus the
-#       coplanar-strips conformal-map capacitance of two strips w wide, g apart. eps_side is the
-#       thickness-weighted er of the ITF slices beside the conductor; eps_fringe the mean of the
-#       thickness-weighted er within w + g / 2 (the widest field line's radius) below the
-#       conductor and within the same height above it (air beyond the ITF's top). Cross-layer
-#       side coupling (TopMetal1 beside TopMetal2) is not counted.
-# Cox   thesis eq. 2-14 per port: sum over layers of (sum l w) x C/A of the stack, / 2; C/A of
-#       the layered oxide to the substrate (stack.cap_per_area(layer)), or to the shield's top
-#       (stack.cap_per_area(layer, shield layer)) over a shield.
-# Csub, Rsub  thesis eq. 2-15 (printed as 2-5) and 2-16 per port, A = sum l w over the path:
-#       Csub = A C_sub / 2, Rsub = 2 / (A G_sub), C_sub = eps0 EPS_SI / h_eff,
-#       G_sub = 1 / (RHO_SI h_eff), h_eff = H_EFF_PER_D_OUT x d_out. Over a shield: Csub is half
-#       the shield's Metal1 area times stack.cap_per_area(Metal1); Rsub is twice the shield's
-#       resistance to its ground tie (estimate in shield_elements()).
+#       c', shunt form "kimcoil": the coupling -K[a, b] per length of two strips of the layer
+#       over the silicon's surface (or the shield) at 0 V in the kit's dielectric stack, by
+#       kimcoil.shunt.pair_coupling (a 2-D solve; the ground takes part of the side field).
+#       c', shunt form "eq2-14": eps0 [eps_side t / g + eps_fringe K(k') / K(k)],
+#       k = g / (g + 2 w), k' = sqrt(1 - k^2): the parallel-plate sidewall of the two facing
+#       metal sides (t thick, g apart) plus the coplanar-strips conformal-map capacitance of two
+#       strips w wide, g apart, no ground. eps_side is the thickness-weighted er of the ITF slices
+#       beside the conductor; eps_fringe the mean of the thickness-weighted er within w + g / 2
+#       (the widest field line's radius) below the conductor and within the same height above it
+#       (air beyond the ITF's top). Cross-layer side coupling (TopMetal1 beside TopMetal2) is
+#       not counted in either form.
+# Cox, Csub, Rsub, shunt form "kimcoil" (_shunt_kimcoil, kimcoil.shunt's docstring): the turns
+#       as rings in an axisymmetric 2-D solve on the kit stack: Cox with its fringe to the
+#       silicon's surface (or to the shield's Metal1), the lossy substrate from one complex solve
+#       at 2.4 GHz returning to a tie ring at the marker's outline; per port Cox / 2, Csub / 2,
+#       2 Rsub. A lumped model's shunt computed from the kit stack, not a field solver of the
+#       whole coil; nothing in it is fitted to measured data. Over a shield, Csub and Rsub are
+#       the shield's (below).
+# Cox, shunt form "eq2-14": thesis eq. 2-14 per port: sum over layers of (sum l w) x C/A of the
+#       stack, / 2; C/A of the layered oxide to the substrate (stack.cap_per_area(layer)), or to
+#       the shield's top (stack.cap_per_area(layer, shield layer)) over a shield.
+# Csub, Rsub, shunt form "eq2-14": thesis eq. 2-15 (printed as 2-5) and 2-16 per port,
+#       A = sum l w over the path: Csub = A C_sub / 2, Rsub = 2 / (A G_sub), C_sub = eps0 EPS_SI /
+#       h_eff, G_sub = 1 / (RHO_SI h_eff), h_eff = H_EFF_PER_D_OUT x d_out.
+# Over a shield, either form: Csub is half the shield's Metal1 area times
+#       stack.cap_per_area(Metal1); Rsub is twice the shield's resistance to its ground tie
+#       (estimate in shield_elements()).
 
 import json  # noqa: E402
 import os  # noqa: E402
@@ -230,11 +243,12 @@ from . import stack as _stack  # noqa: E402
 
 EPS0 = 8.8541878128e-12  # F/m
 
-# Substrate, from the SG13G2 Process Specification (Rev. 1.2, 2023-12-20):
-RHO_SI_OHM_M = 0.50  # 50 ohm cm: RSBLK, substrate resistivity, target (37.5 to 62.5 ohm cm), sec. 2.13
-EPS_SI = 11.9  # er of the epi layer and of the Si bulk, sec. 1.1, Fig. 1.1.2
-# The same figure puts a 3.75 um epi layer of 20 ohm cm on the 750 um bulk of 50 ohm cm; over
-# h_eff = 100 um (spiral_sym) the epi would lower the series resistivity by about 2 %: not counted.
+# Substrate, from the SG13G2 Process Specification (Rev. 1.2, 2023-12-20), as kimcoil.shunt holds it:
+# RSBLK 50 ohm cm (sec. 2.13, target; 37.5 to 62.5 ohm cm), er 11.9 (sec. 1.1, Fig. 1.1.2). The
+# same figure puts a 3.75 um epi layer of 20 ohm cm on the 750 um bulk: the shunt form "kimcoil"
+# solves it; in eq. 2-15 over h_eff = 100 um (spiral_sym) it would lower the series resistivity by
+# about 2 %: not counted there.
+from .shunt import EPS_SI, RHO_BULK_OHM_M as RHO_SI_OHM_M  # noqa: E402
 
 # kimcoil's own assumption, not the kit's: the effective depth h_eff that turns the substrate's
 # resistivity and permittivity into the per-area G_sub and C_sub of thesis eq. 2-15/2-16. The
@@ -714,8 +728,14 @@ def _tap_seg(g: dict, path_len: float) -> _Seg | None:
     return _Seg(-1, layer, (x, y), (xe, ye), box[2] - box[0], path_len / 2, 0.0)
 
 
-def turn_pairs(g: dict, stack, centre_tap: bool) -> list[dict]:
-    """Adjacent parallel same-layer pairs (see the notes above Cs) with their weighted C (F)."""
+def turn_pairs(g: dict, stack, centre_tap: bool, cpl=None) -> list[dict]:
+    """Adjacent parallel same-layer pairs (see the notes above Cs) with their weighted C (F).
+
+    cpl(layer, w_um, gap_um) -> F/m: the pair's coupling per length; None takes c_per_length
+    (the closed form); kimcoil's shunt passes the cross-section solve (kimcoil.shunt)."""
+    if cpl is None:
+        def cpl(layer, w_um, gap_um):
+            return c_per_length(stack, layer, w_um, gap_um)
     segs = _segs(g)
     L = sum(s.length for s in segs)
     if centre_tap:
@@ -775,12 +795,12 @@ def turn_pairs(g: dict, stack, centre_tap: bool) -> list[dict]:
                 return ub - ua
 
             wm = (a.w + b.w) / 2
-            cpl = c_per_length(stack, a.layer, wm, gap)
+            c1 = cpl(a.layer, wm, gap)
             facing = sum(s1 - s0 for s0, s1 in spans)
             wsum = sum((s1 - s0) * pair_weight(du(s0), du(s1), L) for s0, s1 in spans)
             out.append({"i": a.k, "j": b.k, "layer": a.layer, "gap_um": gap, "facing_um": facing,
-                        "c_pair_f": cpl * facing * 1e-6, "weight": wsum / facing,
-                        "c_f": cpl * wsum * 1e-6, "tap": a.k < 0 or b.k < 0})
+                        "c_pair_f": c1 * facing * 1e-6, "weight": wsum / facing,
+                        "c_f": c1 * wsum * 1e-6, "tap": a.k < 0 or b.k < 0})
     return out
 
 
@@ -1008,16 +1028,69 @@ def _crossing_count(cross) -> int:
     return len({root(k) for k in range(len(cross))})
 
 
+def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None) -> dict:
+    """Cox, Csub, Rsub per port and the turns' coupling from the cross-section (kimcoil.shunt).
+
+    The rings stand for the turns' layer (the body's most common): Cox of the rings, scaled by
+    that layer's whole path length over the rings' circumference, plus each segment of another
+    layer as a strip (plate and fringe, kimcoil.shunt.strip_c) over its length; the substrate's
+    admittance scaled by the same ratio as Cox (the leads' and crossings' silicon counted in
+    proportion to their Cox). Per port: Cox / 2, Csub / 2, 2 Rsub (thesis eq. 2-14 to 2-16)."""
+    from . import shunt as _shunt
+
+    ground = sh["layer"] if sh is not None else None
+    try:
+        if sh is not None:
+            apo = float(g["shield"]["apothem_um"])
+            r_sh = math.sqrt(_shunt.AREA_PER_APOTHEM2["octagon"] / math.pi) * apo
+            cs = _shunt.coil_shunt(g, stack, cap, shield=ground, r_shield_um=r_sh)
+        else:
+            cs = _shunt.coil_shunt(g, stack, cap)
+        lengths: dict[str, float] = {}
+        other = 0.0
+        for s in _segs(g):
+            lengths[s.layer] = lengths.get(s.layer, 0.0) + s.length
+            if s.layer != cs["layer"]:
+                other += _shunt.strip_c(stack, s.layer, s.w, ground, cap) * s.length * 1e-6
+    except _shunt.ShuntError as e:
+        raise ModelError(f"shunt: {e}") from None
+    k_ring = lengths[cs["layer"]] / cs["ring_length_um"]
+    cox = cs["cox_f"] * k_ring + other
+    k = cox / cs["cox_f"]
+    out = {"cox_f": cox / 2, "cox_rings_f": cs["cox_f"], "cox_other_f": other, "k_ring": k_ring,
+           "rings": cs["rings"], "r_tie_um": cs["r_tie_um"], "layer": cs["layer"],
+           "ground": ground or "substrate"}
+    if sh is None:
+        out.update({"csub_f": cs["csub_f"] * k / 2, "rsub_ohm": 2 * cs["rsub_ohm"] / k, "f_hz": cs["f_hz"],
+                    "rsub_disk_ohm": 2 * cs["rsub_disk_ohm"], "back": cs["back"],
+                    "lumps": {f: {"csub_f": v["csub_f"] * k / 2, "rsub_ohm": 2 * v["rsub_ohm"] / k}
+                              for f, v in cs["lumps"].items()}})
+    else:
+        out["r_shield_um"] = cs["r_shield_um"]
+
+    def cpl(layer, w_um, gap_um):
+        try:
+            return _shunt.pair_coupling(stack, layer, w_um, gap_um, ground, cap)["c_ab_f_per_m"]
+        except _shunt.ShuntError as e:
+            raise ModelError(f"shunt: {e}") from None
+
+    out["cpl"] = cpl
+    return out
+
+
 def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple | None = None,
                 tc1: float | None = None, centre_tap: bool | None = None, rs_form: str = "kimcoil",
-                corner: str = "tt") -> Pi:
+                corner: str = "tt", shunt_form: str | None = None) -> Pi:
     """Pi elements of the spiral whose record geometry is `geometry` (see the notes above).
 
     stack: a kimcoil.stack.Stack (None: the kit's ITF). shield: over the record's shield (its
     `shield` table is then required). tc1: 1/K for every layer, None takes each layer's from the
     process specification (SPEC_TC1). centre_tap: None takes shape == "symmetric". rs_form:
     "kimcoil" (cross-section solve, ladders, vias; needs geometry.vias) or "eq2-12" (the thesis's).
-    corner: tt, ss or ff (CORNERS: res and cap corner). notes: the intermediate figures, SI units.
+    corner: tt, ss or ff (CORNERS: res and cap corner). shunt_form: "kimcoil" (Cox, Csub, Rsub
+    and the turn-to-turn coupling from the cross-section solve, kimcoil.shunt) or "eq2-14" (the
+    thesis's plate and h_eff); None follows rs_form (kimcoil with kimcoil, eq2-14 with eq2-12).
+    notes: the intermediate figures, SI units.
     """
     check_geometry(geometry, f"{cell}: geometry")
     g = geometry
@@ -1026,6 +1099,10 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
     if corner not in CORNERS:
         raise ModelError(f"{cell}: corner {corner!r} is not one of {', '.join(CORNERS)}")
     res, cap = CORNERS[corner]
+    if shunt_form is None:
+        shunt_form = "kimcoil" if rs_form == "kimcoil" else "eq2-14"
+    if shunt_form not in SHUNT_FORMS:
+        raise ModelError(f"{cell}: shunt_form {shunt_form!r} is not one of {', '.join(SHUNT_FORMS)}")
     if stack is None:
         stack = _stack.load()
     for k, s in enumerate(g["segments"]):
@@ -1048,7 +1125,8 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
     parts = rs_parts(g, stack, tc1, res)
     ladders, rs_notes = rs_ladders(g, stack, tc1) if rs_form == "kimcoil" else ((), {})
     ov = cs_overlap(g, stack, cap)
-    pairs = turn_pairs(g, stack, centre_tap)
+    shunt = _shunt_kimcoil(g, stack, cap, sh) if shunt_form == "kimcoil" else None
+    pairs = turn_pairs(g, stack, centre_tap, shunt["cpl"] if shunt else None)
     cs_turn = sum(p["c_f"] for p in pairs)
     cs_tap = sum(p["c_f"] for p in pairs if p["tap"])
     tap_note = "not a centre-tapped spiral"
@@ -1082,15 +1160,22 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
         es, ef = side_eps(stack, layer, float(g["w_um"]), float(g["s_um"]))
         notes[f"eps_side_{layer}"] = es
         notes[f"eps_fringe_{layer}"] = ef
+    notes["shunt_form"] = shunt_form
     if sh is not None:
-        cox = cox_per_port(g, stack, sh["layer"], cap)
         k_sh = _cap_to(stack, sh["layer"], None, cap)
         csub, rsub = sh["csub_f"] * k_sh, sh["rsub_ohm"]
         notes.update({f"shield_{k}": v for k, v in sh.items() if k not in ("csub_f", "rsub_ohm")})
+        cox = shunt["cox_f"] if shunt else cox_per_port(g, stack, sh["layer"], cap)
+    elif shunt:
+        cox, csub, rsub = shunt["cox_f"], shunt["csub_f"], shunt["rsub_ohm"]
     else:
         cox = cox_per_port(g, stack, None, cap)
         csub, rsub = substrate_per_port(g)
-    notes.update({"h_eff_m": h_eff_m(g), "rho_si_ohm_m": RHO_SI_OHM_M, "eps_si": EPS_SI})
+    if shunt:
+        notes.update({f"shunt_{k}": v for k, v in shunt.items() if k != "cpl"})
+        notes["cox_eq214_f"] = cox_per_port(g, stack, sh["layer"] if sh else None, cap)
+    else:
+        notes.update({"h_eff_m": h_eff_m(g), "rho_si_ohm_m": RHO_SI_OHM_M, "eps_si": EPS_SI})
     return Pi(cell=cell, ls_h=ls_h, rs_parts=parts, cs_f=ov["cs_f"] + cs_turn, cox_f=cox,
               csub_f=csub, rsub_ohm=rsub, centre_tap=bool(centre_tap), shield=bool(shield),
               deck=deck, notes=notes, ladders=ladders, res=res, cap=cap)
@@ -1138,7 +1223,7 @@ def write_s2p(pi: Pi, path, f_hz=None, temp_c: float = 27.0, z0: float = 50.0) -
     net = network(pi, f_hz, temp_c, z0)
     body = net.write_touchstone(return_string=True, form="ri", write_z0=False, skrf_comment=False,
                                 format_spec_A="{:.12e}", format_spec_B="{:.12e}", format_spec_freq="{:.12e}")
-    head = (f"! {pi.cell}: two-port S of kimcoil's pi model (kimcoil.model; no field solver), LA port 1, "
+    head = (f"! {pi.cell}: two-port S of kimcoil's pi model (kimcoil.model; no field solver of the whole coil), LA port 1, "
             f"LB port 2, LC open, substrate grounded\n"
             f"! Rs form {pi.rs_form}; res {pi.res}, cap {pi.cap}; {temp_c:g} C; {z0:g} ohm\n")
     return write_text(p, head + body)
@@ -1181,16 +1266,39 @@ def report(pi: Pi, f_hz: float = F_TRAN_HZ, temp_c: float = 27.0) -> str:
         f"({n['n_crossings']} crossing(s); eq. 2-13 by hand {n['cs_eq213_hand_f'] * 1e15:.3f} fF) "
         f"+ turn to turn {n['cs_turn_f'] * 1e15:.3f} fF ({n['cs_turn_pairs']} pairs, "
         f"centre tap {n['cs_tap_f'] * 1e15:.3f} fF)",
-        f"  Cox   {pi.cox_f * 1e15:9.3f} fF    per port, eq. 2-14"
-        + (" (to the shield)" if pi.shield else " (to the substrate)"),
-        f"  Csub  {pi.csub_f * 1e15:9.3f} fF    per port"
-        + (", shield to substrate" if pi.shield else ", eq. 2-16"),
-        f"  Rsub  {_eng(pi.rsub_ohm, 'ohm'):>12s}  per port"
-        + (f", shield to its tie (differential {_eng(n['shield_rsub_diff_ohm'], 'ohm')})" if pi.shield
-           else ", eq. 2-15"),
-        f"  substrate: rho {n['rho_si_ohm_m'] * 100:g} ohm cm, er {n['eps_si']:g} ({SPEC_DOC}, "
-        f"sec. 2.13 and 1.1); h_eff {n['h_eff_m'] * 1e6:g} um (kimcoil's, d_out / 2)",
     ]
+    if n["shunt_form"] == "kimcoil":
+        rings = ", ".join(f"{r:.2f}" for r, _ in n["shunt_rings"])
+        lines += [
+            f"  Cox   {pi.cox_f * 1e15:9.3f} fF    per port, cross-section solve (kimcoil.shunt) to the "
+            + (f"shield ({n['shunt_ground']})" if pi.shield else "silicon's surface")
+            + f"; eq. 2-14 {n['cox_eq214_f'] * 1e15:.3f} fF",
+            f"        rings r {rings} um (x {n['shunt_k_ring']:.4f}, the layer's path over the rings), "
+            f"other layers {n['shunt_cox_other_f'] * 1e15:.3f} fF (both ports)",
+        ]
+        if pi.shield:
+            lines += [f"  Csub  {pi.csub_f * 1e15:9.3f} fF    per port, shield to substrate",
+                      f"  Rsub  {_eng(pi.rsub_ohm, 'ohm'):>12s}  per port, shield to its tie (differential "
+                      f"{_eng(n['shield_rsub_diff_ohm'], 'ohm')})"]
+        else:
+            lumps = "; ".join(f"{f / 1e9:g} GHz {v['csub_f'] * 1e15:.2f} fF, {_eng(v['rsub_ohm'], 'ohm')}"
+                              for f, v in sorted(n["shunt_lumps"].items()))
+            lines += [f"  Csub  {pi.csub_f * 1e15:9.3f} fF    per port, complex solve at {n['shunt_f_hz'] / 1e9:g} GHz",
+                      f"  Rsub  {_eng(pi.rsub_ohm, 'ohm'):>12s}  per port; tie ring at r {n['shunt_r_tie_um']:.2f} um, "
+                      f"back side {n['shunt_back']} (disk rho / 4a: {_eng(n['shunt_rsub_disk_ohm'], 'ohm')})",
+                      f"        read again: {lumps}"]
+    else:
+        lines += [
+            f"  Cox   {pi.cox_f * 1e15:9.3f} fF    per port, eq. 2-14"
+            + (" (to the shield)" if pi.shield else " (to the substrate)"),
+            f"  Csub  {pi.csub_f * 1e15:9.3f} fF    per port"
+            + (", shield to substrate" if pi.shield else ", eq. 2-16"),
+            f"  Rsub  {_eng(pi.rsub_ohm, 'ohm'):>12s}  per port"
+            + (f", shield to its tie (differential {_eng(n['shield_rsub_diff_ohm'], 'ohm')})" if pi.shield
+               else ", eq. 2-15"),
+            f"  substrate: rho {n['rho_si_ohm_m'] * 100:g} ohm cm, er {n['eps_si']:g} ({SPEC_DOC}, "
+            f"sec. 2.13 and 1.1); h_eff {n['h_eff_m'] * 1e6:g} um (kimcoil's, d_out / 2)",
+        ]
     if pi.deck is not None:
         lines.append(f"  deck  w {pi.deck[0]:g} um, s {pi.deck[1]:g} um, d {pi.deck[2]:g} um, nr_r {pi.deck[3]}")
     return "\n".join(lines)
@@ -1205,6 +1313,8 @@ def main(argv=None) -> int:
     ap.add_argument("--shield", action=argparse.BooleanOptionalAction, default=None,
                     help="over the record's shield (default: when the record has one)")
     ap.add_argument("--rs-form", choices=RS_FORMS, default="kimcoil", help="Rs form (default kimcoil)")
+    ap.add_argument("--shunt-form", choices=SHUNT_FORMS, default=None,
+                    help="shunt form (default: kimcoil with --rs-form kimcoil, eq2-14 with eq2-12)")
     ap.add_argument("--corner", choices=tuple(CORNERS), default="tt", help="res and cap corner (default tt)")
     ap.add_argument("--temp", type=float, default=27.0, help="temperature, C (default 27)")
     ap.add_argument("--s2p", metavar="FILE", help="write the pi's two-port S at 50 ohm, 0.1 to 20 GHz (Touchstone)")
@@ -1213,7 +1323,8 @@ def main(argv=None) -> int:
         rec = load_record(args.record)
         shield = ("shield" in rec["geometry"]) if args.shield is None else args.shield
         pi = pi_elements(rec["geometry"], _stack.load(), cell=rec["cell"], shield=shield,
-                         deck=record_deck(rec), rs_form=args.rs_form, corner=args.corner)
+                         deck=record_deck(rec), rs_form=args.rs_form, corner=args.corner,
+                         shunt_form=args.shunt_form)
         if args.s2p:
             write_s2p(pi, args.s2p, temp_c=args.temp)
     except KimcoilError as e:

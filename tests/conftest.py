@@ -1,12 +1,18 @@
 """Fixtures shared by the tests: symmetric spirals built into pytest's tmp_path, never into build/."""
 
-import json
-import pathlib
+import os
 
-import klayout.db as db
-import pytest
+# one BLAS thread a process, as `make` sets it, before numpy loads (kimcoil.fd2d's SuperLU)
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from kimcoil.layout import spiral
+import json  # noqa: E402
+import pathlib  # noqa: E402
+
+import klayout.db as db  # noqa: E402
+import pytest  # noqa: E402
+
+from kimcoil.layout import spiral  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "spiral_sym.toml"

@@ -30,6 +30,7 @@ def geometries(built_n2):
     for cls in (geometry.SquareSpiral, geometry.OctagonalSpiral):
         g = geometry.model_record(cls(**SIZE))
         g["shield"] = copy.deepcopy(sym["shield"])
+        g["marker_um"] = list(sym["marker_um"])  # the same d_out: the same marker (kimcoil.layout.spiral.surround)
         out[g["shape"]] = g
     return out
 
@@ -74,12 +75,16 @@ def test_constant_ls_fit_misses_kimcoils_form(geometries, st):
 
 
 def test_shield_changes_the_shunt_the_fit_reads(geometries, st):
-    """The fit tells the two shunts apart: with the shield Rsub falls by over 100x and Csub rises."""
+    """The fit tells the two shunts apart: each fit returns its own pi's Rsub and Csub within 2 %,
+    and with the shield Rsub falls by over 10x (the shield's 22 ohm against the substrate's
+    1 kohm from the cross-section solve) and Csub rises by over 5x."""
     g = geometries["octagon"]
-    fits = {}
+    fits, pis = {}, {}
     for shield in (False, True):
-        pi = model.pi_elements(g, st, cell="m_oct", shield=shield)
+        pis[shield] = pi = model.pi_elements(g, st, cell="m_oct", shield=shield)
         f, y = extract.y_by_ac(netlist.pi_subckt(pi), "m_oct_pi", extract.TWO_PORT, SWEEP)
         fits[shield] = extract.sweep_fit(f, y, series="ladder")
-    assert fits[True]["rsub_ohm"] < fits[False]["rsub_ohm"] / 100
-    assert fits[True]["csub_f"] > 10 * fits[False]["csub_f"]
+        assert fits[shield]["rsub_ohm"] == pytest.approx(pi.rsub_ohm, rel=0.02)
+        assert fits[shield]["csub_f"] == pytest.approx(pi.csub_f, rel=0.02)
+    assert fits[True]["rsub_ohm"] < fits[False]["rsub_ohm"] / 10
+    assert fits[True]["csub_f"] > 5 * fits[False]["csub_f"]

@@ -3,17 +3,19 @@
     python -m kimcoil.docs.silicon doc/reports/silicon.rst
 
 Measured: kimcoil.measure.silicon on tests/fixtures/ihp-inductor-l3-2n0 (two dies, two-port .s2p
-and differential one-port .s1p). Model: kimcoil.model.pi_elements (no shield, tt) on the test
-case tests/cases/silicon/l3_2n0.toml drawn by kimcoil.layout.spiral (rs_form "kimcoil" and
-"eq2-12") and on the vendor's centre lines tests/cases/silicon/l3_2n0_vendor.json (rs_form
-"kimcoil", its TopVia2 landings as the record's vias). Each pi's two-port S is written by
-kimcoil.model.write_s2p into a temporary folder and read back by the measured files' reader
-(kimcoil.measure.silicon.two_port_y); the model's differential one-port is
-Zdiff = 4 / (Y11 - Y12 - Y21 + Y22) of that two-port.
+and differential one-port .s1p). Model: kimcoil.model.pi_elements (no shield, tt), one row per
+MODELS entry (rs_form and shunt_form passed explicitly): on the test case
+tests/cases/silicon/l3_2n0.toml drawn by kimcoil.layout.spiral, and on the vendor's centre lines
+tests/cases/silicon/l3_2n0_vendor.json (its TopVia2 landings as the record's vias). Each pi's
+two-port S is written by kimcoil.model.write_s2p into a temporary folder and read back by the
+measured files' reader (kimcoil.measure.silicon.two_port_y); the model's differential one-port is
+Zdiff = 4 / (Y11 - Y12 - Y21 + Y22) of that two-port. The substrate's return: kimcoil.shunt.coil_shunt
+on the case's rings under RETURNS.
 
 Bars (architecture sec. 6a): kimcoil's form on the generator's drawing within BARS of the mean of
-the two dies at BAR_HZ, on the two-port reading (L, R from -1/Y12, Q from Y11). No parameter of
-the model is fitted to the measured data.
+the two dies, each figure at its own frequencies (bar_cases), on the two-port reading (L, R from
+-1/Y12, Q from Y11, shunt C and G per port the mean of Y11 + Y12 and Y22 + Y12, the self-resonance
+of Im(Y11)). No parameter of the model is fitted to the measured data.
 
 Writes the .rst whole or not at all, and its plots beside it (doc/reports/silicon/*.png); a
 missing or garbled input fails naming the file, before anything is written.
@@ -29,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import KimcoilError, model, stack as _stack
+from .. import KimcoilError, model, shunt as _shunt, stack as _stack
 from . import list_table, write_report
 from ..layout import spiral
 from ..measure import silicon as si
@@ -42,14 +44,30 @@ TEMP_C = 27.0  # the model's temperature; the measured files state none
 MODEL_HZ = np.arange(1, 501) * 1e8  # the model's Touchstone sweep: 0.1 to 50 GHz, 0.1 GHz step (holds TABLE_HZ)
 PLOT_HZ = (1e8, 2e10)
 R_YLIM = (0.0, 6.0)  # ohm: the R plot's axis, so that the bars' band reads (the curves run on past it near 20 GHz)
+C_YLIM = (0.0, 100.0)  # fF: the shunt C plot's axis (the measured shunt C swings past it below 0.3 GHz)
 BAR_HZ = (1e9, 2.4e9, 5e9)
-BARS = {"l": 0.03, "r": 0.10, "q": 0.10}  # |model / mean of the dies - 1|, architecture sec. 6a
-FIG_KEY = {"l": "l_h", "r": "r_ohm", "q": "q"}
+# figure: (|model / mean of the dies - 1| at most, its frequencies; None: one bar over the sweep), architecture sec. 6a
+BARS = {"l": (0.03, BAR_HZ), "r": (0.10, BAR_HZ), "q": (0.10, BAR_HZ),
+        "c": (0.20, BAR_HZ[:2]), "g": (0.30, BAR_HZ[:2]), "srf": (0.05, (None,))}
+FIG_KEY = {"l": ("l_h",), "r": ("r_ohm",), "q": ("q",), "c": ("c1_f", "c2_f"), "g": ("g1_s", "g2_s"),
+           "srf": ("srf_hz",)}  # a figure: the mean of its keys (the shunt per port: the two ports' mean)
+BAR_TEXT = {"l": ("L", "nH", 1e9, ".4f"), "r": ("R", "ohm", 1.0, ".4f"), "q": ("Q", "", 1.0, ".2f"),
+            "c": ("shunt C per port", "fF", 1e15, ".2f"), "g": ("shunt G per port", "uS", 1e6, ".2f"),
+            "srf": ("self-resonance, two-port", "GHz", 1e-9, ".2f")}
 SERIES = ("constant", "ladder")
-# (key, rs_form, drawing, label)
-MODELS = (("kimcoil_case", "kimcoil", "case", "kimcoil's form, generator drawing"),
-          ("kimcoil_vendor", "kimcoil", "vendor", "kimcoil's form, vendor centre lines"),
-          ("eq212_case", "eq2-12", "case", "eq. 2-12, generator drawing"))
+# (key, rs_form, shunt_form, drawing, label)
+MODELS = (("kimcoil_case", "kimcoil", "kimcoil", "case", "kimcoil's form, generator drawing"),
+          ("kimcoil_vendor", "kimcoil", "kimcoil", "vendor", "kimcoil's form, vendor centre lines"),
+          ("kimcoil_eq214_case", "kimcoil", "eq2-14", "case",
+           "kimcoil's Rs, eq. 2-14 to 2-16 shunt (the model before the shunt solve), generator drawing"),
+          ("eq212_case", "eq2-12", "eq2-14", "case",
+           "eq. 2-12, eq. 2-14 to 2-16 shunt (the thesis's), generator drawing"))
+PLOT_MODELS = ("kimcoil_case", "kimcoil_eq214_case", "eq212_case")
+# the substrate's return (kimcoil.shunt.coil_shunt on the case's rings): (label, tie ring, back side)
+RETURNS = (("tie ring, back side open: the model's", True, "open"),
+           ("tie ring, back side grounded", True, "ground"),
+           ("no tie ring, back side grounded", False, "ground"))
+RETURN_HZ = (1e9, 2.4e9, 5e9)  # the rings' C and G read at these (kimcoil.shunt.LUMP_HZ)
 BAR_MODEL = "kimcoil_case"
 DIFF_KEYS = ("ldiff_h", "rdiff_ohm", "qdiff")
 TWO_KEYS = ("l_h", "r_ohm", "q", "c1_f", "g1_s", "c2_f", "g2_s")
@@ -130,8 +148,8 @@ def _leads(g: dict) -> dict:
 # ---------------------------------------------------------------- the run
 
 
-def _model_reading(pi, folder: Path, form: str) -> dict:
-    path = model.write_s2p(pi, folder / f"{pi.cell}_{form}.s2p", f_hz=MODEL_HZ, temp_c=TEMP_C)
+def _model_reading(pi, folder: Path, key: str) -> dict:
+    path = model.write_s2p(pi, folder / f"{pi.cell}_{key}.s2p", f_hz=MODEL_HZ, temp_c=TEMP_C)
     f, _s, y, z0 = si.two_port_y(path)
     zd = zdiff(y)
     fig = si.figures(f, y, si.TABLE_HZ, f, zd)
@@ -163,34 +181,55 @@ def compute(fixture=FIXTURE, case=CASE, vendor=VENDOR) -> dict:
              "vendor": (vg, f"{rec['cell']}_vendor", None, False)}
     models = {}
     with tempfile.TemporaryDirectory(prefix="kimcoil-silicon-") as td:
-        for key, form, drawing, label in MODELS:
+        for key, form, shunt_form, drawing, label in MODELS:
             g, cell, deck, tap = geoms[drawing]
             pi = model.pi_elements(g, st, cell=cell, shield=False, deck=deck, centre_tap=tap, rs_form=form,
-                                   corner="tt")
-            models[key] = {"pi": pi, "form": form, "drawing": drawing, "label": label,
-                           **_model_reading(pi, Path(td), form)}
+                                   corner="tt", shunt_form=shunt_form)
+            models[key] = {"pi": pi, "form": form, "shunt_form": shunt_form, "drawing": drawing, "label": label,
+                           **_model_reading(pi, Path(td), key)}
     return {"fixture": fixture, "case": case, "vendor": vendor, "record": rec, "vendor_record": vrec,
-            "vendor_geometry": vg, "dies": meas, "mean": mean, "models": models}
+            "vendor_geometry": vg, "dies": meas, "mean": mean, "models": models,
+            "returns": returns(rec["geometry"], st, models[BAR_MODEL]["pi"].cap)}
+
+
+def returns(g: dict, st, cap: str) -> list[dict]:
+    """The case's rings under each of RETURNS (kimcoil.shunt.coil_shunt, whole coil)."""
+    try:
+        return [{"label": label, "tie": tie, **_shunt.coil_shunt(g, st, cap, back=back, tie=tie, lump_hz=RETURN_HZ)}
+                for label, tie, back in RETURNS]
+    except _shunt.ShuntError as e:
+        raise SiliconReportError(f"the substrate's return: {e}") from None
+
+
+def bar_cases() -> list[tuple]:
+    """(figure, f_hz) of every bar, in the report's order; f_hz None for a bar over the sweep."""
+    return [(name, f0) for name, (_limit, fs) in BARS.items() for f0 in fs]
+
+
+def bar_value(fig: dict, name: str, f_hz) -> float:
+    """Figure `name` of a kimcoil.measure.silicon.figures dict at f_hz (a TABLE_HZ point; None for
+    srf): the mean of its FIG_KEY keys (the shunt per port: the two ports' mean)."""
+    i = None if f_hz is None else list(si.TABLE_HZ).index(f_hz)
+    return float(np.mean([fig[k] if i is None else fig[k][i] for k in FIG_KEY[name]]))
 
 
 def bars(data) -> list[dict]:
     """The bars' rows: kimcoil's form on the generator drawing against the mean of the dies."""
     out = []
     fig = data["models"][BAR_MODEL]["fig"]
-    for name, limit in BARS.items():
-        for f0 in BAR_HZ:
-            i = list(si.TABLE_HZ).index(f0)
-            m, r = float(fig[FIG_KEY[name]][i]), float(data["mean"][FIG_KEY[name]][i])
-            e = float(error(m, r))
-            out.append({"key": bar_key(name, f0), "figure": name, "f_hz": f0, "model": m, "mean": r, "error": e,
-                        "limit": limit, "met": abs(e) <= limit})
+    for name, f0 in bar_cases():
+        m, r = bar_value(fig, name, f0), bar_value(data["mean"], name, f0)
+        e, limit = float(error(m, r)), BARS[name][0]
+        out.append({"key": bar_key(name, f0), "figure": name, "f_hz": f0, "model": m, "mean": r, "error": e,
+                    "limit": limit, "met": abs(e) <= limit})
     return out
 
 
-def bar_key(name: str, f_hz: float) -> str:
-    """brief:r1:extraction:silicon-<figure>-<f>ghz, the pending key of a missed bar (a narrowing of the
-    locked row brief:r1:extraction: the thesis's extraction quantities of the measured two-port)."""
-    return f"brief:r1:extraction:silicon-{name}-{f_hz / 1e9:g}ghz"
+def bar_key(name: str, f_hz) -> str:
+    """brief:r1:extraction:silicon-<figure>-<f>ghz (silicon-<figure> for a bar without frequency), the
+    pending key of a missed bar (a narrowing of the locked row brief:r1:extraction: the thesis's
+    extraction quantities of the measured two-port)."""
+    return f"brief:r1:extraction:silicon-{name}" + ("" if f_hz is None else f"-{f_hz / 1e9:g}ghz")
 
 
 # ---------------------------------------------------------------- text
@@ -245,10 +284,13 @@ def render(data) -> str:
     L = []
     title = "The model against silicon: IHP SG13G2 L3 2n0"
     L += [title, "=" * len(title), ""]
-    L += [f"Generated by ``{COMMAND} doc/reports/silicon.rst`` (``make docs``); do not edit by hand. There is no "
-          "field solver here: the pi model is kimcoil's own (kimcoil.model, architecture sec. 6), from the kit ITF "
-          "and the SG13G2 Process Specification (Rev. 1.2), on the thesis's circuit (*Study and design of monolithic inductors for radio-frequency "
-          "integrated circuits on silicon*, magister thesis, 2006, in French; sec. 2-1 to 2-3). "
+    L += [f"Generated by ``{COMMAND} doc/reports/silicon.rst`` (``make docs``); do not edit by hand. The pi "
+          "model is kimcoil's own (kimcoil.model, architecture sec. 6), from the kit ITF and the SG13G2 Process "
+          "Specification (Rev. 1.2), on the thesis's circuit (*Study and design of monolithic inductors for "
+          "radio-frequency integrated circuits on silicon*, magister thesis, 2006, in French; sec. 2-1 to 2-3). "
+          "Its shunt in kimcoil's form (Cox, Csub, Rsub and the turn-to-turn coupling of Cs) is a lumped model's "
+          "shunt computed from the kit stack by 2-D solves of the cross-section (kimcoil.shunt, kimcoil.fd2d), "
+          "not a field solver of the whole coil; the thesis's shunt is its eq. 2-14 to 2-16 (plate over h_eff). "
           "No parameter of the model is fitted to the measured data in this report; the measurement only "
           "checks it (architecture sec. 6a).", ""]
     L += [f"Run: this generator. Measured: kimcoil.measure.silicon.measured on {fixture} (dies "
@@ -300,7 +342,7 @@ def render(data) -> str:
     L += ["2. Readings", "-----------", ""]
     L += ["Model rows, each a kimcoil.model.pi_elements of the drawing named:", ""]
     for key, m in mods.items():
-        L += [f"- {m['label']}: rs_form ``{m['form']}`` on "
+        L += [f"- {m['label']}: rs_form ``{m['form']}``, shunt_form ``{m['shunt_form']}`` on "
               f"{case if m['drawing'] == 'case' else vendor}"]
     L += [""]
     L += [f"Each pi's two-port S (LA port 1, LB port 2, LC open, substrate grounded; {kc['z0']:g} ohm) is written "
@@ -412,7 +454,8 @@ def render(data) -> str:
                  "Cs (fF)", "Cox (fF)", "Csub (fF)", "Rsub (ohm)", "residual series", "residual shunt"], rows)
     # round trip on the model's own file: the fit returns the elements of the form it matches
     trip = []
-    for key, s in (("kimcoil_case", "ladder"), ("kimcoil_vendor", "ladder"), ("eq212_case", "constant")):
+    for key, s in (("kimcoil_case", "ladder"), ("kimcoil_vendor", "ladder"), ("kimcoil_eq214_case", "ladder"),
+                   ("eq212_case", "constant")):
         m = mods[key]
         r = m["ext"][s]["fit"].get(1)
         if r is None:
@@ -427,55 +470,183 @@ def render(data) -> str:
     L += ["Check of the fit on the model's own read-back two-port (port 1; Ls, Cs, Cox, Csub, Rsub and Rs at the "
           "table's frequencies against the elements, relative): " + "; ".join(trip) + ".", ""]
 
-    # 5 plots
-    L += ["5. Plots", "--------", ""]
-    L += [f"{PLOT_HZ[0] / 1e9:g} to {PLOT_HZ[1] / 1e9:g} GHz, two-port reading (sec. 2): both dies on their "
-          f"measured grid, {kc['label']} and {mods['eq212_case']['label']} on the model's read-back grid; "
-          "dotted lines at the bars' frequencies. Made by this generator.", ""]
-    for name, what in (("l", "L = Im(-1/Y12)/w"), ("r", f"R = Re(-1/Y12), axis {R_YLIM[0]:g} to {R_YLIM[1]:g} ohm"),
-                       ("q", "Q = -Im(Y11)/Re(Y11)")):
-        L += [f".. figure:: silicon/{name}.png", "", f"   {what}; ``{COMMAND} doc/reports/silicon.rst``.", ""]
-
-    # 6 bars
-    rows_b = bars(data)
-    L += ["6. The bars", "-----------", ""]
-    L += [f"Architecture sec. 6a: {kc['label']} within 3 % in L and within 10 % in R and in Q at 1, 2.4 and "
-          "5 GHz of the mean of the two dies, on the two-port reading (L and R from -1/Y12, Q from Y11). No "
-          "parameter of the model is fitted to this data, and the model is not changed to pass: a missed "
-          "bar stays as a listed miss (tests/test_silicon.py, strict xfail; its signoff/pending key in the "
-          "last column).", ""]
-    rows = []
-    for k, b in enumerate(rows_b, start=1):
-        unit, sc, fmt = {"l": ("nH", 1e9, ".4f"), "r": ("ohm", 1.0, ".4f"), "q": ("", 1.0, ".2f")}[b["figure"]]
-        rows.append([str(k), f"{b['figure'].upper()}{' (' + unit + ')' if unit else ''}", _ghz(b["f_hz"]),
-                     format(b["model"] * sc, fmt), format(b["mean"] * sc, fmt), _pct(b["error"], 2),
-                     f"+-{100 * b['limit']:g} %", "met" if b["met"] else "missed",
-                     "-" if b["met"] else b["key"]])
-    L += _table(["row", "figure", "f (GHz)", "model", "mean of dies", "error", "bar", "result", "listed miss"], rows)
-    met = [b for b in rows_b if b["met"]]
-    miss = [b for b in rows_b if not b["met"]]
-    L += [f"{len(met)} of {len(rows_b)} bars met" + (": missed " + ", ".join(
-        f"{b['figure'].upper()} at {_ghz(b['f_hz'])} GHz ({_pct(b['error'], 2)})" for b in miss) if miss else "")
-          + ".", ""]
-    # the branches apart: the model's elements against the dies' sweep fit (ladder form, port 1), sec. 4
-    fits = [d["ext"]["ladder"]["fit"].get(1) for d in data["dies"].values()]
-    if all(fits):
-        rs_fit = np.mean([r["rs_at_ohm"] for r in fits], axis=0)
-        cs_fit = float(np.mean([r["cs_f"] for r in fits]))
-        rs_err = error([pk.rs(x, TEMP_C) for x in si.TABLE_HZ], rs_fit)
-        L += [f"The branches apart (sec. 4, {kc['label']} against the mean of the dies' ``ladder`` fit, port 1): "
-              "series Rs(f) " + ", ".join(f"{_pct(e)} at {_ghz(x)} GHz" for e, x in zip(rs_err, si.TABLE_HZ))
-              + f"; Cs {pk.cs_f * 1e15:.2f} fF against {cs_fit * 1e15:.2f} fF ({_pct(error(pk.cs_f, cs_fit))}), "
-              "which the two-port R = Re(-1/Y12) carries as about 2 w^2 L Cs; shunt at port 1 at 5 GHz "
-              f"(sec. 3) C1 {_pct(error(kc['fig']['c1_f'][-1], data['mean']['c1_f'][-1]))}, "
-              f"G1 {_pct(error(kc['fig']['g1_s'][-1], data['mean']['g1_s'][-1]))}, which Q = -Im(Y11)/Re(Y11) "
-              "carries beside R.", ""]
-    else:
-        L += ["The dies' ``ladder`` fit failed (sec. 4): the branches are not compared apart.", ""]
+    L += _plots_text(data)
+    L += _bars_text(data)
+    L += _branches_text(data)
+    L += _return_text(data)
     return "\n".join(L).rstrip("\n") + "\n"
 
 
+def _bar_name(name: str) -> str:
+    label, unit = BAR_TEXT[name][:2]
+    return f"{label} ({unit})" if unit else label
+
+
+def _bar_where(name: str, f_hz) -> str:
+    return BAR_TEXT[name][0] + ("" if f_hz is None else f" at {_ghz(f_hz)} GHz")
+
+
+def _bar_rule(name: str) -> str:
+    limit, fs = BARS[name]
+    at = "" if fs == (None,) else " at " + ", ".join(_ghz(f) for f in fs) + " GHz"
+    return f"{BAR_TEXT[name][0]} within {100 * limit:g} %{at}"
+
+
+def _bar_rows(rows_b) -> list[list[str]]:
+    rows = []
+    for k, b in enumerate(rows_b, start=1):
+        _label, _unit, sc, fmt = BAR_TEXT[b["figure"]]
+        rows.append([str(k), _bar_name(b["figure"]), "-" if b["f_hz"] is None else _ghz(b["f_hz"]),
+                     format(b["model"] * sc, fmt), format(b["mean"] * sc, fmt), _pct(b["error"], 2),
+                     f"+-{100 * b['limit']:g} %", "met" if b["met"] else "missed", "-" if b["met"] else b["key"]])
+    return rows
+
+
+def _bars_text(data) -> list[str]:
+    rows_b = bars(data)
+    L = ["6. The bars", "-----------", ""]
+    L += [f"Architecture sec. 6a: {data['models'][BAR_MODEL]['label']} against the mean of the two dies, on the "
+          "two-port reading (sec. 2): " + "; ".join(_bar_rule(n) for n in BARS) + ". L and R from -1/Y12, Q "
+          "from Y11, the shunt per port the mean of the two ports' (Y11 + Y12, Y22 + Y12), the self-resonance "
+          "the first Im(Y11) crossing over each sweep. No parameter of the model is fitted to this data, and "
+          "the model is not changed to pass: a missed bar stays as a listed miss (tests/test_silicon.py, "
+          "strict xfail; its signoff/pending key in the last column).", ""]
+    L += _table(["row", "figure", "f (GHz)", "model", "mean of dies", "error", "bar", "result", "listed miss"],
+                _bar_rows(rows_b))
+    miss = [b for b in rows_b if not b["met"]]
+    L += [f"{len(rows_b) - len(miss)} of {len(rows_b)} bars met" + (": missed " + ", ".join(
+        f"{_bar_where(b['figure'], b['f_hz'])} ({_pct(b['error'], 2)})" for b in miss) if miss else "") + ".", ""]
+    return L
+
+
+def _errs(data, key, name, at=si.TABLE_HZ) -> str:
+    fig = data["models"][key]["fig"]
+    return ", ".join(f"{_pct(error(bar_value(fig, name, f), bar_value(data['mean'], name, f)))} at {_ghz(f)} GHz"
+                     for f in at)
+
+
+def _branches_text(data) -> list[str]:
+    """The branches apart: the model's elements against the dies' sweep fit (ladder form), sec. 4."""
+    kc, pk = data["models"][BAR_MODEL], data["models"][BAR_MODEL]["pi"]
+    fits = [d["ext"]["ladder"]["fit"].get(p) for d in data["dies"].values() for p in (1, 2)]
+    if not all(fits):
+        return ["The dies' ``ladder`` fit failed (sec. 4): the branches are not compared apart.", ""]
+    rs_fit = np.mean([r["rs_at_ohm"] for r in fits[::2]], axis=0)
+    rs_err = error([pk.rs(x, TEMP_C) for x in si.TABLE_HZ], rs_fit)
+    fit = {k: float(np.mean([r[k] for r in fits])) for k in ("cs_f", "cox_f", "csub_f", "rsub_ohm")}
+    el = {"cs_f": pk.cs_f, "cox_f": pk.cox_f, "csub_f": pk.csub_f, "rsub_ohm": pk.rsub_ohm}
+
+    def vs(k, name, sc, fmt, unit):
+        return (f"{name} {format(el[k] * sc, fmt)} {unit} against {format(fit[k] * sc, fmt)} {unit} "
+                f"({_pct(error(el[k], fit[k]))})")
+
+    eq = data["models"]["kimcoil_eq214_case"]["label"]
+    return [f"The branches apart (sec. 4, {kc['label']} against the mean of the dies' ``ladder`` fit; Rs(f) port "
+            "1, the rest both ports): series Rs(f) " + ", ".join(f"{_pct(e)} at {_ghz(x)} GHz" for e, x in
+                                                                 zip(rs_err, si.TABLE_HZ))
+            + "; " + vs("cs_f", "Cs", 1e15, ".2f", "fF") + ", which the two-port R = Re(-1/Y12) carries as about "
+            "2 w^2 L Cs; shunt per port " + ", ".join(vs(k, n, sc, fmt, u) for k, n, sc, fmt, u in
+                                                      (("cox_f", "Cox", 1e15, ".2f", "fF"),
+                                                       ("csub_f", "Csub", 1e15, ".2f", "fF"),
+                                                       ("rsub_ohm", "Rsub", 1, ".0f", "ohm")))
+            + ". On the two-port reading (sec. 3, the ports' mean) the shunt C reads " + _errs(data, BAR_MODEL, "c")
+            + " and G " + _errs(data, BAR_MODEL, "g") + f"; {eq}: C " + _errs(data, "kimcoil_eq214_case", "c")
+            + ", G " + _errs(data, "kimcoil_eq214_case", "g") + ". Q = -Im(Y11)/Re(Y11) carries the shunt beside "
+            "R; the self-resonance of Im(Y11) (port 2 grounded) falls where w (Cs + C1) meets the series "
+            "branch's 1/(w L), so it carries the Cs and the shunt C together.", ""]
+
+
+def _return_rows(data) -> list[list[str]]:
+    mean, rows = data["mean"], []
+
+    def cg(c, gs):
+        return [" / ".join(f"{x * 1e15:.2f} ({_pct(error(x, bar_value(mean, 'c', f)))})" for x, f in zip(c, RETURN_HZ)),
+                " / ".join(f"{x * 1e6:.1f} ({_pct(error(x, bar_value(mean, 'g', f)))})" for x, f in zip(gs, RETURN_HZ))]
+
+    for r in data["returns"]:
+        ys = [r["lumps"][f]["y_s"] / 2 for f in RETURN_HZ]
+        rows.append([r["label"], f"{r['cox_f'] / 2 * 1e15:.2f}", f"{r['csub_f'] / 2 * 1e15:.2f}",
+                     f"{2 * r['rsub_ohm']:.0f}"]
+                    + cg([y.imag / (2 * np.pi * f) for y, f in zip(ys, RETURN_HZ)], [y.real for y in ys]))
+    m = data["models"][BAR_MODEL]
+    pi = m["pi"]
+    rows.append([f"pi, {m['label']}", f"{pi.cox_f * 1e15:.2f}", f"{pi.csub_f * 1e15:.2f}", f"{pi.rsub_ohm:.0f}"]
+                + cg(*([bar_value(m["fig"], n, f) for f in RETURN_HZ] for n in ("c", "g"))))
+    rows.append(["mean of dies", "-", "-", "-",
+                 " / ".join(f"{bar_value(mean, 'c', f) * 1e15:.2f}" for f in RETURN_HZ),
+                 " / ".join(f"{bar_value(mean, 'g', f) * 1e6:.1f}" for f in RETURN_HZ)])
+    return rows
+
+
+def _return_text(data) -> list[str]:
+    g, r0 = data["record"]["geometry"], data["returns"][0]
+    pi = data["models"][BAR_MODEL]["pi"]
+    n = pi.notes
+    a = max(r + w / 2 for r, w in r0["rings"])
+    box = ", ".join(f"{v:g}" for v in g["marker_um"])
+    fl = " / ".join(_ghz(f) for f in RETURN_HZ)
+    other = ", ".join(sorted({x["layer"] for x in g["segments"]} - {r0["layer"]}))
+    h = "7. The substrate's return"
+    L = [h, "-" * len(h), ""]
+    L += ["Where the substrate's current returns is kimcoil's modelling choice (kimcoil.shunt): a tie ring on the "
+          f"silicon's surface at the cell's outline, the marker [{box}] um (geometry.marker_um of the case's record) "
+          f"taken as the circle of its area (r {_shunt.outline_radius(g['marker_um']):.2f} um) plus "
+          f"{_shunt.TIE_GAP_UM:g} um: r {r0['r_tie_um']:.2f} um, {_shunt.TIE_W_UM:g} um wide, Activ deep; the back "
+          "side open. Reason: a product cell's substrate ties are its guard ring or tap at the outline, with "
+          "nothing of the cell between; the kit gives no back-side contact. Silicon: the SG13G2 Process "
+          f"Specification's (Rev. 1.2, sec. 1.1 and 2.13) {_shunt.EPI_UM:g} um epi of "
+          f"{_shunt.RHO_EPI_OHM_M * 100:g} ohm cm on {_shunt.BULK_UM:g} um of {_shunt.RHO_BULK_OHM_M * 100:g} ohm cm, "
+          "one complex solve per frequency.", ""]
+    L += [f"Run: kimcoil.shunt.coil_shunt on the case's rings alone ({len(r0['rings'])} rings on {r0['layer']}, r "
+          + ", ".join(f"{r:.2f}" for r, _ in r0["rings"]) + " um, all at one potential), one row per return. Per "
+          "port as the pi splits the coil (thesis eq. 2-14 to 2-16): Cox and Csub the whole coil's / 2, Rsub 2 x "
+          f"the whole coil's, Csub and Rsub at {_ghz(r0['f_hz'])} GHz; C and G per port at {fl} GHz from the whole "
+          "coil's admittance of each solve, y_s / 2. The pi adds to the rings: the turns' path over the rings' "
+          f"length (x {n['shunt_k_ring']:.4f}, notes shunt_k_ring) and the other layers' pieces as strips "
+          f"({other}, {n['shunt_cox_other_f'] * 1e15:.2f} fF both ports, notes shunt_cox_other_f), and holds "
+          f"Csub and Rsub at their {_ghz(n['shunt_f_hz'])} GHz figures; its row is its two-port reading (sec. 3). "
+          "Cells: figure (error against the mean of the dies, the ports' mean).", ""]
+    L += _table(["return", "Cox (fF)", f"Csub at {_ghz(r0['f_hz'])} GHz (fF)", f"Rsub at {_ghz(r0['f_hz'])} GHz (ohm)",
+                 f"C at {fl} GHz (fF)", f"G at {fl} GHz (uS)"], _return_rows(data))
+    L += [f"Hand figure: a disk of radius a = {a:.2f} um (the outer ring's outer edge) on a half-space of "
+          f"{_shunt.RHO_BULK_OHM_M * 100:g} ohm cm, its return at infinity: rho / (4 a) = "
+          f"{r0['rsub_disk_ohm']:.0f} ohm "
+          f"the coil, {2 * r0['rsub_disk_ohm']:.0f} ohm per port (notes shunt_rsub_disk_ohm "
+          f"{n['shunt_rsub_disk_ohm']:.0f} ohm), against the solve's {2 * r0['rsub_ohm']:.0f} ohm per port "
+          f"({RETURNS[0][0]}). Not run: a tie elsewhere than the outline, a back-side contact of finite "
+          "resistance.", ""]
+    return L
+
+
 # ---------------------------------------------------------------- plots
+
+
+def _shunt_port(y):
+    """The shunt per port, the mean of the two ports': (Y11 + Y12 + Y22 + Y12) / 2."""
+    return (y[:, 0, 0] + 2 * y[:, 0, 1] + y[:, 1, 1]) / 2
+
+
+# name: (y label, figure of (f, Y), y limits, caption)
+PLOTS = {"l": ("L = Im(-1/Y12)/w  (nH)", lambda f, y: (-1 / y[:, 0, 1]).imag / (2 * np.pi * f) * 1e9, None,
+               "L = Im(-1/Y12)/w"),
+         "r": ("R = Re(-1/Y12)  (ohm)", lambda f, y: (-1 / y[:, 0, 1]).real, R_YLIM,
+               f"R = Re(-1/Y12), axis {R_YLIM[0]:g} to {R_YLIM[1]:g} ohm"),
+         "q": ("Q = -Im(Y11)/Re(Y11)", lambda f, y: -y[:, 0, 0].imag / y[:, 0, 0].real, None, "Q = -Im(Y11)/Re(Y11)"),
+         "c": ("shunt C per port  (fF)", lambda f, y: _shunt_port(y).imag / (2 * np.pi * f) * 1e15, C_YLIM,
+               f"shunt C per port = Im(Y11 + Y12 + Y22 + Y12) / (2 w), axis {C_YLIM[0]:g} to {C_YLIM[1]:g} fF"),
+         "g": ("shunt G per port  (uS)", lambda f, y: _shunt_port(y).real * 1e6, None,
+               "shunt G per port = Re(Y11 + Y12 + Y22 + Y12) / 2")}
+
+
+def _plots_text(data) -> list[str]:
+    labels = "; ".join(data["models"][k]["label"] for k in PLOT_MODELS)
+    L = ["5. Plots", "--------", ""]
+    L += [f"{PLOT_HZ[0] / 1e9:g} to {PLOT_HZ[1] / 1e9:g} GHz, two-port reading (sec. 2): both dies on their "
+          "measured grid, dotted lines at the bars' frequencies; the models on the model's read-back grid: "
+          f"{labels}. Made by this generator.", ""]
+    for name, (*_spec, caption) in PLOTS.items():
+        L += [f".. figure:: silicon/{name}.png", "", f"   {caption}; ``{COMMAND} doc/reports/silicon.rst``.", ""]
+    return L
 
 
 def _plots(out_dir: Path, data) -> list[str]:
@@ -488,18 +659,16 @@ def _plots(out_dir: Path, data) -> list[str]:
     series = []
     for n, d in data["dies"].items():
         series.append((f"die {n} (measured)", d["f"], d["y"], "-"))
-    for key in (BAR_MODEL, "eq212_case"):
+    for key, ls in zip(PLOT_MODELS, ("--", "-.", (0, (1, 1)))):
         m = data["models"][key]
-        series.append((m["label"], m["f"], m["y"], "--"))
-    specs = (("l.png", "L = Im(-1/Y12)/w  (nH)", lambda f, y: (-1 / y[:, 0, 1]).imag / (2 * np.pi * f) * 1e9, None),
-             ("r.png", "R = Re(-1/Y12)  (ohm)", lambda f, y: (-1 / y[:, 0, 1]).real, R_YLIM),
-             ("q.png", "Q = -Im(Y11)/Re(Y11)", lambda f, y: -y[:, 0, 0].imag / y[:, 0, 0].real, None))
+        series.append((m["label"], m["f"], m["y"], ls))
     names = []
-    for fname, ylabel, fn, ylim in specs:
+    for name, (ylabel, fn, ylim, _caption) in PLOTS.items():
+        fname = f"{name}.png"
         fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
         for label, f, y, ls in series:
             k = (f >= PLOT_HZ[0] * (1 - 1e-9)) & (f <= PLOT_HZ[1] * (1 + 1e-9))
-            ax.plot(f[k] / 1e9, fn(f[k], y[k]), ls, label=label, lw=1.2)
+            ax.plot(f[k] / 1e9, fn(f[k], y[k]), ls=ls, label=label, lw=1.0)
         for f0 in BAR_HZ:
             ax.axvline(f0 / 1e9, ls=":", color="k", lw=0.8)
         ax.set_xscale("log")
@@ -508,7 +677,7 @@ def _plots(out_dir: Path, data) -> list[str]:
         ax.set_xlabel("f (GHz)")
         ax.set_ylabel(ylabel)
         ax.grid(True, which="both", lw=0.3)
-        ax.legend(fontsize=8)
+        ax.legend(fontsize=7)
         fig.suptitle(f"IHP SG13G2 L3 2n0, two-port reading; model {TEMP_C:g} C, tt; {COMMAND}", fontsize=8)
         fig.tight_layout()
         tmp = out_dir / (fname + ".tmp.png")

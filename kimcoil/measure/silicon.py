@@ -528,6 +528,10 @@ def layout_figures(gds) -> dict:
         "crossings": crossings,
         "leads": leads,
     }
+    cb = top.bbox()
+    record["geometry"]["marker_um"] = [u(cb.left - cx), u(cb.bottom - cy), u(cb.right - cx), u(cb.top - cy)]
+    record["geometry"]["marker_note"] = ("the cell's outline (its top cell's box: the no-fill and blocking layers); "
+                                         "kimcoil.shunt puts the substrate's tie ring there")
     record["_area"] = {"tm2_um2": tm2.area() * um * um, "tm1_um2": tm1.area() * um * um}
     return record
 

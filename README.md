@@ -6,8 +6,9 @@ layers and a model of their own, and a 2.4 GHz complementary LC VCO built from t
 signed off. Product teams call it instead of hand-drawing spirals, shields and MIM banks and
 guessing the inductance. The plan is the project's architecture; the technical basis is the
 thesis *Study and design of monolithic inductors for radio-frequency integrated circuits on
-silicon* (magister thesis, 2006; in French). There is no field solver here: the spiral model
-is kimcoil's own, from the kit's stack.
+silicon* (magister thesis, 2006; in French). There is no field solver of the whole coil here:
+the spiral model is kimcoil's own lumped pi, from the kit's stack, with its Rs and its shunt
+taken from 2-D solves of cross-sections.
 
 ## Commands
 
@@ -46,20 +47,23 @@ In the extracted netlists the pi's Cs, Cox and Csub stay at their typical values
 
 ## Model
 
-kimcoil's own pi model (thesis ch. 2; no field solver): Ls by Greenhouse's segment sum on the
+kimcoil's own pi model (thesis ch. 2; no field solver of the whole coil): Ls by Greenhouse's segment sum on the
 drawn centre lines; Rs(f, T) from 2-D current solves of each segment's cross-section with its
 neighbours (kimcoil.xsection: skin, edge crowding, proximity) as an R-L ladder per layer, plus
 the via cuts of the path, TC1 per layer and the corners' sheet resistance from the SG13G2
-Process Specification; Cs from the crossings and the turn-to-turn pairs; Cox, Csub, Rsub from
-the kit ITF and the process specification. The thesis's eq. 2-12 (one skin layer) stays
-selectable (`--rs-form eq2-12`) and is printed beside it in every report. The netlists are plain
+Process Specification; Cs from the crossings and the turn-to-turn pairs, whose coupling, and
+Cox with its fringe, Csub and Rsub come from 2-D solves of the cross-section on the kit's
+dielectric stack over the lossy silicon (kimcoil.fd2d, kimcoil.shunt: the turns as rings, one
+complex solve at 2.4 GHz, the substrate returning to a tie ring at the cell's outline). The
+thesis's eq. 2-12 (one skin layer) and eq. 2-14 to 2-16 (plate and effective depth) stay
+selectable (`--rs-form eq2-12`, `--shunt-form eq2-14`) and are printed beside them in every report. The netlists are plain
 R, L and C: valid in .op, .tran, .ac, .sp and .noise.
 
 spiral_sym over its shield, from doc/reports/model.rst (`make docs`, ngspice-45 .ac, 27 C):
 
 | Ls (DC) | L at 2.4 GHz | Rs at 2.4 GHz | Q at 2.4 GHz | self-resonance |
 |---|---|---|---|---|
-| 1.750 nH | 1.701 nH | 1.73 ohm (eq. 2-12: 2.30) | 14.27 (eq. 2-12: 11.07); 12.39 at 85 C; 9.75 at ss | 14.1 GHz |
+| 1.750 nH | 1.701 nH | 1.73 ohm (eq. 2-12: 2.30) | 14.08 (eq. 2-12 with eq. 2-14 to 2-16: 11.07); 12.23 at 85 C; 9.62 at ss | 12.7 GHz (14.1 with the shunt of eq. 2-14 to 2-16) |
 
 Against silicon (doc/reports/silicon.rst, `make docs`): the kit vendor's measured 2-turn octagon
 L3 2n0 (tests/fixtures/ihp-inductor-l3-2n0), drawn by kimcoil's generator
