@@ -9,7 +9,7 @@ PY      := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 CELLS   := spiral_sym spiral_sym3 spiral_sq spiral_oct
-SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py)
+SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py kimcoil/data/*.npz)
 
 GDS     := $(CELLS:%=build/gds/%.gds)
 GEOM    := $(CELLS:%=build/geom/%.json)
@@ -18,7 +18,7 @@ MODELS  := build/models/series_library.spice $(CELLS:%=build/models/%_pi.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 TMPL    := $(wildcard kimcoil/templates/*.j2)
 
-.PHONY: all venv gds netlists models extract docs test check-layout signoff pending check clean
+.PHONY: all venv gds netlists models extract docs tables test check-layout signoff pending check clean
 .DELETE_ON_ERROR:
 
 all: gds netlists models extract
@@ -57,6 +57,12 @@ $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds build/geom/%.json build/c
 	$(PY) -m kimcoil.pex $*
 
 # generated reports, committed (tests/test_formulas_report.py, tests/test_model_report.py hold them current)
+# the cross-section tables (kimcoil.tables: Rs; kimcoil.shunt_table: the shunt), committed: run again
+# when the ITF, a solver or a grid change (kimcoil.model refuses a stale table and names this target)
+tables: $(VENV)/.done
+	$(PY) -m kimcoil.tables kimcoil/data/xsection.npz
+	$(PY) -m kimcoil.shunt_table kimcoil/data/shunt.npz
+
 docs: doc/reports/formulas.rst doc/reports/model.rst
 doc/reports/formulas.rst: $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.docs.formulas $@

@@ -1,10 +1,17 @@
-"""Speed benchmark (not a test): geometry to pi netlist for one spiral, and the optimiser's
-evaluation over 10,000 geometries. Wall-clock times of this one process on this machine.
+"""Speed benchmark (not a test): geometry to pi netlist for one spiral, one pi cold and warm in
+each model form, one optimise() run, and the optimiser's evaluation over 10,000 geometries in one
+process and in worker processes (-j). Wall-clock times on this machine, in one run.
 
     python benchmarks/bench_speed.py            (writes doc/reports/optimiser/bench.json)
 
-doc/reports/optimiser.rst (kimcoil.docs.optimiser) prints the figures as measured once on the
-machine named in the file. Counts are fixed (repeats, grid points); no limit here is a time.
+Forms (FORMS): the thesis's (Rs eq. 2-12, shunt eq. 2-14 to 2-16); kimcoil's Rs (the cross-section
+table, kimcoil.tables) with the thesis's shunt; kimcoil's whole form (Rs and shunt, from the tables
+kimcoil.tables and kimcoil.shunt_table, a point they do not hold solved directly). Cold: every
+cache of the solves and the tables' memos emptied before each call (the tables stay loaded). The bars (ratios in this run): kimcoil's form within 2x of eq. 2-12 for
+one pi cold and for one optimise run in one process. A run too long for this benchmark is not run
+and says so, with the one-pi figure it follows from. doc/reports/optimiser.rst
+(kimcoil.docs.optimiser) prints the figures. Counts are fixed (repeats, grid points); no limit
+here is a time.
 """
 
 from __future__ import annotations
@@ -16,12 +23,18 @@ import sys
 import time
 from pathlib import Path
 
-from kimcoil import formulas, model, netlist, optimise as o, write_text
+from kimcoil import formulas, model, netlist, optimise as o, shunt, shunt_table, tables, write_text, xsection
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "reports" / "optimiser" / "bench.json"
 COMMAND = "python benchmarks/bench_speed.py"
 REPEATS = 200
+COLD_REPEATS = 41
+# (key, label, rs_form, shunt_form)
+FORMS = (("eq2-12", "thesis: Rs eq. 2-12, shunt eq. 2-14 to 2-16", "eq2-12", "eq2-14"),
+         ("kimcoil-rs", "kimcoil's Rs (table), shunt eq. 2-14 to 2-16", "kimcoil", "eq2-14"),
+         ("kimcoil", "kimcoil's form: Rs and shunt from the cross-section tables", "kimcoil", "kimcoil"))
+RUN_MAX_S = 600.0  # an optimise run or grid whose estimate (evaluations x one pi cold) passes this is not run
 # one spiral: design/spiral_sym.toml's geometry, over its shield
 ONE = ("symmetric", 2, 200.0, 8.0, 2.0, True)
 # the grid: symmetric over its shield, L target 2.0 nH, lead 30 um (the layout's rule: w <= 11.5 um);
@@ -72,23 +85,26 @@ def one_spiral(m: o.PiModel) -> dict:
     return steps
 
 
-def grid(m: o.PiModel) -> dict:
+def grid(m: o.PiModel, jobs: int = 1) -> dict:
+    """The 10,000 geometries, each turn count in a worker process when jobs > 1 (kimcoil.optimise's pool)."""
     prob = o.problem("symmetric", L_TARGET, shield=True, area_max_um2=70685.83)
-    solver = o.Solver(prob, m)
+    kws = [o._k(round(W0 + DW * i, 2)) for i in range(N_W)]
+    kss = [o._k(round(S0 + DS * j, 2)) for j in range(N_S)]
     m.calls = {"ls": 0, "point": 0}
     t = time.perf_counter()
-    feasible = 0
-    for n in range(1, 5):
-        for i in range(N_W):
-            for j in range(N_S):
-                ev = solver.evaluate(n, o._k(round(W0 + DW * i, 2)), o._k(round(S0 + DS * j, 2)))
-                feasible += ev.feasible
+    if jobs > 1:
+        table = {}
+        for part in o._pool(jobs, o._grid_worker, [(prob, m, n, kws, kss) for n in range(1, 5)]):
+            table.update(part)
+    else:
+        solver = o.Solver(prob, m)
+        table = {(n, i, j): solver.evaluate(n, kw, ks) for n in range(1, 5) for i, kw in enumerate(kws)
+                 for j, ks in enumerate(kss)}
     wall = time.perf_counter() - t
-    points = len(solver.cache)
-    if points != 4 * N_W * N_S:
-        raise SystemExit(f"bench: the grid holds {points} distinct geometries, not {4 * N_W * N_S}")
-    return {"points": points, "wall_s": wall, "per_point_ms": wall / points * 1e3, "ls_calls": m.calls["ls"],
-            "pi_calls": m.calls["point"], "feasible": feasible}
+    if len(table) != 4 * N_W * N_S:
+        raise SystemExit(f"bench: the grid holds {len(table)} distinct geometries, not {4 * N_W * N_S}")
+    return {"points": len(table), "jobs": jobs, "wall_s": wall, "per_point_ms": wall / len(table) * 1e3,
+            "feasible": sum(e.feasible for e in table.values())}
 
 
 def one_run(m: o.PiModel) -> dict:
@@ -100,20 +116,85 @@ def one_run(m: o.PiModel) -> dict:
                      "q": r.best.q}}
 
 
+def cold_caches() -> None:
+    xsection._solve_cached.cache_clear()
+    for f in (shunt._coil, shunt._array):
+        f.cache_clear()
+    for t in [*tables._CACHE.values(), *(v for k, v in shunt_table._CACHE.items() if k != "stack")]:
+        t._memo.clear()
+
+
+def pi_times() -> dict:
+    """One pi of ONE in each form, cold and warm: the forms interleaved in each repeat, so that a
+    change of the machine's speed during the run falls on all of them; medians."""
+    shape, n, d, w, s, shield = ONE
+    calls = {}
+    for key, _label, rs_form, shunt_form in FORMS:
+        m = form_model(rs_form, shunt_form)
+        g = o.record(shape, n, d, w, s, m.fixed, shield)
+        calls[key] = (lambda g=g, m=m, rs_form=rs_form, shunt_form=shunt_form: model.pi_elements(
+            g, m.stack, cell="bench", shield=shield, tc1=m.tc1, rs_form=rs_form, shunt_form=shunt_form))
+    cold = {k: [] for k in calls}
+    warm = {k: [] for k in calls}
+    for _ in range(COLD_REPEATS):
+        for k, fn in calls.items():
+            cold_caches()
+            t = time.perf_counter()
+            fn()
+            cold[k].append(time.perf_counter() - t)
+            t = time.perf_counter()
+            fn()
+            warm[k].append(time.perf_counter() - t)
+    return {k: {"cold_s": statistics.median(cold[k]), "warm_s": statistics.median(warm[k])} for k in calls}
+
+
+def form_model(rs_form: str, shunt_form: str) -> o.PiModel:
+    return o.PiModel(rs_form=rs_form, shunt_form=shunt_form)
+
+
 def main() -> int:
     m = o.PiModel()
+    tables.load(m.stack)  # the tables read once, as any run reads them
+    shunt_table.load(m.stack)
     shape, n, d, w, s, shield = ONE
+    forms = {}
+    pis = pi_times()
+    for key, label, rs_form, shunt_form in FORMS:
+        fm = form_model(rs_form, shunt_form)
+        rec = {"label": label, "rs_form": rs_form, "shunt_form": shunt_form, "pi": pis[key]}
+        est = rec["pi"]["cold_s"]
+        if est * 1400 > RUN_MAX_S:
+            rec["optimise"] = {"not_run": f"about 1,400 evaluations x {est:.2f} s a pi cold: about "
+                                          f"{est * 1400 / 60:.0f} min"}
+        else:
+            cold_caches()
+            rec["optimise"] = one_run(fm)
+        if est * 4 * N_W * N_S > RUN_MAX_S * 4:
+            rec["grid"] = {"not_run": f"10,000 geometries x {est:.2f} s a pi cold: about {est * 1e4 / 3600:.1f} h"}
+        else:
+            cold_caches()
+            rec["grid"] = grid(fm)
+            cold_caches()
+            rec["grid_jobs"] = grid(fm, jobs=o.default_jobs())
+        forms[key] = rec
+    ratios = {k: {"pi_cold": forms[k]["pi"]["cold_s"] / forms["eq2-12"]["pi"]["cold_s"],
+                  "optimise": (forms[k]["optimise"]["wall_s"] / forms["eq2-12"]["optimise"]["wall_s"]
+                               if "wall_s" in forms[k]["optimise"] else None)}
+              for k in forms if k != "eq2-12"}
     rec = {
         "command": COMMAND,
         "machine": machine(),
         "repeats": REPEATS,
+        "cold_repeats": COLD_REPEATS,
+        "jobs": o.default_jobs(),
         "one_spiral_case": f"{shape}, N {n}, d_out {d:g} um, w {w:g} um, s {s:g} um, "
                            f"{'over its shield' if shield else 'no shield'}",
         "one_spiral_s": one_spiral(m),
         "grid_case": f"symmetric over its shield, L target {L_TARGET * 1e9:g} nH, lead {m.fixed.lead_um:g} um, "
                      f"N 1 to 4 x w {W0:g} to {W0 + DW * (N_W - 1):g} um x s {S0:g} to {S0 + DS * (N_S - 1):g} um",
-        "grid": grid(m),
-        "optimise": one_run(m),
+        "forms": forms,
+        "ratios": ratios,
+        "bar": 2.0,
     }
     write_text(OUT, json.dumps(rec, indent=1) + "\n")
     print(json.dumps(rec, indent=1))

@@ -88,8 +88,8 @@ on kimcoil's own extraction (R1) and spec (run below).
        85 C and ff -40 C by hand), ``test_pi_subckt_ac_is_the_closed_form`` (.ac at each corner's
        temperature against the closed form, 1e-8), ``test_series_library_follows_the_kits_res_corner``,
        ``test_series_library_stops_without_a_known_res_corner``; ``tests/test_extract.py``:
-       ``test_rs_at_85c_by_hand`` (eq. 2-12). Model report: spiral_sym Q at 2.4 GHz 14.08 at
-       tt, 9.62 at ss (doc/reports/model.rst).
+       ``test_rs_at_85c_by_hand`` (eq. 2-12). Model report: spiral_sym Q at 2.4 GHz 14.05 at
+       tt, 9.60 at ss (doc/reports/model.rst).
    * - R5
      - Rs as a ``hertz`` expression is a noiseless behavioural resistor: .noise drops the
        spiral's loss, the phase-noise sizing about 3 dB optimistic.
@@ -203,7 +203,7 @@ on kimcoil's own extraction (R1) and spec (run below).
        ``tests/test_model.py``: ``test_pair_weight_ends``,
        ``test_u_pair_weighted_by_voltage_difference``; ``tests/test_shunt.py``:
        ``test_coupled_strips_even_odd_against_doubled_grid``.
-       spiral_sym: 16.07 fF turn to turn, 6.81 fF overlap (doc/reports/model.rst). The
+       spiral_sym: 16.05 fF turn to turn, 6.81 fF overlap (doc/reports/model.rst). The
        extracted core is not built yet (``vco:spec:f_max``).
    * - case 3
      - The wiring from the spiral to the pair and bank is an ideal short in the extracted
@@ -257,13 +257,15 @@ inductor, the kit vendor's 2-turn symmetric octagon L3 2n0 (tests/fixtures/ihp-i
      - high: over the shield half of Cox is in the tank's resonance: 20 to 30 fF of its 2.5 pF,
        10 to 15 MHz, half the band plan's 30 MHz margin.
      - The shunt from 2-D solves of the cross-section on the kit stack (kimcoil.fd2d, a
-       finite-volume solve; kimcoil.shunt): the turns as rings, Cox with its fringe, the lossy
-       epi and bulk in one complex solve at 2.4 GHz returning to a tie ring at the cell's
-       outline, the turn coupling for Cs over the same ground. Nothing fitted to the dies. Now
-       C +14.6 %, +16.7 % and G -3.7 %, +17.9 % at 1 and 2.4 GHz; the tank over its shield:
-       Cox 75.5 against 52.0 fF per port, self-resonance 12.73 against 14.10 GHz, Q at 2.4 GHz
-       14.08 against 14.27 (doc/reports/model.rst, sec. 4). R and Q at 5 GHz and the
-       self-resonance (-5.75 %) stay listed misses (``brief:r1:extraction:silicon-*``).
+       finite-volume solve; kimcoil.shunt): each turn's C to ground per length in its side
+       (cartesian, with its fringe) times its ring's length, the lossy epi and bulk under the
+       band the turns cover in one complex solve at 2.4 GHz returning to a tie ring at the
+       cell's outline, the turn coupling for Cs over the same ground; the whole coil's rings in
+       one axisymmetric solve as its second computation. Nothing fitted to the dies. Now C
+       +13.3 %, +15.8 % and G -6.2 %, +15.7 % at 1 and 2.4 GHz; the tank over its shield: Cox
+       78.8 against 52.0 fF per port, self-resonance 12.53 against 14.10 GHz, Q at 2.4 GHz
+       14.05 against 14.27 (doc/reports/model.rst, sec. 4). R and Q at 5 GHz and the
+       self-resonance (-5.54 %) stay listed misses (``brief:r1:extraction:silicon-*``).
      - ``tests/test_silicon.py`` (shunt rows: C within 20 %, G within 30 % at 1 and 2.4 GHz;
        self-resonance within 5 %); doc/reports/silicon.rst (secs. 6, 7); ``tests/test_shunt.py``
        (microstrip against Hammerstad and Jensen, plates by hand, coupled strips against a

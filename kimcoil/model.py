@@ -440,14 +440,13 @@ class _Seg:
     u0: float  # path coordinate at p0, um
     slope: float  # du per um along p0 -> p1 (1 on the path, 0 on the centre tap)
 
-    @property
-    def length(self) -> float:
-        return math.dist(self.p0, self.p1)
+    length: float = field(init=False, repr=False, compare=False)
+    d: tuple = field(init=False, repr=False, compare=False)  # unit vector p0 -> p1
 
-    @property
-    def d(self) -> tuple[float, float]:
-        n = self.length
-        return ((self.p1[0] - self.p0[0]) / n, (self.p1[1] - self.p0[1]) / n)
+    def __post_init__(self):
+        n = math.dist(self.p0, self.p1)
+        object.__setattr__(self, "length", n)
+        object.__setattr__(self, "d", ((self.p1[0] - self.p0[0]) / n, (self.p1[1] - self.p0[1]) / n))
 
 
 def _segs(g: dict) -> list[_Seg]:
@@ -584,7 +583,7 @@ def _stretch_sections(segs: list, reach_um: float):
     return out
 
 
-def rs_ladders(g: dict, stack, tc1: float | None = None, f_hz=None) -> tuple[tuple, dict]:
+def rs_ladders(g: dict, stack, tc1: float | None = None, f_hz=None, direct: bool = False) -> tuple[tuple, dict]:
     """kimcoil's Rs: one Ladder per conductor layer of the path (DC R = squares x RPSQ; the
     stretches' skin, edge and proximity extras from kimcoil.xsection, fitted over f_hz) and one
     per via layer of the record's path landings (R = RPV / cuts each; no frequency term).
@@ -592,26 +591,56 @@ def rs_ladders(g: dict, stack, tc1: float | None = None, f_hz=None) -> tuple[tup
     Returns (ladders, notes): notes hold the solve's R(f) (rs_solve_<layer>) and L change from DC
     (ls_solve_delta_<layer>) per layer over f_hz, the stretch count, the fit error and the via
     figures (vias_<layer>).
+
+    direct: every stretch by kimcoil.xsection's solve; otherwise a regular side (kimcoil.tables.regular)
+    inside the table's grid is read from kimcoil.tables (a stale or missing table is an error) and
+    the rest solved directly; notes rs_source and rs_stretches_table / _direct say which.
     """
-    from . import xsection
+    from . import tables, xsection
 
     f = np.asarray(xsection.FIT_HZ if f_hz is None else f_hz, dtype=float)
+    tab, f_idx = None, None
+    if not direct:
+        tab = tables.load(stack)
+        pos = {round(v, 3): k for k, v in enumerate(tables.TABLE_HZ)}
+        f_idx = [pos.get(round(float(v), 3)) for v in f]
+        if any(k is None for k in f_idx):
+            tab = None  # a frequency off the table: every stretch solved directly
     segs = _segs(g)
     n_turns, w_rec, s_rec = int(g["N"]), float(g["w_um"]), float(g["s_um"])
     reach = max(n_turns, 2) * (w_rec + s_rec)
     sections = _stretch_sections(segs, reach)
     layers: dict[str, dict] = {}
+    n_direct = 0
     for a, parts in zip(segs, sections):
         c = _conductor(stack, a.layer, f"geometry.segments[{a.k}].layer")
-        d = layers.setdefault(a.layer, {"r0": 0.0, "extra": np.zeros(len(f), dtype=complex), "n": 0})
+        d = layers.setdefault(a.layer, {"r0": 0.0, "extra": np.zeros(len(f), dtype=complex), "n": 0, "acc": {},
+                                        "c": c})
         d["r0"] += c.rpsq_ohm * a.length / a.w
+        for length, strips, senses in parts:  # each distinct cross-section once, over its whole length
+            key = (tuple(strips), tuple(senses))
+            d["acc"][key] = d["acc"].get(key, 0.0) + length
+            d["n"] += 1
+    for layer, d in layers.items():
+        c = d["c"]
         t = c.thickness_um
         rho = c.rpsq_ohm * t * 1e-6
-        for length, strips, senses in parts:
-            full = [(x, w, c.z_bottom_um, t) for x, w in strips]
-            d["extra"] += length * 1e-6 * xsection.strip_extra(full, senses, 0, rho, f)
-            d["n"] += 1
-    ladders, notes = [], {"rs_reach_um": reach, "rs_fit_hz": f.tolist()}
+        for (strips, senses), length in d["acc"].items():
+            ext = None
+            reg = tables.regular(strips, senses, 0) if tab is not None and layer in tables.LAYERS else None
+            if reg is not None:
+                w_r, s_r, fam_r, i_r = reg
+                v = tab.lookup(layer, w_r, s_r, fam_r, i_r, f_idx)
+                if v is not None:
+                    ext = v * rho / (w_r * t * 1e-12)
+            if ext is None:
+                full = [(x, w, c.z_bottom_um, t) for x, w in strips]
+                ext = xsection.strip_extra(full, list(senses), 0, rho, f)
+                n_direct += 1
+            d["extra"] += length * 1e-6 * ext
+    ladders, notes = [], {"rs_reach_um": reach, "rs_fit_hz": f.tolist(),
+                          "rs_source": "direct" if tab is None else f"table {tab.path.name}",
+                          "rs_stretches_direct": n_direct}
     for layer, d in layers.items():
         lad = xsection.fit_ladder(layer, d["r0"], d["extra"], f, layer_tc1(layer, tc1),
                                   k_bcs=spec_k(SPEC_RSH, layer, "bcs"), k_wcs=spec_k(SPEC_RSH, layer, "wcs"))
@@ -1028,30 +1057,38 @@ def _crossing_count(cross) -> int:
     return len({root(k) for k in range(len(cross))})
 
 
-def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None) -> dict:
+def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None, direct: bool = False) -> dict:
     """Cox, Csub, Rsub per port and the turns' coupling from the cross-section (kimcoil.shunt).
 
-    The rings stand for the turns' layer (the body's most common): Cox of the rings, scaled by
-    that layer's whole path length over the rings' circumference, plus each segment of another
-    layer as a strip (plate and fringe, kimcoil.shunt.strip_c) over its length; the substrate's
-    admittance scaled by the same ratio as Cox (the leads' and crossings' silicon counted in
-    proportion to their Cox). Per port: Cox / 2, Csub / 2, 2 Rsub (thesis eq. 2-14 to 2-16)."""
-    from . import shunt as _shunt
+    The coil's parts (kimcoil.shunt.coil_parts): each turn's C per length in its side times its
+    ring's length, scaled by the turns' layer's whole path length over the rings' circumference,
+    plus each segment of another layer as a strip (plate and fringe, kimcoil.shunt.strip_c) over
+    its length; the substrate's admittance (the band the turns cover, to the tie ring) scaled by
+    the same ratio as Cox (the leads' and crossings' silicon counted in proportion to their Cox).
+    Per port: Cox / 2, Csub / 2, 2 Rsub (thesis eq. 2-14 to 2-16). The figures come from
+    kimcoil.shunt_table's table where it holds them (direct: never), else from the solves."""
+    from . import shunt as _shunt, shunt_table
 
     ground = sh["layer"] if sh is not None else None
+    table = None if direct else shunt_table.load(stack)
+    n_direct = 0
     try:
         if sh is not None:
             apo = float(g["shield"]["apothem_um"])
             r_sh = math.sqrt(_shunt.AREA_PER_APOTHEM2["octagon"] / math.pi) * apo
-            cs = _shunt.coil_shunt(g, stack, cap, shield=ground, r_shield_um=r_sh)
+            cs = _shunt.coil_parts(g, stack, cap, shield=ground, r_shield_um=r_sh, table=table)
         else:
-            cs = _shunt.coil_shunt(g, stack, cap)
+            cs = _shunt.coil_parts(g, stack, cap, table=table)
         lengths: dict[str, float] = {}
         other = 0.0
         for s in _segs(g):
             lengths[s.layer] = lengths.get(s.layer, 0.0) + s.length
             if s.layer != cs["layer"]:
-                other += _shunt.strip_c(stack, s.layer, s.w, ground, cap) * s.length * 1e-6
+                c1 = table.strip_c(s.layer, s.w, ground, cap) if table is not None else None
+                if c1 is None:
+                    c1 = _shunt.strip_c(stack, s.layer, s.w, ground, cap)
+                    n_direct += 1
+                other += c1 * s.length * 1e-6
     except _shunt.ShuntError as e:
         raise ModelError(f"shunt: {e}") from None
     k_ring = lengths[cs["layer"]] / cs["ring_length_um"]
@@ -1059,28 +1096,36 @@ def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None) -> dict:
     k = cox / cs["cox_f"]
     out = {"cox_f": cox / 2, "cox_rings_f": cs["cox_f"], "cox_other_f": other, "k_ring": k_ring,
            "rings": cs["rings"], "r_tie_um": cs["r_tie_um"], "layer": cs["layer"],
-           "ground": ground or "substrate"}
+           "ground": ground or "substrate", "source": "direct" if table is None else f"table {table.path.name}",
+           "source_cox": cs["source_cox"]}
     if sh is None:
         out.update({"csub_f": cs["csub_f"] * k / 2, "rsub_ohm": 2 * cs["rsub_ohm"] / k, "f_hz": cs["f_hz"],
                     "rsub_disk_ohm": 2 * cs["rsub_disk_ohm"], "back": cs["back"],
+                    "source_substrate": cs["source_substrate"], "band_um": cs["band_um"],
                     "lumps": {f: {"csub_f": v["csub_f"] * k / 2, "rsub_ohm": 2 * v["rsub_ohm"] / k}
                               for f, v in cs["lumps"].items()}})
     else:
         out["r_shield_um"] = cs["r_shield_um"]
 
     def cpl(layer, w_um, gap_um):
+        nonlocal n_direct
+        v = table.pair_c(layer, w_um, gap_um, ground, cap) if table is not None else None
+        if v is not None:
+            return v
+        n_direct += 1
         try:
             return _shunt.pair_coupling(stack, layer, w_um, gap_um, ground, cap)["c_ab_f_per_m"]
         except _shunt.ShuntError as e:
             raise ModelError(f"shunt: {e}") from None
 
     out["cpl"] = cpl
+    out["direct_count"] = lambda: n_direct
     return out
 
 
 def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple | None = None,
                 tc1: float | None = None, centre_tap: bool | None = None, rs_form: str = "kimcoil",
-                corner: str = "tt", shunt_form: str | None = None) -> Pi:
+                corner: str = "tt", shunt_form: str | None = None, direct: bool = False) -> Pi:
     """Pi elements of the spiral whose record geometry is `geometry` (see the notes above).
 
     stack: a kimcoil.stack.Stack (None: the kit's ITF). shield: over the record's shield (its
@@ -1090,6 +1135,8 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
     corner: tt, ss or ff (CORNERS: res and cap corner). shunt_form: "kimcoil" (Cox, Csub, Rsub
     and the turn-to-turn coupling from the cross-section solve, kimcoil.shunt) or "eq2-14" (the
     thesis's plate and h_eff); None follows rs_form (kimcoil with kimcoil, eq2-14 with eq2-12).
+    direct: kimcoil's Rs and shunt from the cross-section solves alone, not from the tables
+    (kimcoil.tables, kimcoil.shunt_table).
     notes: the intermediate figures, SI units.
     """
     check_geometry(geometry, f"{cell}: geometry")
@@ -1123,9 +1170,9 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
 
     ls_h = float(formulas.greenhouse(g["segments"], stack))
     parts = rs_parts(g, stack, tc1, res)
-    ladders, rs_notes = rs_ladders(g, stack, tc1) if rs_form == "kimcoil" else ((), {})
+    ladders, rs_notes = rs_ladders(g, stack, tc1, direct=direct) if rs_form == "kimcoil" else ((), {})
     ov = cs_overlap(g, stack, cap)
-    shunt = _shunt_kimcoil(g, stack, cap, sh) if shunt_form == "kimcoil" else None
+    shunt = _shunt_kimcoil(g, stack, cap, sh, direct) if shunt_form == "kimcoil" else None
     pairs = turn_pairs(g, stack, centre_tap, shunt["cpl"] if shunt else None)
     cs_turn = sum(p["c_f"] for p in pairs)
     cs_tap = sum(p["c_f"] for p in pairs if p["tap"])
@@ -1172,7 +1219,8 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
         cox = cox_per_port(g, stack, None, cap)
         csub, rsub = substrate_per_port(g)
     if shunt:
-        notes.update({f"shunt_{k}": v for k, v in shunt.items() if k != "cpl"})
+        notes.update({f"shunt_{k}": v for k, v in shunt.items() if k not in ("cpl", "direct_count")})
+        notes["shunt_solved_directly"] = shunt["direct_count"]()
         notes["cox_eq214_f"] = cox_per_port(g, stack, sh["layer"] if sh else None, cap)
     else:
         notes.update({"h_eff_m": h_eff_m(g), "rho_si_ohm_m": RHO_SI_OHM_M, "eps_si": EPS_SI})
@@ -1247,7 +1295,9 @@ def report(pi: Pi, f_hz: float = F_TRAN_HZ, temp_c: float = 27.0) -> str:
         f"{pi.cell}: pi elements (kimcoil.model; shield: {'yes' if pi.shield else 'no'}; "
         f"centre tap: {'yes' if pi.centre_tap else 'no'}; res {pi.res}, cap {pi.cap})",
         f"  Ls    {pi.ls_h * 1e9:9.4f} nH    Greenhouse over the drawn segments, leads included (DC)",
-        f"  Rs    form: {form}; TC1 {tc1}",
+        f"  Rs    form: {form}; TC1 {tc1}" + (f"; cross-sections: {n['rs_source']}, "
+                                                 f"{n['rs_stretches_direct']} solved directly"
+                                                 if pi.rs_form == "kimcoil" else ""),
     ]
     for t in (temp_c, 85.0) if temp_c != 85.0 else (temp_c,):
         lines.append(f"  Rs    {pi.rs(f_hz, t):9.4f} ohm   at {f_hz / 1e9:g} GHz, {t:g} C "
@@ -1274,7 +1324,8 @@ def report(pi: Pi, f_hz: float = F_TRAN_HZ, temp_c: float = 27.0) -> str:
             + (f"shield ({n['shunt_ground']})" if pi.shield else "silicon's surface")
             + f"; eq. 2-14 {n['cox_eq214_f'] * 1e15:.3f} fF",
             f"        rings r {rings} um (x {n['shunt_k_ring']:.4f}, the layer's path over the rings), "
-            f"other layers {n['shunt_cox_other_f'] * 1e15:.3f} fF (both ports)",
+            f"other layers {n['shunt_cox_other_f'] * 1e15:.3f} fF (both ports); figures: {n['shunt_source']}, "
+            f"{n['shunt_solved_directly']} solved directly",
         ]
         if pi.shield:
             lines += [f"  Csub  {pi.csub_f * 1e15:9.3f} fF    per port, shield to substrate",
@@ -1315,6 +1366,8 @@ def main(argv=None) -> int:
     ap.add_argument("--rs-form", choices=RS_FORMS, default="kimcoil", help="Rs form (default kimcoil)")
     ap.add_argument("--shunt-form", choices=SHUNT_FORMS, default=None,
                     help="shunt form (default: kimcoil with --rs-form kimcoil, eq2-14 with eq2-12)")
+    ap.add_argument("--direct", action="store_true",
+                    help="kimcoil's Rs from the cross-section solve alone, not from the table (kimcoil.tables)")
     ap.add_argument("--corner", choices=tuple(CORNERS), default="tt", help="res and cap corner (default tt)")
     ap.add_argument("--temp", type=float, default=27.0, help="temperature, C (default 27)")
     ap.add_argument("--s2p", metavar="FILE", help="write the pi's two-port S at 50 ohm, 0.1 to 20 GHz (Touchstone)")
@@ -1324,7 +1377,7 @@ def main(argv=None) -> int:
         shield = ("shield" in rec["geometry"]) if args.shield is None else args.shield
         pi = pi_elements(rec["geometry"], _stack.load(), cell=rec["cell"], shield=shield,
                          deck=record_deck(rec), rs_form=args.rs_form, corner=args.corner,
-                         shunt_form=args.shunt_form)
+                         shunt_form=args.shunt_form, direct=args.direct)
         if args.s2p:
             write_s2p(pi, args.s2p, temp_c=args.temp)
     except KimcoilError as e:

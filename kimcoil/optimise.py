@@ -39,6 +39,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import os
 import pathlib
 import re
 
@@ -158,6 +159,8 @@ def record(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed:
                       for p in sp.ports()]
     if shield:
         g["shield"] = shield_table(shape, sp.d_out, fixed)
+    a = shield_apothem_nm(shape, sp.d_out, fixed.nm("margin_um")) + MARKER_CLEAR_NM
+    g["marker_um"] = [-a * um, sp.y_marker * um, a * um, a * um]  # the IND marker kimcoil.layout.spiral draws
     return g
 
 
@@ -252,15 +255,18 @@ class PiModel:
     name = "kimcoil.model.pi_elements, closed-form Y"
 
     def __init__(self, fixed: Fixed | None = None, stack=None, tc1: float | None = None,
-                 f_hz: float = F_Q_HZ, temp_c: float = TEMP_C):
+                 f_hz: float = F_Q_HZ, temp_c: float = TEMP_C, rs_form: str | None = None,
+                 shunt_form: str | None = None):
         self.fixed = Fixed.from_design() if fixed is None else fixed
+        self.rs_form = rs_form  # None: the module's RS_FORM at each call
+        self.shunt_form = shunt_form  # None: kimcoil.model's choice for the Rs form
         self.stack = _stack.load() if stack is None else stack
         self.tc1 = _model.kit_tc1() if tc1 is None else tc1
         self.f_hz, self.temp_c = f_hz, temp_c
         self.calls = {"ls": 0, "point": 0}
 
     def with_fixed(self, fixed: Fixed) -> "PiModel":
-        return PiModel(fixed, self.stack, self.tc1, self.f_hz, self.temp_c)
+        return PiModel(fixed, self.stack, self.tc1, self.f_hz, self.temp_c, self.rs_form, self.shunt_form)
 
     def check(self, shape, n, d_out_um, w_um, s_um):
         """Raise GeometryError when kimcoil.geometry or the layout's lead rule refuses the spiral."""
@@ -278,7 +284,8 @@ class PiModel:
 
     def pi(self, shape, n, d_out_um, w_um, s_um, shield: bool, cell: str = "opt") -> _model.Pi:
         g = record(shape, n, d_out_um, w_um, s_um, self.fixed, shield)
-        return _model.pi_elements(g, self.stack, cell=cell, shield=shield, tc1=self.tc1, rs_form=RS_FORM)
+        return _model.pi_elements(g, self.stack, cell=cell, shield=shield, tc1=self.tc1,
+                                  rs_form=self.rs_form or RS_FORM, shunt_form=self.shunt_form)
 
     def point(self, shape, n, d_out_um, w_um, s_um, shield: bool) -> Point:
         self.calls["point"] += 1
@@ -562,12 +569,15 @@ SEARCH = {"popsize": 8, "maxiter": 30, "seed": 1, "polish_steps": (64, 16, 4, 1)
 
 def optimise(shape: str, l_target_h: float, *, shield: bool, area_max_um2: float, srf_min_hz: float = SRF_MIN_HZ,
              n_bounds=(1, MAX_TURNS), w_bounds_um=(2.0, 24.0), s_bounds_um=(2.0, 10.0),
-             d_out_bounds_um=(20.0, 600.0), l_tol: float = 0.02, model=None, search: dict | None = None) -> Result:
+             d_out_bounds_um=(20.0, 600.0), l_tol: float = 0.02, model=None, search: dict | None = None,
+             jobs: int = 1) -> Result:
     """Maximise Q at 2.4 GHz at the target inductance (see the module's docstring).
 
     model: figures of a geometry (PiModel by default: kimcoil's pi, closed-form Y, design/spiral_sym.toml's
     leads and shield); any object with check(), ls() and point() as PiModel has them. search: the
-    search's counts (SEARCH). Raises OptimiseError naming the bound when no point is feasible.
+    search's counts (SEARCH). jobs > 1: each turn count's search in its own worker process (one BLAS
+    thread each); the result is the one-process run's, point for point. Raises OptimiseError naming
+    the bound when no point is feasible.
     """
     prob = problem(shape, l_target_h, shield=shield, area_max_um2=area_max_um2, srf_min_hz=srf_min_hz,
                    n_bounds=n_bounds, w_bounds_um=w_bounds_um, s_bounds_um=s_bounds_um,
@@ -575,49 +585,92 @@ def optimise(shape: str, l_target_h: float, *, shield: bool, area_max_um2: float
     model = PiModel() if model is None else model
     cfg = dict(SEARCH, **(search or {}))
     solver = Solver(prob, model)
-    kw_lo, kw_hi = prob.span(prob.w_bounds_um)
-    ks_lo, ks_hi = prob.span(prob.s_bounds_um)
-    per_n = {}
-    for n in range(prob.n_bounds[0], prob.n_bounds[1] + 1):
-        free = [(kw_lo, kw_hi), (ks_lo, ks_hi)]
-        dims = [i for i, (a, b) in enumerate(free) if b > a]
-
-        def at(x, n=n):
-            k = [free[0][0], free[1][0]]
-            for i, v in zip(dims, x):
-                k[i] = min(max(int(round(v)), free[i][0]), free[i][1])
-            return solver.evaluate(n, k[0], k[1])
-
-        if dims:
-            _opt.differential_evolution(lambda x: solver.penalty(at(x)), [free[i] for i in dims],
-                                        popsize=cfg["popsize"], maxiter=cfg["maxiter"], seed=cfg["seed"],
-                                        polish=False, tol=0.0, atol=0.0, updating="immediate", init="sobol")
-        # start of the polish: the best feasible point of this N found so far, else the least violation
-        evs = [e for (m, _, _), e in solver.cache.items() if m == n]
-        if not evs:
-            evs = [at([])]
-        cur = min(evs, key=solver.penalty)
-        kcur = [_k(cur.w_um), _k(cur.s_um)]
-        for step in cfg["polish_steps"]:
-            moved = True
-            while moved:
-                moved = False
-                for i in dims:
-                    for sgn in (1, -1):
-                        k = list(kcur)
-                        k[i] += sgn * step
-                        if not free[i][0] <= k[i] <= free[i][1]:
-                            continue
-                        ev = solver.evaluate(n, k[0], k[1])
-                        if solver.penalty(ev) < solver.penalty(cur) - 1e-12:
-                            cur, kcur, moved = ev, k, True
-        per_n[n] = cur.point if cur.feasible else cur.why
+    ns = list(range(prob.n_bounds[0], prob.n_bounds[1] + 1))
+    per_n, ls_calls = {}, 0
+    if jobs > 1 and len(ns) > 1:
+        for n, val, cache, calls in _pool(jobs, _search_worker, [(prob, model, cfg, n) for n in ns]):
+            per_n[n] = val
+            solver.cache.update(cache)
+            ls_calls += calls
+    else:
+        for n in ns:
+            per_n[n] = _search_n(solver, cfg, n)
+    ls_calls += getattr(model, "calls", {}).get("ls", 0)
     feas = [p for p in per_n.values() if isinstance(p, Point)]
     if not feas:
         raise OptimiseError(_diagnose(prob, list(solver.cache.values())))
     best = max(feas, key=lambda p: p.q)
-    return Result(prob, best, per_n, len(solver.cache), getattr(model, "calls", {}).get("ls", 0),
+    return Result(prob, best, per_n, len(solver.cache), ls_calls,
                   _active(prob, best, solver), getattr(model, "name", type(model).__name__), cfg)
+
+
+def _search_n(solver: "Solver", cfg: dict, n: int):
+    """One turn count's search: differential evolution over the (w, s) grid indices, then a
+    pattern polish; the best feasible Point, or the reason none is."""
+    prob = solver.prob
+    kw_lo, kw_hi = prob.span(prob.w_bounds_um)
+    ks_lo, ks_hi = prob.span(prob.s_bounds_um)
+    free = [(kw_lo, kw_hi), (ks_lo, ks_hi)]
+    dims = [i for i, (a, b) in enumerate(free) if b > a]
+
+    def at(x):
+        k = [free[0][0], free[1][0]]
+        for i, v in zip(dims, x):
+            k[i] = min(max(int(round(v)), free[i][0]), free[i][1])
+        return solver.evaluate(n, k[0], k[1])
+
+    if dims:
+        _opt.differential_evolution(lambda x: solver.penalty(at(x)), [free[i] for i in dims],
+                                    popsize=cfg["popsize"], maxiter=cfg["maxiter"], seed=cfg["seed"],
+                                    polish=False, tol=0.0, atol=0.0, updating="immediate", init="sobol")
+    # start of the polish: the best feasible point of this N found so far, else the least violation
+    evs = [e for (m, _, _), e in solver.cache.items() if m == n]
+    if not evs:
+        evs = [at([])]
+    cur = min(evs, key=solver.penalty)
+    kcur = [_k(cur.w_um), _k(cur.s_um)]
+    for step in cfg["polish_steps"]:
+        moved = True
+        while moved:
+            moved = False
+            for i in dims:
+                for sgn in (1, -1):
+                    k = list(kcur)
+                    k[i] += sgn * step
+                    if not free[i][0] <= k[i] <= free[i][1]:
+                        continue
+                    ev = solver.evaluate(n, k[0], k[1])
+                    if solver.penalty(ev) < solver.penalty(cur) - 1e-12:
+                        cur, kcur, moved = ev, k, True
+    return cur.point if cur.feasible else cur.why
+
+
+def _search_worker(args):
+    prob, model, cfg, n = args
+    solver = Solver(prob, model)
+    val = _search_n(solver, cfg, n)
+    return n, val, solver.cache, getattr(model, "calls", {}).get("ls", 0)
+
+
+def _grid_worker(args):
+    prob, model, n, kws, kss = args
+    solver = Solver(prob, model)
+    return {(n, i, j): solver.evaluate(n, kw, ks) for i, kw in enumerate(kws) for j, ks in enumerate(kss)}
+
+
+def _pool(jobs: int, fn, tasks: list) -> list:
+    """fn over tasks in worker processes (kimcoil.tables.pool_map), results in the tasks' order."""
+    from .tables import pool_map
+
+    return pool_map(jobs, fn, tasks)
+
+
+def default_jobs() -> int:
+    """The machine's cores (the processes this one may run on)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def _active(prob: Problem, best: Point, solver: Solver) -> list:
@@ -697,12 +750,13 @@ class GridCheck:
 
 
 def grid_check(result: Result, *, w_step_um: float = 0.5, s_step_um: float = 0.5, tol: float = 0.01,
-               model=None) -> GridCheck:
+               model=None, jobs: int = 1) -> GridCheck:
     """Brute force over (N, w, s) on a grid of the optimiser's space, d_out solved for the target.
 
     The optimum must be within tol in Q of the grid's best feasible point, and not above it by more
     than the grid's resolution (the largest Q step from the grid's best to a neighbour on the grid).
     The optimum's own geometry is re-evaluated first: its figures must be the model's (1e-9).
+    jobs > 1: each turn count's slice of the grid in its own worker process.
     """
     prob = result.problem
     model = PiModel() if model is None else model
@@ -720,11 +774,16 @@ def grid_check(result: Result, *, w_step_um: float = 0.5, s_step_um: float = 0.5
     solver = Solver(prob, model)
     kws = _grid(prob.w_bounds_um, w_step_um)
     kss = _grid(prob.s_bounds_um, s_step_um)
+    ns = list(range(prob.n_bounds[0], prob.n_bounds[1] + 1))
     table = {}
-    for n in range(prob.n_bounds[0], prob.n_bounds[1] + 1):
-        for i, kw in enumerate(kws):
-            for j, ks in enumerate(kss):
-                table[(n, i, j)] = solver.evaluate(n, kw, ks)
+    if jobs > 1 and len(ns) > 1:
+        for part in _pool(jobs, _grid_worker, [(prob, model, n, kws, kss) for n in ns]):
+            table.update(part)
+    else:
+        for n in ns:
+            for i, kw in enumerate(kws):
+                for j, ks in enumerate(kss):
+                    table[(n, i, j)] = solver.evaluate(n, kw, ks)
     feas = {k: e for k, e in table.items() if e.feasible}
     if not feas:
         raise GridCheckError(f"the grid (w step {w_step_um:g} um, s step {s_step_um:g} um) holds no feasible point: "

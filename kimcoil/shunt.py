@@ -2,21 +2,25 @@
 the coupling between turns for Cs, and the lossy substrate's Csub and Rsub.
 
 This is a lumped model's shunt computed from the kit stack, not a field solver of the whole coil:
-kimcoil.fd2d solves two cross-sections, the thesis's pi (Monolithic spiral inductors, sec. 2-3,
-Fig. 10) takes the figures as its elements. No parameter is fitted to measured data.
+kimcoil.fd2d solves cross-sections, the thesis's pi (*Study and design of monolithic inductors for
+radio-frequency integrated circuits on silicon*, sec. 2-3, Fig. 10) takes the figures as its
+elements. No parameter is fitted to measured data. Each figure depends on few numbers, so
+kimcoil.shunt_table tabulates them for speed; the model reads the table where it holds the point.
 
-1. The coil's shunt (coil_shunt): an axisymmetric solve. Turn k is a ring of the turn's width
-   on its layer, of radius P_k / (2 pi), P_k the perimeter of the turn's centre line (square
-   8 a_k, octagon 16 a_k tan(pi/8), a_k the centre line's apothem), so each ring holds the turn's
-   metal area. All rings at one potential (the pi's shunt is the coil's, split equally on the
-   two ports, thesis eq. 2-14 to 2-16: Cox / 2, Csub / 2, 2 Rsub a port).
-   - Cox: the silicon's surface (z = 0) held at 0 V: the oxide's capacitance with its fringe.
-     Over a shield, the shield's Metal1 as a disk of the shield outline's area at 0 V; the
+1. The coil's shunt (coil_parts, the model's). Turn k stands for a ring of the turn's width, of
+   radius r_k = P_k / (2 pi), P_k the perimeter of the turn's centre line (square 8 a_k, octagon
+   16 a_k tan(pi/8), a_k the centre line's apothem), so each ring holds the turn's metal area.
+   All turns at one potential (the pi's shunt is the coil's, split equally on the two ports,
+   thesis eq. 2-14 to 2-16: Cox / 2, Csub / 2, 2 Rsub a port).
+   - Cox: each turn's C to ground per length in a cartesian solve of its side (the n turns w
+     wide, s apart, all at one potential, side_c: the fringe and the neighbours' screening) over
+     the silicon's surface (z = 0) or over the shield's Metal1 as a plane, times 2 pi r_k. The
      shield's own elements stay (kimcoil.model.shield_elements).
    - The substrate: the silicon of the SG13G2 Process Specification (Rev. 1.2), sec. 1.1,
      Fig. 1.1.2 (a 3.75 um epi layer of 20 ohm cm on the bulk of 50 ohm cm, sec. 2.13, RSBLK,
-     er 11.9, 750 um thick), one complex solve at F_SHUNT_HZ (sigma + j w eps in each cell).
-     Y = 1 / (1 / (j w Cox) + 1 / (G + j w Csub)) gives Csub = C and Rsub = 1 / G.
+     er 11.9, 750 um thick), one complex solve a frequency (sigma + j w eps in each cell), of the
+     band the turns cover as one solid ring, axisymmetric (band_z_sub): Z_sub = 1 / Y - 1 /
+     (j w Cox_band), Csub = Im(1 / Z_sub) / w and Rsub = 1 / Re(1 / Z_sub) at F_SHUNT_HZ.
    - Where the substrate's current returns, kimcoil's modelling choice: a tie ring on the
      silicon's surface (TIE_W_UM wide, the ITF's Activ thickness deep) around the coil at the
      cell's outline, the IND marker taken as a circle of its area, plus TIE_GAP_UM (the cells'
@@ -24,6 +28,8 @@ Fig. 10) takes the figures as its elements. No parameter is fitted to measured d
      ties are its guard ring or tap at the outline; nothing of the cell lies between. The back
      side is insulating by default (BACK_SIDE): a die's back-side contact is not in the kit.
      Hand figure: a disk of radius a on a half-space, Rsub = rho / (4 a) (notes: rsub_disk_ohm).
+   - Second computation (coil_shunt): every ring in one axisymmetric solve, the silicon's
+     surface or a disk of the shield's area at 0 V (tests/test_shunt.py holds the two together).
 2. Cs between turns (pair_coupling): a cartesian solve of two strips of the layer, w wide, gap
    apart, over the silicon's surface (or the shield) at 0 V, in the kit's dielectric stack; the
    coupling -K[a, b] per length replaces the plate-and-fringe closed form (kimcoil.model applies
@@ -121,59 +127,62 @@ def _silicon(p: fd2d.Problem, back: str) -> None:
         raise ShuntError(f"back side {back!r} is not one of {', '.join(BACK_SIDES)}")
 
 
-# --- Cs between turns: two strips, cartesian ----------------------------------------------------
+# --- strips side by side, cartesian: Cs between turns, each turn's C to ground ---------------------
 
-@lru_cache(maxsize=512)
-def _pair(slabs: tuple, z: tuple, ground_z: tuple | None, w_um: float, gap_um: float, h_min: float, ratio: float):
-    half = gap_um / 2 + w_um
-    x_far = half + FAR_R_UM
+@lru_cache(maxsize=1024)
+def _array(slabs: tuple, z: tuple, ground_z: tuple | None, w_um: float, gap_um: float, n: int, h_min: float,
+           ratio: float):
+    """n strips w wide, gap apart: (each strip's C to ground with all at 1 V, F/m; the coupling of
+    strips 0 and 1, F/m, 0 for one strip; the grid's node count)."""
+    span = n * w_um + (n - 1) * gap_um
+    x_far = span / 2 + FAR_R_UM
     z_lo = 0.0 if ground_z is None else ground_z[0]
     p = fd2d.Problem("cartesian", (-x_far, x_far), (z_lo, slabs[-1][1] + AIR_UM), h_min, ratio)
     _dielectrics(p, tuple(s for s in slabs if s[1] > z_lo + 1e-9))
     p.conductor("gnd", fd2d.Rect(-x_far, x_far, z_lo, z_lo if ground_z is None else ground_z[1]))
-    p.conductor("a", fd2d.Rect(-half, -gap_um / 2, *z))
-    p.conductor("b", fd2d.Rect(gap_um / 2, half, *z))
-    s = p.solve()
-    K = s.K.real
-    ia, ib, ig = s.index("a"), s.index("b"), s.index("gnd")
-    return -K[ia, ib], -K[ia, ig], s.nodes
+    for k in range(n):
+        x0 = -span / 2 + k * (w_um + gap_um)
+        p.conductor(f"t{k}", fd2d.Rect(x0, x0 + w_um, *z))
+    sol = p.solve()
+    K, ig = sol.K.real, sol.index("gnd")
+    c_g = tuple(float(-K[sol.index(f"t{k}"), ig]) for k in range(n))
+    c_ab = float(-K[sol.index("t0"), sol.index("t1")]) if n > 1 else 0.0
+    return c_g, c_ab, sol.nodes
+
+
+def _array_args(stack, layer, w_um, gap_um, ground, what):
+    if not (w_um > 0.0 and (gap_um is None or gap_um > 0.0)):
+        raise ShuntError(f"{what}: w = {w_um!r} um, gap = {gap_um!r} um must be > 0")
+    z = _layer_z(stack, layer)
+    gz = None if ground is None else _layer_z(stack, ground)
+    if gz is not None and gz[1] >= z[0]:
+        raise ShuntError(f"{what}: ground {ground} is not below {layer}")
+    return z, gz
 
 
 def pair_coupling(stack, layer: str, w_um: float, gap_um: float, ground: str | None = None,
                   cap: str = "typ", h_min: float = PAIR_GRID[0], ratio: float = PAIR_GRID[1]) -> dict:
     """Two strips of `layer`, w_um wide, gap_um apart, over the silicon's surface (ground None) or
-    the layer `ground` (a shield) at 0 V: coupling c_ab and each strip's C to ground, F/m."""
-    if not (w_um > 0.0 and gap_um > 0.0):
-        raise ShuntError(f"pair_coupling: w = {w_um!r} um, gap = {gap_um!r} um must be > 0")
-    z = _layer_z(stack, layer)
-    gz = None if ground is None else _layer_z(stack, ground)
-    if gz is not None and gz[1] >= z[0]:
-        raise ShuntError(f"pair_coupling: ground {ground} is not below {layer}")
-    c_ab, c_g, nodes = _pair(stack_key(stack, cap), z, gz, float(w_um), float(gap_um), h_min, ratio)
-    return {"c_ab_f_per_m": c_ab, "c_gnd_f_per_m": c_g, "nodes": nodes}
-
-
-@lru_cache(maxsize=512)
-def _strip(slabs: tuple, z: tuple, ground_z: tuple | None, w_um: float, h_min: float, ratio: float):
-    x_far = w_um / 2 + FAR_R_UM
-    z_lo = 0.0 if ground_z is None else ground_z[0]
-    p = fd2d.Problem("cartesian", (-x_far, x_far), (z_lo, slabs[-1][1] + AIR_UM), h_min, ratio)
-    _dielectrics(p, tuple(s for s in slabs if s[1] > z_lo + 1e-9))
-    p.conductor("gnd", fd2d.Rect(-x_far, x_far, z_lo, z_lo if ground_z is None else ground_z[1]))
-    p.conductor("a", fd2d.Rect(-w_um / 2, w_um / 2, *z))
-    return float(p.solve().to_ground("a", "gnd").real)
+    the layer `ground` (a shield) at 0 V: coupling c_ab and each strip's C to ground (both at 1 V), F/m."""
+    z, gz = _array_args(stack, layer, w_um, gap_um, ground, "pair_coupling")
+    c_g, c_ab, nodes = _array(stack_key(stack, cap), z, gz, float(w_um), float(gap_um), 2, h_min, ratio)
+    return {"c_ab_f_per_m": c_ab, "c_gnd_f_per_m": c_g[0], "nodes": nodes}
 
 
 def strip_c(stack, layer: str, w_um: float, ground: str | None = None, cap: str = "typ",
             h_min: float = PAIR_GRID[0], ratio: float = PAIR_GRID[1]) -> float:
     """One strip of `layer`, w_um wide, over the silicon's surface or `ground`: C to ground, F/m."""
-    if not w_um > 0.0:
-        raise ShuntError(f"strip_c: w = {w_um!r} um must be > 0")
-    z = _layer_z(stack, layer)
-    gz = None if ground is None else _layer_z(stack, ground)
-    if gz is not None and gz[1] >= z[0]:
-        raise ShuntError(f"strip_c: ground {ground} is not below {layer}")
-    return _strip(stack_key(stack, cap), z, gz, float(w_um), h_min, ratio)
+    z, gz = _array_args(stack, layer, w_um, None, ground, "strip_c")
+    return _array(stack_key(stack, cap), z, gz, float(w_um), 1.0, 1, h_min, ratio)[0][0]
+
+
+def side_c(stack, layer: str, w_um: float, s_um: float, n: int, ground: str | None = None, cap: str = "typ",
+           h_min: float = PAIR_GRID[0], ratio: float = PAIR_GRID[1]) -> tuple:
+    """A side of n turns (w wide, s apart) all at one potential: each turn's C to ground, F/m."""
+    if not (isinstance(n, int) and n >= 1):
+        raise ShuntError(f"side_c: n = {n!r} turns must be a whole number >= 1")
+    z, gz = _array_args(stack, layer, w_um, s_um, ground, "side_c")
+    return _array(stack_key(stack, cap), z, gz, float(w_um), float(s_um), n, h_min, ratio)[0]
 
 
 # --- the coil: rings, axisymmetric ------------------------------------------------------------
@@ -251,13 +260,9 @@ def _coil(slabs: tuple, z: tuple, ring_key: tuple, r_tie: float | None, tie_z: f
     return out
 
 
-def coil_shunt(g: dict, stack, cap: str = "typ", shield: str | None = None, r_shield_um: float | None = None,
-               back: str = BACK_SIDE, tie: bool = True, f_hz: float = F_SHUNT_HZ, lump_hz=LUMP_HZ,
-               h_min: float = COIL_GRID[0], ratio: float = COIL_GRID[1]) -> dict:
-    """The whole coil's rings at one potential: Cox (F) to the silicon's surface or to the shield,
-    and, without a shield, Csub (F) and Rsub (ohm) of the substrate at f_hz, and at each of lump_hz
-    (notes). Layer: the record's turns (the layer of most of the path's part "body"). tie False
-    drops the tie ring (then the back side must be "ground": the substrate needs a return)."""
+def _coil_inputs(g: dict, stack, shield, r_shield_um, back, tie) -> dict:
+    """What both coil models read of the record: the turns' layer (most of the path's part "body"),
+    its z, the rings, the tie ring's radius and depth, the ground's z; bad input named."""
     body = [s for s in g.get("segments", ()) if s.get("part", "body") == "body"]
     if not body:
         raise ShuntError("geometry.segments holds no turn (part 'body')")
@@ -265,7 +270,6 @@ def coil_shunt(g: dict, stack, cap: str = "typ", shield: str | None = None, r_sh
     for s in body:
         layers[s["layer"]] = layers.get(s["layer"], 0.0) + math.hypot(s["x1"] - s["x0"], s["y1"] - s["y0"])
     layer = max(layers, key=lambda k: (layers[k], k))
-    z = _layer_z(stack, layer)
     rk = tuple((round(r, 6), round(w, 6)) for r, w in rings(g))
     if "marker_um" not in g:
         raise ShuntError("geometry.marker_um is missing: the tie ring lies at the marker's outline")
@@ -277,28 +281,111 @@ def coil_shunt(g: dict, stack, cap: str = "typ", shield: str | None = None, r_sh
     r_coil = max(r + w / 2 for r, w in rk)
     if r_tie <= r_coil:
         raise ShuntError(f"the tie ring (r {r_tie:g} um) lies inside the coil (outer r {r_coil:g} um)")
-    tie_z = stack.conductor("Activ").thickness_um if "Activ" in stack.conductors else 0.4
-    gz = None if shield is None else _layer_z(stack, shield)
     if shield is not None and not (r_shield_um and r_shield_um > 0):
-        raise ShuntError("coil_shunt over a shield needs the shield's radius (r_shield_um)")
-    f_key = tuple(sorted({float(f_hz), *(float(f) for f in lump_hz)})) if shield is None else ()
-    res = _coil(stack_key(stack, cap), z, rk, round(r_tie, 6) if tie else None, tie_z, gz,
+        raise ShuntError("a coil over a shield needs the shield's radius (r_shield_um)")
+    return {"layer": layer, "z": _layer_z(stack, layer), "rings": rk, "r_tie": round(r_tie, 6), "r_coil": r_coil,
+            "tie_z": stack.conductor("Activ").thickness_um if "Activ" in stack.conductors else 0.4,
+            "gz": None if shield is None else _layer_z(stack, shield)}
+
+
+def _lumps(y_sub_by_f: dict) -> dict:
+    """Csub (F) and Rsub (ohm) of each frequency's substrate admittance G + j w C (S)."""
+    out = {}
+    for f, ysub in y_sub_by_f.items():
+        if ysub.real <= 0.0 or ysub.imag <= 0.0:
+            raise ShuntError(f"the substrate's admittance at {f / 1e9:g} GHz, {ysub:.4g} S, is not a resistor "
+                             "beside a capacitor")
+        out[f] = {"csub_f": ysub.imag / (2 * math.pi * f), "rsub_ohm": 1.0 / ysub.real}
+    return out
+
+
+def _f_key(f_hz, lump_hz) -> tuple:
+    return tuple(sorted({float(f_hz), *(float(f) for f in lump_hz)}))
+
+
+def coil_parts(g: dict, stack, cap: str = "typ", shield: str | None = None, r_shield_um: float | None = None,
+               back: str = BACK_SIDE, tie: bool = True, f_hz: float = F_SHUNT_HZ, lump_hz=LUMP_HZ,
+               table=None) -> dict:
+    """The coil's shunt from per-length and footprint parts, the model's (kimcoil.model):
+
+    - Cox: each turn's C to ground per length in its side (side_c: the side's n turns all at one
+      potential, cartesian) times its ring's length 2 pi r_k; to the shield's Metal1 when shield;
+    - the substrate, no shield: the band the turns cover (r_N - w/2 to r_1 + w/2) as one solid
+      ring, axisymmetric, over the silicon to the tie ring: Z_sub = 1/Y - 1/(j w Cox_band), at the
+      typical dielectric (the cap corner moves Cox, not the silicon's path); Csub = Im(1/Z_sub)/w,
+      Rsub = 1/Re(1/Z_sub).
+    table: a kimcoil.tables.ShuntTable; a point it does not hold is solved directly. Whole coil, F
+    and ohm. coil_shunt, the full axisymmetric solve of the rings, is its second computation."""
+    inp = _coil_inputs(g, stack, shield, r_shield_um, back, tie)
+    rk, layer = inp["rings"], inp["layer"]
+    n, w, s = len(rk), float(g["w_um"]), float(g["s_um"])
+    c_side = table.side_c(layer, w, s, n, shield, cap) if table is not None else None
+    src = "table" if c_side is not None else "direct"
+    if c_side is None:
+        c_side = side_c(stack, layer, w, s, n, shield, cap)
+    cox = sum(c * 2 * math.pi * r * 1e-6 for c, (r, _) in zip(c_side, rk))
+    out = {"layer": layer, "rings": rk, "ring_length_um": sum(2 * math.pi * r for r, _ in rk), "cox_f": cox,
+           "c_side_f_per_m": tuple(c_side), "r_tie_um": inp["r_tie"] if tie else None, "back": back,
+           "source_cox": src}
+    if shield is not None:
+        out.update({"shield": shield, "r_shield_um": r_shield_um})
+        return out
+    r_in, r_out = rk[-1][0] - rk[-1][1] / 2, rk[0][0] + rk[0][1] / 2
+    f_key = _f_key(f_hz, lump_hz)
+    z_sub = table.z_sub(r_in, r_out, inp["r_tie"], f_key) if (table is not None and tie and back == "open") else None
+    out["source_substrate"] = "table" if z_sub is not None else "direct"
+    if z_sub is None:
+        z_sub = band_z_sub(stack, layer, r_in, r_out, inp["r_tie"] if tie else None, back, f_key)
+    lumps = _lumps({f: 1.0 / z for f, z in z_sub.items()})
+    for f, v in lumps.items():
+        v["y_s"] = 1.0 / (1.0 / (1j * 2 * math.pi * f * cox) + z_sub[f])
+    out.update({"csub_f": lumps[float(f_hz)]["csub_f"], "rsub_ohm": lumps[float(f_hz)]["rsub_ohm"],
+                "f_hz": float(f_hz), "lumps": lumps, "band_um": (r_in, r_out),
+                "rsub_disk_ohm": RHO_BULK_OHM_M / (4 * inp["r_coil"] * 1e-6)})
+    return out
+
+
+def band_z_sub(stack, layer: str, r_in_um: float, r_out_um: float, r_tie_um: float | None, back: str = BACK_SIDE,
+               f_hz=(F_SHUNT_HZ,), h_min: float = COIL_GRID[0], ratio: float = COIL_GRID[1]) -> dict:
+    """Z_sub (ohm, whole coil) of a solid band of `layer` from r_in to r_out over the silicon, to the
+    tie ring at r_tie (None: none) and the back side, at each f: 1/Y - 1/(j w Cox_band); typical
+    dielectric."""
+    if not 0.0 <= r_in_um < r_out_um:
+        raise ShuntError(f"band {r_in_um!r} to {r_out_um!r} um is empty")
+    if r_tie_um is None and back != "ground":
+        raise ShuntError("no tie ring and an open back side: the substrate's current has no return")
+    z = _layer_z(stack, layer)
+    mid, width = round((r_in_um + r_out_um) / 2, 6), round(r_out_um - r_in_um, 6)
+    tie_z = stack.conductor("Activ").thickness_um if "Activ" in stack.conductors else 0.4
+    f_key = tuple(float(f) for f in f_hz)
+    res = _coil(stack_key(stack, "typ"), z, ((mid, width),), None if r_tie_um is None else round(r_tie_um, 6),
+                tie_z, None, 0.0, back, f_key, h_min, ratio)
+    return {f: 1.0 / y - 1.0 / (1j * 2 * math.pi * f * res["cox_f"]) for f, y in res["y_s"].items()}
+
+
+def coil_shunt(g: dict, stack, cap: str = "typ", shield: str | None = None, r_shield_um: float | None = None,
+               back: str = BACK_SIDE, tie: bool = True, f_hz: float = F_SHUNT_HZ, lump_hz=LUMP_HZ,
+               h_min: float = COIL_GRID[0], ratio: float = COIL_GRID[1]) -> dict:
+    """The second computation of coil_parts: the whole coil's rings at one potential in one
+    axisymmetric solve: Cox (F) to the silicon's surface or to the shield, and, without a shield,
+    Csub (F) and Rsub (ohm) of the substrate at f_hz and at each of lump_hz. tie False drops the
+    tie ring (then the back side must be "ground": the substrate needs a return)."""
+    inp = _coil_inputs(g, stack, shield, r_shield_um, back, tie)
+    rk = inp["rings"]
+    f_key = _f_key(f_hz, lump_hz) if shield is None else ()
+    res = _coil(stack_key(stack, cap), inp["z"], rk, inp["r_tie"] if tie else None, inp["tie_z"], inp["gz"],
                 round(r_shield_um or 0.0, 6), back, f_key, h_min, ratio)
-    out = {"layer": layer, "rings": rk, "ring_length_um": sum(2 * math.pi * r for r, _ in rk),
-           "cox_f": res["cox_f"], "r_tie_um": r_tie if tie else None, "nodes": res["nodes"], "back": back}
+    out = {"layer": inp["layer"], "rings": rk, "ring_length_um": sum(2 * math.pi * r for r, _ in rk),
+           "cox_f": res["cox_f"], "r_tie_um": inp["r_tie"] if tie else None, "nodes": res["nodes"], "back": back}
     if shield is not None:
         out.update({"shield": shield, "r_shield_um": r_shield_um})
         return out
     cox = res["cox_f"]
-    lumps = {}
+    w = {f: 2 * math.pi * f for f in res["y_s"]}
+    lumps = _lumps({f: 1.0 / (1.0 / y - 1.0 / (1j * w[f] * cox)) for f, y in res["y_s"].items()})
     for f, y in res["y_s"].items():
-        w = 2 * math.pi * f
-        ysub = 1.0 / (1.0 / y - 1.0 / (1j * w * cox))
-        if ysub.real <= 0.0 or ysub.imag <= 0.0:
-            raise ShuntError(f"the substrate's admittance at {f / 1e9:g} GHz, {ysub:.4g} S, is not a resistor "
-                             "beside a capacitor")
-        lumps[f] = {"csub_f": ysub.imag / w, "rsub_ohm": 1.0 / ysub.real, "y_s": y}
+        lumps[f]["y_s"] = y
     out.update({"csub_f": lumps[float(f_hz)]["csub_f"], "rsub_ohm": lumps[float(f_hz)]["rsub_ohm"],
                 "f_hz": float(f_hz), "lumps": lumps, "nodes_si": res["nodes_si"],
-                "rsub_disk_ohm": RHO_BULK_OHM_M / (4 * r_coil * 1e-6)})
+                "rsub_disk_ohm": RHO_BULK_OHM_M / (4 * inp["r_coil"] * 1e-6)})
     return out

@@ -273,3 +273,38 @@ def test_y_matrix_refuses_a_frequency_not_above_zero(pim):
 def test_fixed_parts_from_a_missing_design_file_fail(tmp_path):
     with pytest.raises(o.KimcoilError, match="nokit.toml"):
         o.Fixed.from_design(tmp_path / "nokit.toml")
+
+
+# --- worker processes ------------------------------------------------------------------------------
+
+def test_jobs_give_the_one_process_result_point_for_point():
+    """The search per turn count and the grid check in worker processes (-j): the same points."""
+    one = run(n_bounds=(1, 3))
+    many = run(n_bounds=(1, 3), jobs=3)
+    assert one.per_n == many.per_n and one.best == many.best
+    assert one.evaluations == many.evaluations and one.active == many.active
+    g1 = o.grid_check(one, w_step_um=1.0, s_step_um=1.0, model=Stub())
+    g3 = o.grid_check(one, w_step_um=1.0, s_step_um=1.0, model=Stub(), jobs=3)
+    assert (g1.best, g1.points, g1.feasible, g1.resolution, g1.q_ratio) == (g3.best, g3.points, g3.feasible,
+                                                                         g3.resolution, g3.q_ratio)
+
+
+def test_jobs_on_kimcoils_pi_point_for_point():
+    """The same on kimcoil's pi (PiModel, its own figures), a small problem: two turn counts."""
+    kw = dict(shield=True, area_max_um2=40000.0, n_bounds=(1, 2), w_bounds_um=(6.0, 8.0), s_bounds_um=(2.0, 2.0),
+              search={"popsize": 4, "maxiter": 3})
+    one = o.optimise("octagon", 1.0e-9, model=o.PiModel(), **kw)
+    two = o.optimise("octagon", 1.0e-9, model=o.PiModel(), jobs=2, **kw)
+    assert one.per_n == two.per_n and one.best == two.best and one.evaluations == two.evaluations
+
+
+def test_default_jobs_is_the_machines_cores():
+    assert 1 <= o.default_jobs() <= (__import__("os").cpu_count() or 1)
+
+
+def test_record_marker_is_the_layouts(tmp_path):
+    """optimise.record's IND marker equals the one kimcoil.layout.spiral draws (design/spiral_sym.toml)."""
+    _layout, rec = layout_spiral.build(o.DEFAULT_DESIGN)
+    g = rec["geometry"]
+    mine = o.record("symmetric", g["N"], g["d_out_um"], g["w_um"], g["s_um"], o.Fixed.from_design(), shield=True)
+    assert mine["marker_um"] == pytest.approx(g["marker_um"], abs=1e-9)

@@ -265,3 +265,38 @@ def test_axis_holds_breaks_and_grades():
     assert q.max() < 2.0 and q.min() > 0.5  # graded: no step twice its neighbour
     with pytest.raises(fd2d.FieldError):
         fd2d.axis([1.0], 0.1)
+
+
+# --- the model's parts against the full solve of the rings ---------------------------------------
+
+def square_like():
+    g = l3_like()
+    g["shape"] = "square"
+    g["marker_um"] = [-190.0, -190.0, 190.0, 190.0]
+    return g
+
+
+@pytest.mark.parametrize("make,cox_tol", [(l3_like, 0.03), (square_like, 0.08)], ids=["octagon", "square"])
+def test_coil_parts_against_the_rings_in_one_solve(make, cox_tol):
+    """coil_parts (each turn's cartesian C per length x its ring's length; the substrate of the solid
+    band) against coil_shunt (every ring in one axisymmetric solve): Cox within cox_tol (the per-length
+    form misses the ring's curvature; more on the square, whose equal-perimeter circle lies out past
+    its sides), Csub and Rsub within 1 % (the oxide evens the gaps between turns out)."""
+    st = _stack.load()
+    g = make()
+    a, b = shunt.coil_parts(g, st), shunt.coil_shunt(g, st)
+    assert a["cox_f"] == pytest.approx(b["cox_f"], rel=cox_tol)
+    assert a["csub_f"] == pytest.approx(b["csub_f"], rel=0.01)
+    assert a["rsub_ohm"] == pytest.approx(b["rsub_ohm"], rel=0.01)
+
+
+def test_coil_parts_over_the_shield_reads_above_the_disk():
+    """Over the shield the parts take a plane under every side; the one-solve form grounds a disk of
+    the shield's area and leaves the field past its edge without a ground: the parts read higher,
+    by less than 15 % on an octagon whose shield reaches 6 um past the coil."""
+    st = _stack.load()
+    g = l3_like()
+    r_sh = math.sqrt(shunt.AREA_PER_APOTHEM2["octagon"] / math.pi) * (g["d_out_um"] / 2 + 6.0)
+    a = shunt.coil_parts(g, st, shield="Metal1", r_shield_um=r_sh)
+    b = shunt.coil_shunt(g, st, shield="Metal1", r_shield_um=r_sh)
+    assert b["cox_f"] < a["cox_f"] < 1.15 * b["cox_f"]

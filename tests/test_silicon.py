@@ -27,9 +27,9 @@ MISSES = {
     "brief:r1:extraction:silicon-r-5ghz": "listed miss: signoff/pending row brief:r1:extraction:silicon-r-5ghz; best "
                                           "figure R +12.81 % at 5 GHz (2.4706 ohm against 2.1900 ohm), bar 10 %",
     "brief:r1:extraction:silicon-q-5ghz": "listed miss: signoff/pending row brief:r1:extraction:silicon-q-5ghz; best "
-                                          "figure Q -12.22 % at 5 GHz (15.13 against 17.24), bar 10 %",
+                                          "figure Q -11.83 % at 5 GHz (15.20 against 17.24), bar 10 %",
     "brief:r1:extraction:silicon-srf": "listed miss: signoff/pending row brief:r1:extraction:silicon-srf; best figure "
-                                       "self-resonance, two-port -5.75 % (19.39 GHz against 20.57 GHz), bar 5 %",
+                                       "self-resonance, two-port -5.54 % (19.43 GHz against 20.57 GHz), bar 5 %",
 }
 
 

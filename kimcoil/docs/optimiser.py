@@ -31,6 +31,7 @@ from .. import optimise as o
 
 COMMAND = "python -m kimcoil.docs.optimiser doc/reports/optimiser.rst"
 BENCH_COMMAND = "python benchmarks/bench_speed.py"
+JOBS = 1  # worker processes of each search and grid check (main's -j; kimcoil.optimise)
 RUNS, BENCH, PROBE = "runs.json", "bench.json", "tank_probe.spice"
 
 # the thesis's studies, sec. 4-3: one outline area for every shape
@@ -201,10 +202,10 @@ def _search(get, lead_um, shape, l_target, shield, grid_step=None, **bounds) -> 
     kw = dict(shield=shield, area_max_um2=AREA_MAX_UM2, w_bounds_um=W_BOUNDS, s_bounds_um=S_BOUNDS)
     kw.update(bounds)
     try:
-        res = o.optimise(shape, l_target, model=m, **kw)
+        res = o.optimise(shape, l_target, model=m, jobs=JOBS, **kw)
     except o.OptimiseError as err:
         return {"error": str(err)}
-    gc = o.grid_check(res, w_step_um=grid_step, s_step_um=grid_step, model=m) if grid_step else None
+    gc = o.grid_check(res, w_step_um=grid_step, s_step_um=grid_step, model=m, jobs=JOBS) if grid_step else None
     return _result_record(res, lead_um, gc)
 
 
@@ -755,18 +756,40 @@ def _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx) -> list:
 def _bench_section(b: dict) -> list:
     L = ["7. Speed", "--------", ""]
     try:
-        L += [f"Measured once on this machine ({b['machine']}; the cores shared with other jobs at the time), by "
-              f"``{b['command']}``; wall-clock times of one process, the one-spiral steps the median of "
-              f"{b['repeats']} repeats. Not a test: figures only.", ""]
+        L += [f"Measured in one run on this machine ({b['machine']}; the cores shared with other jobs at the time), "
+              f"by ``{b['command']}``; wall-clock times, the one-spiral steps the median of {b['repeats']} repeats, "
+              f"one pi cold and warm the medians of {b['cold_repeats']} (every solve's cache and the tables' memos emptied "
+              "before each cold call; the forms interleaved in each repeat). "
+              "Not a test: figures only.", ""]
         rows = [[k, f"{v * 1e3:.2f} ms"] for k, v in b["one_spiral_s"].items()]
-        L += ["Geometry to pi netlist, one spiral (" + b["one_spiral_case"] + "):", ""]
+        L += ["Geometry to pi netlist, one spiral (" + b["one_spiral_case"] + "), the default form "
+              "(kimcoil.optimise.RS_FORM):", ""]
         L += _table(["step", "median time"], rows)
-        g = b["grid"]
-        L += [f"Optimiser's evaluation over {g['points']} geometries ({b['grid_case']}): each (N, w, s) with d_out "
-              f"solved for the target and its figures: {g['wall_s']:.1f} s in all, {g['per_point_ms']:.2f} ms a "
-              f"geometry; {g['ls_calls']} Greenhouse sums, {g['pi_calls']} pi evaluations; {g['feasible']} "
-              f"feasible. One optimise() run of the same problem: {b['optimise']['wall_s']:.1f} s, "
-              f"{b['optimise']['evaluations']} geometries.", ""]
+        L += [f"Each form on the same spiral, one optimise() run in one process, and the optimiser's evaluation "
+              f"over {b['grid_case']} (10,000 geometries, each with d_out solved for the target), in one process "
+              f"and in {b['jobs']} worker processes (-j):", ""]
+        rows = []
+        for f in b["forms"].values():
+            op, g, gj = f["optimise"], f["grid"], f.get("grid_jobs", {})
+            rows.append([f["label"], f"{f['pi']['cold_s'] * 1e3:.1f} ms", f"{f['pi']['warm_s'] * 1e3:.2f} ms",
+                         f"{op['wall_s']:.1f} s, {op['evaluations']} geometries" if "wall_s" in op
+                         else "not run: " + op["not_run"],
+                         f"{g['wall_s']:.1f} s" if "wall_s" in g else "not run: " + g["not_run"],
+                         f"{gj['wall_s']:.1f} s" if "wall_s" in gj else "-"])
+        L += _table(["form", "one pi, cold", "one pi, warm", "optimise(), one process", "grid, one process",
+                     f"grid, -j {b['jobs']}"], rows)
+        rows = []
+        for k, r in b["ratios"].items():
+            lab = b["forms"][k]["label"]
+            for what, v in (("one pi cold", r["pi_cold"]), ("one optimise run", r["optimise"])):
+                rows.append([lab, what, "-" if v is None else f"{v:.2f}",
+                             f"within {b['bar']:g}x", "not run" if v is None else ("met" if v <= b["bar"] else "missed")])
+        L += ["The bars, ratios to the thesis's form in this run:", ""]
+        L += _table(["form", "figure", "ratio", "bar", "result"], rows)
+        if any(r[-1] == "missed" for r in rows):
+            L += ["A missed bar is listed on signoff/pending (``brief:r1:optimiser:speed``) with its best figure and "
+                  "its reason. The -j grid is split by turn count (kimcoil.optimise's workers: one task a turn "
+                  "count), so at most four workers run and the largest turn count sets the time.", ""]
     except (KeyError, TypeError) as e:
         raise ReportError(f"{BENCH}: lacks {e}: rerun {BENCH_COMMAND}") from None
     return L
@@ -785,9 +808,14 @@ def _weak_section() -> list:
 
 
 def main(argv=None) -> int:
+    global JOBS
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print(f"usage: {COMMAND}", file=sys.stderr)
+    JOBS = o.default_jobs()
+    if len(argv) == 3 and argv[0] == "-j" and argv[1].isdigit() and int(argv[1]) >= 1:
+        JOBS, argv = int(argv[1]), argv[2:]
+    if len(argv) != 1 or argv[0].startswith("-"):
+        print("usage: python -m kimcoil.docs.optimiser [-j N] doc/reports/optimiser.rst (N worker processes, "
+              "default the machine's cores)", file=sys.stderr)
         return 2
     try:
         build_report(argv[0], "run", plots=True, log=lambda *a: print("kimcoil.docs.optimiser:", *a, file=sys.stderr))

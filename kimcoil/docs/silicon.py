@@ -9,8 +9,8 @@ tests/cases/silicon/l3_2n0.toml drawn by kimcoil.layout.spiral, and on the vendo
 tests/cases/silicon/l3_2n0_vendor.json (its TopVia2 landings as the record's vias). Each pi's
 two-port S is written by kimcoil.model.write_s2p into a temporary folder and read back by the
 measured files' reader (kimcoil.measure.silicon.two_port_y); the model's differential one-port is
-Zdiff = 4 / (Y11 - Y12 - Y21 + Y22) of that two-port. The substrate's return: kimcoil.shunt.coil_shunt
-on the case's rings under RETURNS.
+Zdiff = 4 / (Y11 - Y12 - Y21 + Y22) of that two-port. The substrate's return: kimcoil.shunt.coil_parts
+on the case's turns under RETURNS.
 
 Bars (architecture sec. 6a): kimcoil's form on the generator's drawing within BARS of the mean of
 the two dies, each figure at its own frequencies (bar_cases), on the two-port reading (L, R from
@@ -63,7 +63,7 @@ MODELS = (("kimcoil_case", "kimcoil", "kimcoil", "case", "kimcoil's form, genera
           ("eq212_case", "eq2-12", "eq2-14", "case",
            "eq. 2-12, eq. 2-14 to 2-16 shunt (the thesis's), generator drawing"))
 PLOT_MODELS = ("kimcoil_case", "kimcoil_eq214_case", "eq212_case")
-# the substrate's return (kimcoil.shunt.coil_shunt on the case's rings): (label, tie ring, back side)
+# the substrate's return (kimcoil.shunt.coil_parts on the case's turns): (label, tie ring, back side)
 RETURNS = (("tie ring, back side open: the model's", True, "open"),
            ("tie ring, back side grounded", True, "ground"),
            ("no tie ring, back side grounded", False, "ground"))
@@ -193,9 +193,14 @@ def compute(fixture=FIXTURE, case=CASE, vendor=VENDOR) -> dict:
 
 
 def returns(g: dict, st, cap: str) -> list[dict]:
-    """The case's rings under each of RETURNS (kimcoil.shunt.coil_shunt, whole coil)."""
+    """The case's turns under each of RETURNS (kimcoil.shunt.coil_parts, the model's parts, from the
+    shunt table where it holds them, as the pi reads them; whole coil)."""
+    from .. import shunt_table
+
     try:
-        return [{"label": label, "tie": tie, **_shunt.coil_shunt(g, st, cap, back=back, tie=tie, lump_hz=RETURN_HZ)}
+        tab = shunt_table.load(st)
+        return [{"label": label, "tie": tie, **_shunt.coil_parts(g, st, cap, back=back, tie=tie, lump_hz=RETURN_HZ,
+                                                                table=tab)}
                 for label, tie, back in RETURNS]
     except _shunt.ShuntError as e:
         raise SiliconReportError(f"the substrate's return: {e}") from None
@@ -280,6 +285,7 @@ def render(data) -> str:
     g = rec["geometry"]
     mods = data["models"]
     kc = mods[BAR_MODEL]
+    kn = kc["pi"].notes
     fixture, case, vendor = (p.as_posix() for p in (data["fixture"], data["case"], data["vendor"]))
     L = []
     title = "The model against silicon: IHP SG13G2 L3 2n0"
@@ -296,7 +302,11 @@ def render(data) -> str:
     L += [f"Run: this generator. Measured: kimcoil.measure.silicon.measured on {fixture} (dies "
           f"{', '.join(dies)}). Model: the geometry record of {case} built by kimcoil.layout.spiral (in memory), "
           f"and the vendor's centre lines {vendor}; kimcoil.model.pi_elements, no shield, corner tt, "
-          f"{TEMP_C:g} C (the measured files state no temperature). Not run: no corner but tt, no other "
+          f"{TEMP_C:g} C (the measured files state no temperature); kimcoil's form from the tables where they "
+          f"hold the point (the bar model: Rs {kn['rs_source']}, {kn['rs_stretches_direct']} cross-sections "
+          f"solved directly; shunt {kn['shunt_source']}, {kn['shunt_solved_directly']} solved directly; "
+          "kimcoil.tables, kimcoil.shunt_table). "
+          "Not run: no corner but tt, no other "
           "temperature, no ngspice deck (the two-port is the pi's closed form, kimcoil.model.y_matrix).", ""]
 
     # 1 device
@@ -597,7 +607,9 @@ def _return_text(data) -> list[str]:
           f"Specification's (Rev. 1.2, sec. 1.1 and 2.13) {_shunt.EPI_UM:g} um epi of "
           f"{_shunt.RHO_EPI_OHM_M * 100:g} ohm cm on {_shunt.BULK_UM:g} um of {_shunt.RHO_BULK_OHM_M * 100:g} ohm cm, "
           "one complex solve per frequency.", ""]
-    L += [f"Run: kimcoil.shunt.coil_shunt on the case's rings alone ({len(r0['rings'])} rings on {r0['layer']}, r "
+    L += [f"Run: kimcoil.shunt.coil_parts (the model's parts; the shunt table where it holds the point, "
+          "else solved directly) on the case's turns alone "
+          f"({len(r0['rings'])} turns on {r0['layer']} as rings of r "
           + ", ".join(f"{r:.2f}" for r, _ in r0["rings"]) + " um, all at one potential), one row per return. Per "
           "port as the pi splits the coil (thesis eq. 2-14 to 2-16): Cox and Csub the whole coil's / 2, Rsub 2 x "
           f"the whole coil's, Csub and Rsub at {_ghz(r0['f_hz'])} GHz; C and G per port at {fl} GHz from the whole "

@@ -18,6 +18,10 @@ taken from 2-D solves of cross-sections.
 | `make check` | every test: the build above (with each cell's own extraction, build/extracted), pytest, `make check-layout`, the open rows of signoff/pending, and `signoff run signoff/spirals.toml` whole; fails when signoff fails |
 
 `.ci/run` installs what these use and runs `make check`; it works with an empty HOME.
+`make tables` regenerates the committed cross-section tables (kimcoil/data: xsection.npz by
+kimcoil.tables for Rs, shunt.npz by kimcoil.shunt_table for the shunt; a few minutes on all
+cores): kimcoil's model reads them where they hold the point and refuses a table whose ITF,
+solver or grid changed; `python -m kimcoil.model ... --direct` solves every cross-section instead.
 `make docs` regenerates the committed reports (doc/reports/); `make check` fails when one is stale.
 
 ## Tools the project needs
@@ -63,7 +67,7 @@ spiral_sym over its shield, from doc/reports/model.rst (`make docs`, ngspice-45 
 
 | Ls (DC) | L at 2.4 GHz | Rs at 2.4 GHz | Q at 2.4 GHz | self-resonance |
 |---|---|---|---|---|
-| 1.750 nH | 1.701 nH | 1.73 ohm (eq. 2-12: 2.30) | 14.08 (eq. 2-12 with eq. 2-14 to 2-16: 11.07); 12.23 at 85 C; 9.62 at ss | 12.7 GHz (14.1 with the shunt of eq. 2-14 to 2-16) |
+| 1.750 nH | 1.701 nH | 1.73 ohm (eq. 2-12: 2.30) | 14.05 (eq. 2-12 with eq. 2-14 to 2-16: 11.07); 12.20 at 85 C; 9.60 at ss | 12.5 GHz (14.1 with the shunt of eq. 2-14 to 2-16) |
 
 Against silicon (doc/reports/silicon.rst, `make docs`): the kit vendor's measured 2-turn octagon
 L3 2n0 (tests/fixtures/ihp-inductor-l3-2n0), drawn by kimcoil's generator
