@@ -2,6 +2,7 @@
 refuses, and a stale, garbled or missing table."""
 
 import dataclasses
+import functools
 import math
 import shutil
 
@@ -52,6 +53,7 @@ def test_cross_section_r_at_50_points_off_the_grid(st, tab):
     assert worst <= 0.003, f"largest R error {worst:.3%}"
 
 
+@functools.lru_cache(maxsize=1)
 def _spirals(n_spirals):
     """n_spirals records drawn with the fixed seed: shape, N, w, s, d_out inside the table's grid."""
     rng = np.random.default_rng(SEED + 1)
@@ -71,10 +73,11 @@ def _spirals(n_spirals):
     return out
 
 
-@pytest.mark.parametrize("k", range(12))
+@pytest.mark.parametrize("k", range(50))
 def test_spiral_r_and_l_against_the_direct_solve(st, k):
-    """The pi's R within 0.3 % and L within 0.05 % of the direct solve at 1, 2.4 and 5 GHz."""
-    g = _spirals(12)[k]
+    """The pi's R within 0.3 % and L within 0.05 % of the direct solve at 1, 2.4 and 5 GHz, at 50
+    spirals drawn with the fixed seed (w and s off the table's grid nodes)."""
+    g = _spirals(50)[k]
     a = model.pi_elements(g, st, cell="t", shield=False, shunt_form="eq2-14")
     b = model.pi_elements(g, st, cell="t", shield=False, shunt_form="eq2-14", direct=True)
     assert a.notes["rs_source"].startswith("table") and b.notes["rs_source"] == "direct"
