@@ -594,7 +594,8 @@ def rs_ladders(g: dict, stack, tc1: float | None = None, f_hz=None, direct: bool
 
     direct: every stretch by kimcoil.xsection's solve; otherwise a regular side (kimcoil.tables.regular)
     inside the table's grid is read from kimcoil.tables (a stale or missing table is an error) and
-    the rest solved directly; notes rs_source and rs_stretches_table / _direct say which.
+    the rest solved directly; notes rs_source and rs_stretches_direct say which. Each distinct
+    cross-section is read or solved once, over the summed length of its stretches.
     """
     from . import tables, xsection
 
@@ -1073,12 +1074,7 @@ def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None, direct: bool = Fal
     table = None if direct else shunt_table.load(stack)
     n_direct = 0
     try:
-        if sh is not None:
-            apo = float(g["shield"]["apothem_um"])
-            r_sh = math.sqrt(_shunt.AREA_PER_APOTHEM2["octagon"] / math.pi) * apo
-            cs = _shunt.coil_parts(g, stack, cap, shield=ground, r_shield_um=r_sh, table=table)
-        else:
-            cs = _shunt.coil_parts(g, stack, cap, table=table)
+        cs = _shunt.coil_parts(g, stack, cap, shield=ground, table=table)
         lengths: dict[str, float] = {}
         other = 0.0
         for s in _segs(g):
@@ -1104,8 +1100,6 @@ def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None, direct: bool = Fal
                     "source_substrate": cs["source_substrate"], "band_um": cs["band_um"],
                     "lumps": {f: {"csub_f": v["csub_f"] * k / 2, "rsub_ohm": 2 * v["rsub_ohm"] / k}
                               for f, v in cs["lumps"].items()}})
-    else:
-        out["r_shield_um"] = cs["r_shield_um"]
 
     def cpl(layer, w_um, gap_um):
         nonlocal n_direct

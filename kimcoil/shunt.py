@@ -260,7 +260,7 @@ def _coil(slabs: tuple, z: tuple, ring_key: tuple, r_tie: float | None, tie_z: f
     return out
 
 
-def _coil_inputs(g: dict, stack, shield, r_shield_um, back, tie) -> dict:
+def _coil_inputs(g: dict, stack, shield, back, tie) -> dict:
     """What both coil models read of the record: the turns' layer (most of the path's part "body"),
     its z, the rings, the tie ring's radius and depth, the ground's z; bad input named."""
     body = [s for s in g.get("segments", ()) if s.get("part", "body") == "body"]
@@ -281,8 +281,6 @@ def _coil_inputs(g: dict, stack, shield, r_shield_um, back, tie) -> dict:
     r_coil = max(r + w / 2 for r, w in rk)
     if r_tie <= r_coil:
         raise ShuntError(f"the tie ring (r {r_tie:g} um) lies inside the coil (outer r {r_coil:g} um)")
-    if shield is not None and not (r_shield_um and r_shield_um > 0):
-        raise ShuntError("a coil over a shield needs the shield's radius (r_shield_um)")
     return {"layer": layer, "z": _layer_z(stack, layer), "rings": rk, "r_tie": round(r_tie, 6), "r_coil": r_coil,
             "tie_z": stack.conductor("Activ").thickness_um if "Activ" in stack.conductors else 0.4,
             "gz": None if shield is None else _layer_z(stack, shield)}
@@ -303,9 +301,8 @@ def _f_key(f_hz, lump_hz) -> tuple:
     return tuple(sorted({float(f_hz), *(float(f) for f in lump_hz)}))
 
 
-def coil_parts(g: dict, stack, cap: str = "typ", shield: str | None = None, r_shield_um: float | None = None,
-               back: str = BACK_SIDE, tie: bool = True, f_hz: float = F_SHUNT_HZ, lump_hz=LUMP_HZ,
-               table=None) -> dict:
+def coil_parts(g: dict, stack, cap: str = "typ", shield: str | None = None, back: str = BACK_SIDE,
+               tie: bool = True, f_hz: float = F_SHUNT_HZ, lump_hz=LUMP_HZ, table=None) -> dict:
     """The coil's shunt from per-length and footprint parts, the model's (kimcoil.model):
 
     - Cox: each turn's C to ground per length in its side (side_c: the side's n turns all at one
@@ -316,7 +313,7 @@ def coil_parts(g: dict, stack, cap: str = "typ", shield: str | None = None, r_sh
       Rsub = 1/Re(1/Z_sub).
     table: a kimcoil.tables.ShuntTable; a point it does not hold is solved directly. Whole coil, F
     and ohm. coil_shunt, the full axisymmetric solve of the rings, is its second computation."""
-    inp = _coil_inputs(g, stack, shield, r_shield_um, back, tie)
+    inp = _coil_inputs(g, stack, shield, back, tie)
     rk, layer = inp["rings"], inp["layer"]
     n, w, s = len(rk), float(g["w_um"]), float(g["s_um"])
     c_side = table.side_c(layer, w, s, n, shield, cap) if table is not None else None
@@ -328,7 +325,7 @@ def coil_parts(g: dict, stack, cap: str = "typ", shield: str | None = None, r_sh
            "c_side_f_per_m": tuple(c_side), "r_tie_um": inp["r_tie"] if tie else None, "back": back,
            "source_cox": src}
     if shield is not None:
-        out.update({"shield": shield, "r_shield_um": r_shield_um})
+        out["shield"] = shield
         return out
     r_in, r_out = rk[-1][0] - rk[-1][1] / 2, rk[0][0] + rk[0][1] / 2
     f_key = _f_key(f_hz, lump_hz)
@@ -370,7 +367,9 @@ def coil_shunt(g: dict, stack, cap: str = "typ", shield: str | None = None, r_sh
     axisymmetric solve: Cox (F) to the silicon's surface or to the shield, and, without a shield,
     Csub (F) and Rsub (ohm) of the substrate at f_hz and at each of lump_hz. tie False drops the
     tie ring (then the back side must be "ground": the substrate needs a return)."""
-    inp = _coil_inputs(g, stack, shield, r_shield_um, back, tie)
+    if shield is not None and not (r_shield_um and r_shield_um > 0):
+        raise ShuntError("coil_shunt over a shield needs the shield's radius (r_shield_um)")
+    inp = _coil_inputs(g, stack, shield, back, tie)
     rk = inp["rings"]
     f_key = _f_key(f_hz, lump_hz) if shield is None else ()
     res = _coil(stack_key(stack, cap), inp["z"], rk, inp["r_tie"] if tie else None, inp["tie_z"], inp["gz"],

@@ -74,6 +74,20 @@ def test_constant_ls_fit_misses_kimcoils_form(geometries, st):
         extract.sweep_fit(f, y)
 
 
+def test_shield_changes_the_thesis_shunt_the_fit_reads(geometries, st):
+    """The fit tells the two shunts apart on the thesis's shunt (eq. 2-14 to 2-16, the form this
+    expectation was first written for): with the shield Rsub falls by over 100x and Csub rises by
+    over 10x."""
+    g = geometries["octagon"]
+    fits = {}
+    for shield in (False, True):
+        pi = model.pi_elements(g, st, cell="m_oct", shield=shield, shunt_form="eq2-14")
+        f, y = extract.y_by_ac(netlist.pi_subckt(pi), "m_oct_pi", extract.TWO_PORT, SWEEP)
+        fits[shield] = extract.sweep_fit(f, y, series="ladder")
+    assert fits[True]["rsub_ohm"] < fits[False]["rsub_ohm"] / 100
+    assert fits[True]["csub_f"] > 10 * fits[False]["csub_f"]
+
+
 def test_shield_changes_the_shunt_the_fit_reads(geometries, st):
     """The fit tells the two shunts apart: each fit returns its own pi's Rsub and Csub within 2 %,
     and with the shield Rsub falls by over 10x (the shield's 22 ohm against the substrate's

@@ -297,6 +297,6 @@ def test_coil_parts_over_the_shield_reads_above_the_disk():
     st = _stack.load()
     g = l3_like()
     r_sh = math.sqrt(shunt.AREA_PER_APOTHEM2["octagon"] / math.pi) * (g["d_out_um"] / 2 + 6.0)
-    a = shunt.coil_parts(g, st, shield="Metal1", r_shield_um=r_sh)
+    a = shunt.coil_parts(g, st, shield="Metal1")
     b = shunt.coil_shunt(g, st, shield="Metal1", r_shield_um=r_sh)
     assert b["cox_f"] < a["cox_f"] < 1.15 * b["cox_f"]
