@@ -8,7 +8,7 @@ PY      := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 # one BLAS thread a process: the cross-section solves (kimcoil.fd2d) run one SuperLU each
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
-CELLS   := spiral_sym spiral_sym3 spiral_sq spiral_oct
+CELLS   := spiral_tank spiral_sym spiral_sym3 spiral_sq spiral_oct
 SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py kimcoil/data/*.npz)
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -66,11 +66,11 @@ tables: $(VENV)/.done
 docs: doc/reports/formulas.rst doc/reports/model.rst
 doc/reports/formulas.rst: $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.docs.formulas $@
-doc/reports/model.rst: design/spiral_sym.toml $(SRC) $(TMPL) $(VENV)/.done
-	$(PY) -m kimcoil.docs.model design/spiral_sym.toml $@
+doc/reports/model.rst: design/spiral_tank.toml $(SRC) $(TMPL) $(VENV)/.done
+	$(PY) -m kimcoil.docs.model design/spiral_tank.toml $@
 # optimiser report (kimcoil.docs.optimiser: searches take minutes; tests/test_optimiser_report.py holds it current)
 docs: doc/reports/optimiser.rst
-doc/reports/optimiser.rst: design/spiral_sym.toml doc/reports/optimiser/tank_probe.spice doc/reports/optimiser/bench.json $(SRC) $(VENV)/.done
+doc/reports/optimiser.rst: design/spiral_tank.toml doc/reports/optimiser/tank_probe.spice doc/reports/optimiser/bench.json $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.docs.optimiser $@
 # silicon report (kimcoil.docs.silicon: the pi against the vendor's measured L3 2n0, architecture sec. 6a;
 # tests/test_silicon.py holds it current); plots in doc/reports/silicon/

@@ -149,11 +149,12 @@ def pi_times() -> dict:
 
 
 def form_model(rs_form: str, shunt_form: str) -> o.PiModel:
-    return o.PiModel(rs_form=rs_form, shunt_form=shunt_form)
+    # the symmetric spiral's path alone (no centre tap's C): the forms compared on the pi, as bench.json holds them
+    return o.PiModel(rs_form=rs_form, shunt_form=shunt_form, tap=False)
 
 
 def main() -> int:
-    m = o.PiModel()
+    m = o.PiModel(tap=False)
     tables.load(m.stack)  # the tables read once, as any run reads them
     shunt_table.load(m.stack)
     shape, n, d, w, s, shield = ONE

@@ -127,7 +127,8 @@ square hub and four 1.5 um spokes out to 50 um with teeth; marker 120 um square)
      - exit 2
      - ``test_*_is_refused``
 
-Run of ``make check-layout`` after ``make all``, 2026-12-25 (after the tank's redesign):
+Run of ``make check-layout`` after ``make all`` in a clean clone, 2026-12-25 (the tank chosen again:
+spiral_tank added):
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +139,13 @@ Run of ``make check-layout`` after ``make all``, 2026-12-25 (after the tank's re
      - edges
      - loops
      - verdict
-   * - spiral_sym
+   * - spiral_tank
      - 16 (Metal1)
+     - 16
+     - 0
+     - pass
+   * - spiral_sym
+     - 16
      - 16
      - 0
      - pass

@@ -8,9 +8,11 @@ today, or the part not built yet and the signoff/pending row that holds it open.
 the "failing case" column are the reviews' hand estimates, or the probe of architecture
 sec. 5 where a probe is named; none is a run of this repository.
 
-Cells: spiral_sym (the tank: 3 turns, w 16 um, chosen by the optimiser) and spiral_sym3 (3 turns, w 8 um),
-spiral_sq (square, 2 turns) and spiral_oct (octagonal, 3 turns) pass signoff's drc, lvs, pex
-on kimcoil's own extraction (R1) and spec (run below).
+Cells: spiral_tank (the tank: symmetric, 2 turns, w 24.82 um, no centre tap, chosen by the optimiser on
+kimcoil's form), spiral_sym (symmetric, centre-tapped, 3 turns, w 16 um: the first tank, chosen on
+thesis eq. 2-12) and spiral_sym3 (3 turns, w 8 um), spiral_sq (square, 2 turns) and spiral_oct
+(octagonal, 3 turns) pass signoff's drc, lvs, pex on kimcoil's own extraction (R1) and spec (run
+below).
 
 | Severity: **high**, a row passes that should fail, or a cell can't be signed off; **medium**, a figure is off but the verdict holds;
 | **low**, a trap for later work.
@@ -38,10 +40,9 @@ on kimcoil's own extraction (R1) and spec (run below).
        (exit 1, never a default). Own extraction, kimcoil.pex (``make extract``): the kit
        device line, the pi's shunt C and R lines, Magic's capacitance of the cell without its
        spiral (``signoff extract`` on the helper signoff/spirals_rest.toml); the series library
-       in spirals.toml's [spice] include. ``signoff run signoff/spirals.toml --only pex,spec``:
-       pex passes for spiral_sym, spiral_sym3, spiral_sq and spiral_oct (829.7, 859.1, 1020 and
-       843.8 fF of wiring); ``tests/test_pex.py``: ``test_device_line_of_the_schematic_unchanged``,
-       ``test_stripped_copy_holds_no_spiral_inside_the_marker``, ``test_port_stubs_and_pins_kept``.
+       in spirals.toml's [spice] include. ``signoff run signoff/spirals.toml``: pex passes for
+       every cell (run below); ``tests/test_pex.py``: ``test_device_line_of_the_schematic_unchanged``,
+       ``test_stripped_copy_keeps_the_tap_and_holds_no_path``, ``test_port_stubs_and_pins_kept``.
    * - R2
      - A subcircuit written LA LB LC puts OUTN on the centre tap: the tank sees Ls/2, f rises
        about 1.41x, and LVS can't see it.
@@ -88,8 +89,8 @@ on kimcoil's own extraction (R1) and spec (run below).
        85 C and ff -40 C by hand), ``test_pi_subckt_ac_is_the_closed_form`` (.ac at each corner's
        temperature against the closed form, 1e-8), ``test_series_library_follows_the_kits_res_corner``,
        ``test_series_library_stops_without_a_known_res_corner``; ``tests/test_extract.py``:
-       ``test_rs_at_85c_by_hand`` (eq. 2-12). Model report: spiral_sym Q at 2.4 GHz 14.05 at
-       tt, 9.60 at ss (doc/reports/model.rst).
+       ``test_rs_at_85c_by_hand`` (eq. 2-12). Model report: spiral_tank Q at 2.4 GHz 17.34 at
+       tt, 11.97 at ss (doc/reports/model.rst).
    * - R5
      - Rs as a ``hertz`` expression is a noiseless behavioural resistor: .noise drops the
        spiral's loss, the phase-noise sizing about 3 dB optimistic.
@@ -110,7 +111,7 @@ on kimcoil's own extraction (R1) and spec (run below).
        around the spiral's centre; each ring from its own shapes (architecture sec. 7).
      - Shield: ``kimcoil.checks.shield_loop``, run by ``make check-layout`` on every cell of
        CELLS (doc/checks.rst). ``tests/test_shield_loop.py``: ``test_every_built_cell_passes``
-       (spiral_sym, spiral_sym3, spiral_sq, spiral_oct); ``test_via_cut_array_tap_is_one_edge``
+       (every cell of CELLS); ``test_via_cut_array_tap_is_one_edge``
        (3 x 3 Via1), ``test_contact_array_tap_is_one_edge`` (5 Cont), a strap tied at both ends
        and rings beside the centre pass; a finger closed into a ring, a spine ring, an annulus, a
        Metal1 + Metal2 loop through two Via1 clusters and one through the hub fail. [[fault]]
@@ -203,7 +204,8 @@ on kimcoil's own extraction (R1) and spec (run below).
        ``tests/test_model.py``: ``test_pair_weight_ends``,
        ``test_u_pair_weighted_by_voltage_difference``; ``tests/test_shunt.py``:
        ``test_coupled_strips_even_odd_against_doubled_grid``.
-       spiral_sym: 16.05 fF turn to turn, 6.81 fF overlap (doc/reports/model.rst). The
+       spiral_tank: 11.64 / 11.42 fF turn to turn (no shield / shield), 8.24 fF overlap
+       (doc/reports/model.rst). The
        extracted core is not built yet (``vco:spec:f_max``).
    * - case 3
      - The wiring from the spiral to the pair and bank is an ideal short in the extracted
@@ -271,6 +273,93 @@ inductor, the kit vendor's 2-turn symmetric octagon L3 2n0 (tests/fixtures/ihp-i
        (microstrip against Hammerstad and Jensen, plates by hand, coupled strips against a
        doubled grid, a lossy slab by hand below and above the relaxation, a disk's rho / 4a).
 
+The tank chosen again on kimcoil's form
+---------------------------------------
+
+Found while choosing the tank again on kimcoil's Rs and shunt (doc/reports/optimiser.rst, secs. 5
+to 6.1) and extracting every drawn conductor; each figure names its run or test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - kimcoil.pex cut the centre tap away with the spiral (TopMetal2, TopMetal1, TopVia2, TopVia1
+       and Metal5 inside the marker): spiral_sym's Metal5 underpass (16 x 194.6 um), its TopMetal1
+       landings and TopVia arrays and the LC lead were drawn and never extracted;
+       build/extracted/spiral_sym.spice held C(LC, VSS) 1.10 fF (the stub beyond the marker) against
+       33.6 fF by Magic with the tap, and no C from LC to LA or LB.
+     - medium: sym_srf at ss read 12.37 GHz on spiral_sym where the tap brings it to 11.37 GHz
+       (``signoff run --only pex,spec`` on a copy of the tree, 2026-12-25); the verdict held.
+     - kimcoil.pex removes only the modelled path (the drawn shapes that carry the record's
+       segments, the cuts of its path landings; a shape it can't place is an error); the tap
+       goes to Magic. The tap's couplings to the path come from a second Magic run on a copy with
+       the path opened at the tap point (CELL_couple, three nets), only its capacitors with LC.
+     - ``tests/test_pex.py``: ``test_stripped_copy_keeps_the_tap_and_holds_no_path``,
+       ``test_couple_copy_three_nets_the_rest_unchanged``, ``test_lc_to_vss_is_the_hand_figure``
+       (spiral_sym 33.64 against 35.79 fF, spiral_sym3 16.43 against 17.43 fF; bar 20 %),
+       ``test_lc_to_la_is_the_hand_figure`` (bar 30 %), ``test_unplaceable_shape_refused_nothing_written``,
+       ``test_failed_couple_extraction_replaces_nothing``.
+   * - A complementary core feeds the tank from its pairs and leaves the centre tap unconnected,
+       yet the tank was the tapped spiral: at N >= 3 its underpass runs across the coil's hole.
+     - medium: on the 1.75 nH optimum (N 3, w 29.94 um) the tap costs Q 17.30 to 17.01 and
+       self-resonance 9.04 to 8.10 GHz by kimcoil.tap's estimate (doc/reports/optimiser.rst, sec. 6.1).
+     - The optimiser searches the symmetric spiral with its tap (inductor3: kimcoil.tap's C on
+       the series branch's midpoint, kimcoil.optimise.Tapped) and without (inductor2, a new option
+       of the generator, ``[spiral] centre_tap = false``) and keeps the higher Q. At 1.5 nH both
+       optima are N 2 (the tap straight, no underpass): 17.344 without against 17.309 with;
+       the tank is spiral_tank, without the tap.
+     - doc/reports/optimiser.rst sec. 6.1 (``tests/test_optimiser_report.py``:
+       ``test_design_file_holds_the_tank_the_optimiser_chose``); ``tests/test_optimise.py``:
+       ``test_choose_tap_takes_the_higher_q_and_the_untapped_on_a_tie``,
+       ``test_tapped_y_equals_ngspice_ac`` (the Kron reduction of LC against ngspice .ac);
+       ``tests/test_sym_untapped.py`` (the kit deck reads the untapped spiral of N 1 to 4 as
+       ``inductor``, LVS passes); signoff's drc, lvs, pex and spec on spiral_tank.
+   * - The tank's w was held to 16 um because eq. 2-12 has no current crowding; on kimcoil's form
+       that reason is gone, and no bound replaced it.
+     - medium: the tank chosen on the wrong physics and an arbitrary bound.
+     - w from TM2.a to the kit's Slt.c (30 um, the widest TopMetal2 line without slits), read
+       from the kit's rule file (kimcoil.optimise.w_max_um); the lead follows w (the least the
+       layout takes). Study b on kimcoil's form still gains Q to 30 um; the tank's optimum stops
+       at w 24.82 um on the area bound.
+     - ``tests/test_optimise.py``: ``test_w_max_is_the_kits_slt_c``,
+       ``test_a_missing_or_garbled_rule_file_fails``, ``test_least_lead_by_hand``;
+       doc/reports/optimiser.rst secs. 3, 6.
+   * - The optimiser took geometries whose via landing holds no cut that both metals enclose
+       (narrow turns at wide s: symmetric N 3, w 3.12, s 10, d_out 108.06 um) as feasible; the
+       layout refuses them. Eq. 2-12 never read the cuts; kimcoil's form stopped on them with a
+       ModelError.
+     - medium: an optimum the layout can't draw; on kimcoil's form a crashed search.
+     - kimcoil.optimise.spiral draws the cuts (kimcoil.geometry.via_cuts) and refuses such a
+       spiral as the layout does.
+     - ``tests/test_optimise.py``: ``test_a_landing_without_a_cut_is_refused``.
+   * - kimcoil.shunt refuses a coil over the bare silicon whose outer ring (the circle of its
+       perimeter) reaches past its substrate tie ring (the circle of the marker's area): single
+       square turns above about 400 um. The report's searches crashed on it.
+     - low: large unshielded squares are out of the model's reach.
+     - The optimiser counts them infeasible (reason "model") and goes on; the report says so
+       (doc/reports/optimiser.rst, sec. 8).
+     - ``tests/test_optimise.py``: ``test_a_spiral_the_model_cannot_evaluate_is_infeasible_not_a_crash``.
+   * - Magic under ``signoff extract`` (the kit's Magic tech) takes the IND marker's PWell block
+       as ``pblock``, none of its substrate types: no capacitance to the silicon inside any
+       inductor marker.
+     - low: the tapped cells' C(LC, VSS) misses the tap's part over the silicon (about 12 fF of
+       spiral_sym's); the path's own C is the pi's and is unaffected.
+     - A 'tool:' row on signoff/pending (``brief:r1:extraction:tap-over-silicon``); kimcoil.tap's
+       figure stands in for the optimiser's choice.
+     - ``tests/test_tap.py`` (kimcoil.tap against Magic: C to LB within 30 % on both tapped cells;
+       C to the shield +70 % and +123 %, C to LA +82 % and +142 %: listed misses, strict xfail).
+   * - A tapped cell of N <= 2 (the tap straight between the leads) would take the LC lead's
+       coupling to LA and LB twice: from Magic's couple copy and from the model's Cs, which holds
+       the straight tap as a conductor beside the path.
+     - low: no such cell is built (spiral_sym and spiral_sym3 are N 3; the tank has no tap).
+     - None yet: kimcoil.optimise's tap figures drop those couplings for route "direct"
+       (kimcoil.optimise.tap_c); kimcoil.pex does not yet.
+     - Written down here; no test.
+
 ngspice behaviour found while building the model
 ------------------------------------------------
 
@@ -318,17 +407,22 @@ Each row is a test of this repository; none is a finding of the reviews.
 Runs cited
 ----------
 
-- ``python -m kimcoil.docs.model design/spiral_sym.toml doc/reports/model.rst`` (make docs),
-  2026-12-25: spiral_sym's pi elements, Q and self-resonance, ngspice-45 .ac.
-
-- ``signoff run signoff/spirals.toml`` (make check in a clean clone, .ci/run), 2026-12-25:
-  SIGNOFF PASS. drc 4 of 4 (no violation), lvs 8 of 8 (each cell's device and ports match,
-  read by the kit's KLayout deck), pex 4 of 4 on kimcoil's own extraction, spec 4 of 4
-  (sym_srf 13.60, sq_srf 19.09, oct_srf 15.34 GHz worst, at ss), faults 2 of 2 (spacing_cut
-  caught by drc TM2.b, shield_loop by make check-layout, "closed loop"); stretch rows missed:
-  sym_q 9.68, sq_q 5.10, oct_q 6.68 at ss (at least 10; sym_q 11.06 at tt, 13.34 at ff),
-  printed and gating nothing.
+- ``python -m kimcoil.docs.model design/spiral_tank.toml doc/reports/model.rst`` (make docs),
+  2026-12-25: spiral_tank's pi elements, Q and self-resonance, ngspice-45 .ac.
+- ``python -m kimcoil.docs.optimiser -j 8 doc/reports/optimiser.rst`` (make docs), 2026-12-25: the
+  studies, the runs, the tank scan and the tank with and without its centre tap, on kimcoil's form.
+- ``python -m kimcoil.optimise --shape symmetric --l-nh 1.5 --f-ghz 2.4 --shield --l-tol 0.02
+  design/spiral_tank.toml``, 2026-12-25: the tank's design file (Q 17.344 without the tap against
+  17.309 with it).
+- ``signoff run signoff/spirals.toml`` (a clean clone after ``make`` and pytest, 2026-12-25):
+  SIGNOFF PASS. drc 5 of 5 (no violation), lvs 10 of 10 (each cell's device and ports match,
+  read by the kit's KLayout deck; spiral_tank as ``inductor``), pex 5 of 5 on kimcoil's own
+  extraction (wiring 1868, 1061, 932.2, 1077 and 895.1 fF for spiral_tank, spiral_sym,
+  spiral_sym3, spiral_sq, spiral_oct), spec 4 of 4 (sym_srf 11.71, sq_srf 15.42, oct_srf 12.45
+  GHz worst, at ss), faults 2 of 2; stretch rows: sym_q met at every corner (17.33 tt, 12.07 ss,
+  27.61 ff), sq_q 6.03 and oct_q 7.76 missed at ss, printed and gating nothing.
 - ``make`` (``python -m kimcoil.layout.spiral design/CELL.toml build``), 2026-12-25: deck
-  reading of spiral_sym w 7.99 um, s 2.0 um, d 164.04 um, nr_r 2; of spiral_sym3 w 7.99 um,
-  s 2.0 um, d 124.08 um, nr_r 4 (w is 7.99 on the 45-degree sides, rounded to the 5 nm grid;
-  doc/spirals.rst, section 4).
+  reading of spiral_tank w 24.812 um, s 2.02 um, d 188.812 um, nr_r 2; of spiral_sym w 15.988
+  um, s 2.0 um, d 65.716 um, nr_r 4; of spiral_sym3 w 7.99 um, s 2.0 um, d 124.08 um, nr_r 4
+  (w a hair under the drawn w on the 45-degree sides, rounded to the 5 nm grid; doc/spirals.rst,
+  section 4).

@@ -5,7 +5,8 @@ You describe a spiral cell in one design file, ``design/CELL.toml``; kimcoil dra
 TopMetal2 over a Metal1 patterned ground shield, with the recognition layers that the kit's
 KLayout LVS deck reads as ``inductor3`` or ``inductor``, and writes what the model and the
 schematic need. The generator draws the symmetric centre-tapped octagon (``shape =
-"symmetric"``, sections 3 to 8) and the two-port square and octagon (``shape = "square"``,
+"symmetric"``, sections 3 to 8), the same octagon without its centre tap (``centre_tap =
+false``, section 10) and the two-port square and octagon (``shape = "square"``,
 ``"octagon"``, section 9), each of 1 to 4 turns. There is no field solver of the whole coil
 here: the spiral's model is kimcoil's own lumped pi, from the kit's stack, with 2-D solves of
 cross-sections for Rs and for the shunt (README, "Model").
@@ -14,9 +15,12 @@ cross-sections for Rs and for the shunt (README, "Model").
 ------------------
 
 All lengths are in um, each a multiple of 0.02 um (half a width then lands on the 10 nm
-step of section 6). ``design/spiral_sym.toml`` is the worked example: the VCO's tank, N 3,
-d_out 205.62 um, w 16 um, s 2 um, lead 45 um, chosen by the optimiser
-(doc/reports/optimiser.rst, sec. 6). Its first sizing (N 2, d_out 200 um, w 8 um, s 2 um,
+step of section 6). ``design/spiral_sym.toml`` is the worked example: the symmetric spiral
+with its centre tap, N 3, d_out 205.62 um, w 16 um, s 2 um, lead 45 um, the tank the optimiser
+first chose on thesis eq. 2-12, kept as the library's centre-tapped symmetric cell. The VCO's tank
+is ``design/spiral_tank.toml`` (N 2, d_out 292.1 um, w 24.82 um, s 2.02 um, lead 56.64 um, no
+centre tap), written by the optimiser's command on kimcoil's form (section 11;
+doc/reports/optimiser.rst, sec. 6). Its first sizing (N 2, d_out 200 um, w 8 um, s 2 um,
 lead 30 um) stays as ``tests/cases/reference/sym_n2.toml``, the reference of the hand-worked
 figures below.
 
@@ -31,6 +35,10 @@ figures below.
    * - ``[spiral] shape``
      - ``symmetric`` (centre-tapped, ``inductor3``), ``square`` or ``octagon`` (two-port,
        ``inductor``)
+   * - ``centre_tap``
+     - symmetric only, optional: ``true`` (the default, ``inductor3``) or ``false`` (no tap
+       drawn, ``inductor2``, read by the deck as ``inductor``; section 10); on another shape a
+       ``DesignError``
    * - ``turns``
      - N, 1 to 4
    * - ``d_out_um``
@@ -40,7 +48,8 @@ figures below.
        0.02 um
    * - ``lead_um``
      - outer ring's outer edge to the IND marker's bottom edge; at least the shield margin +
-       1 um + 2 w, and for N >= 3 at least 2 um + 2 w + s (the centre tap's landing, section 3)
+       1 um + 2 w, and for N >= 3 with the centre tap at least 2 um + 2 w + s (the tap's
+       landing, section 3)
    * - ``stub_um``
      - leads beyond the marker edge, carrying the cell's pins LA, LC, LB (two-port: LA, LB)
    * - ``[shield] finger_um``, ``slot_um``, ``spine_um``, ``margin_um``
@@ -237,7 +246,7 @@ holds them:
 
 w reads 7.99 um on the 45-degree sides, whose offsets are rounded to the grid (section 6). For
 N >= 3 deck_d is not the inside diameter and deck_nr_r is not N; the model never reads them.
-The tank, design/spiral_sym.toml (N 3, w 16 um), reads w 15.988, s 2.0, d 65.716 um, nr_r 4
+spiral_sym (design/spiral_sym.toml, N 3, w 16 um) reads w 15.988, s 2.0, d 65.716 um, nr_r 4
 (``make``, 2026-12-25); cells/spiral_sym.sch carries these.
 Drawn with N = 1 and N = 4 and judged by ``signoff run`` (drc and lvs only, a configuration
 under build/, 2026-12-25): drc no violation, lvs 1 device and 4 ports match, for both.
@@ -294,7 +303,7 @@ ptap strip.
 
 ``design/spiral_sq.toml`` (square, N 2) and ``design/spiral_oct.toml`` (octagon, N 3), both
 d_out 200 um, w 8 um, s 2 um, each over its own shield, are the library's two-port shapes
-beside the tank's spiral_sym. ``python -m kimcoil.layout.spiral`` hands a design file whose
+beside the symmetric cells. ``python -m kimcoil.layout.spiral`` hands a design file whose
 shape is ``square`` or ``octagon`` to ``kimcoil.layout.spiral2``, which draws it from the
 centre lines of ``kimcoil.geometry.SquareSpiral`` / ``OctagonalSpiral`` and writes the same
 record as for spiral_sym (geometry with segments and ``part``, vias, shield table, ports, marker,
@@ -474,3 +483,224 @@ Tests: ``tests/test_layout2.py`` covers each shape for N = 1 to 4:
 of the built GDS inside each landing box (spiral_sym, spiral_sq, spiral_oct), ``model_record``
 to the drawn list, the path flags for N = 1 to 4, the counts by hand, and the landings that
 hold no cut.
+
+10. Symmetric spiral without a centre tap
+-----------------------------------------
+
+The VCO core is complementary (architecture sec. 9): the pairs feed the tank and nothing
+connects the centre tap, yet for N >= 3 the tap's Metal5 underpass still runs across the
+coil's hole. So the symmetric spiral is drawn with its tap (kit device ``inductor3``) or
+without it (``inductor2``), for the optimiser to choose between.
+
+The design field. ``[spiral] centre_tap = false`` (symmetric only, optional, default
+``true``). ``kimcoil.design`` refuses a value that is not a TOML bool (``centre_tap = "no"``:
+"field spiral.centre_tap = 'no' is not true or false") and the field on a square or an octagon
+("field spiral.centre_tap is for shape "symmetric" only"); nothing is written then
+(``tests/test_design.py``; ``tests/cases/design/garbled_centre_tap.toml``,
+``tests/cases/design/untapped/square_centre_tap.toml``).
+
+The drawing. ``kimcoil.geometry.SymmetricSpiral(..., tap=False)`` keeps the series path as it
+is with the tap: the same centre lines LA -> LB, the same TopVia2 landings (``path`` true). It
+draws no LC lead, no tap landings, no Metal5 underpass and no TopVia1 cuts (``tap`` {},
+``tap_vias`` [], ``tap_route`` ``"none"``); ``ports()`` gives LA (left) and LB (right). The
+tap's lead rule (lead >= 2 um + 2 w + s for N >= 3, section 1) applies with the tap only:
+``tests/cases/design/short_lead_tap.toml`` (N 3, lead 18 um) is refused with the tap and drawn
+without it. The cell carries the text ``inductor2`` on TEXT 63/0, port boxes LA and LB on IND
+pin 27/2 with their texts on 27/25, the cell's pins LA and LB on the TopMetal1 leads beyond the
+marker, and the shield, strap, tie and VSS of section 7. Its record has no ``centre_tap``, ports
+LA and LB only, and the path's landings only. Against the tapped cell of the same sizes,
+TopMetal2, TopMetal1 and TopVia2 differ only inside the tap's own shapes, and Metal1, the marker
+and its recognition layers are the same (``tests/test_sym_untapped.py``, N = 1 to 4).
+
+What the kit deck reads. ``tests/cases/design/untapped/sym_untapped.toml`` (the two-turn
+reference sym_n2 with ``centre_tap = false``: d_out 200 um, w 8 um, s 2 um, lead 30 um) was
+drawn with N = 1 to 4 by ``python -m kimcoil.layout.spiral`` and read by the kit deck
+(extraction only, flat, the command of section 9) on 2026-12-25. Each run found one
+``inductor`` on LA LB VSS (the deck's device for ``inductor2``: pins p m sub). For every N the
+deck's values equal ``kimcoil.layout.deck``'s reading and the record's ``deck_*``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 10 10 12 8 22 22
+
+   * - N
+     - d_in um
+     - deck w um
+     - deck s um
+     - deck d um
+     - deck nr_r
+     - with the tap (section 4)
+     - why
+   * - 1
+     - 184
+     - 7.997
+     - 12.0
+     - 184.006
+     - 1
+     - s 2.0, otherwise the same
+     - s: no LC lead between the LA and LB drops, so the gap is 2 (w + s) - w = w + 2 s
+   * - 2
+     - 164
+     - 7.99
+     - 2.0
+     - 164.04
+     - 2
+     - the same
+     - the N = 2 tap lead is TopMetal2 on the path: no piece of its own
+   * - 3
+     - 144
+     - 7.99
+     - 2.0
+     - 144.06
+     - 3
+     - d 124.08, nr_r 4
+     - no LC lead piece past the underpass
+   * - 4
+     - 124
+     - 7.99
+     - 2.0
+     - 124.08
+     - 4
+     - d 104.1, nr_r 5
+     - as N = 3
+
+By hand: the N - 1 TopMetal1 crossings cut the TopMetal2 path into N pieces, so nr_r = N; the
+core's box is d_out wide, only its top edge is free, so d = d_out - 2 (N - 1) s - 2 N w_deck,
+which is d_in plus 2 N (w - w_deck), 0.01 um a turn on the 45-degree sides (section 6).
+Without the tap, then, deck_nr_r is N and deck_d is the inside diameter, for every N.
+``test_deck_reading_by_hand`` and ``test_kit_deck_extracts_inductor_and_passes_lvs`` hold this.
+
+spiral_sym's sizes (design/spiral_sym.toml: N 3, d_out 205.62 um, w 16 um, s 2 um) drawn with
+``centre_tap = false`` (a copy outside the tree; no design file holds it) read w 15.988, s 2.0,
+d 101.692 um, nr_r 3 by ``kimcoil.layout.deck`` and by the kit deck alike (2026-12-25); with the
+tap: d 65.716 um, nr_r 4 (section 4).
+
+No N is refused. Every value stays above zero: d is about d_in, which the geometry keeps above
+2 (w + s), and s is the turn space, or w + 2 s for N = 1. (``kimcoil.layout.deck`` refuses a
+size not above zero for any drawing, as it does for the tapped cell.)
+
+LVS. The kit deck's own compare (the same command without ``net_only`` and ``no_simplify``, with
+``-rd schematic=``) on a schematic netlist written in the test, one line
+``L1 LA LB VSS inductor w=.. s=.. d=.. nr_r=..`` with the record's values, printed "Netlists
+match" for N = 1 to 4, and "Netlists don't match" with nr_r one higher
+(``test_kit_deck_lvs_refuses_a_wrong_turn_count``). The deck's reader takes the inductor from an
+``L`` line: fed the ``XL1 ... inductor`` line that xschem writes (build/cells/spiral_sq.spice), its
+compare found no schematic circuit and failed (probe, 2026-12-25). signoff's lvs compares with
+netgen and takes the ``XL1`` line.
+
+Signoff, ``signoff run CONFIG --only drc,lvs -v`` with a configuration under build/ of a copy
+of the tree, the four cells with schematics ``XL1 LA LB VSS inductor`` at the deck's values,
+2026-12-25:
+
+::
+
+    PASS  lvs          8 of 8 items passed, 4 s
+            pass sym_untapped_n1: 1 devices and 3 ports match
+            ...
+            pass sym_untapped_n4: 1 devices and 3 ports match
+            note: sym_untapped_n1 was extracted by the kit's KLayout deck, for its inductor
+    PASS  drc          4 of 4 items passed, 6 s
+            pass sym_untapped_n1: no violation
+            ...
+
+With nr_r 4 (the tapped value) in the N = 3 schematic, lvs failed: "only in the layout: 1$1
+(la lb vss) inductor w=7.99 s=2 d=144.06 nr_r=3".
+
+The model and the netlist. ``kimcoil.model.pi_elements`` takes a symmetric record that has no
+``centre_tap`` and ports LA and LB only as two-port (``Pi.centre_tap`` false; a symmetric record
+with neither is refused as before). Its pi is ``p m sub``, and ``kimcoil.netlist`` puts its
+series branch in ``.subckt inductor`` beside the square and octagon, picked by its
+(w, s, d, nr_r). The model ignores the tap's conductors, except for the turn coupling of a tap
+lead drawn straight on TopMetal2 (N <= 2, ``centre_tap_coupling`` of section 4). So Ls, Rs,
+Cox, Csub and Rsub equal the tapped pi's on the same path, and Cs is the tapped Cs less that
+coupling. ``python -m kimcoil.model build/geom/CELL.json`` on the N = 1 to 4 records above and
+their tapped twins (over the shield, 27 C, tt, kimcoil's form), 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 16 14 14 12 12 12
+
+   * - N
+     - Ls nH
+     - Rs 2.4 GHz ohm
+     - Cs fF
+     - Cs tapped fF
+     - Cox fF
+     - Csub fF
+     - Rsub ohm
+   * - 1
+     - 0.4793
+     - 1.1915
+     - 0
+     - 1.164
+     - 32.58
+     - 386.5
+     - 21.71
+   * - 2
+     - 1.4358
+     - 2.3704
+     - 11.647
+     - 12.877
+     - 43.75
+     - 386.5
+     - 21.71
+   * - 3
+     - 2.5996
+     - 3.4847
+     - 24.483
+     - 24.483
+     - 53.89
+     - 386.5
+     - 21.71
+   * - 4
+     - 3.7942
+     - 4.4960
+     - 36.226
+     - 36.226
+     - 62.79
+     - 386.5
+     - 21.71
+
+For N >= 3 the pi therefore cannot tell the two apart: the tap's underpass, landings and lead
+(the Metal5 underpass to the shield, architecture sec. 9) enter only through the extraction of
+the tapped cell (architecture sec. 8, kimcoil.pex's couple copy) and, for the optimiser's choice
+between the two, through kimcoil.tap's estimate of them (doc/reports/optimiser.rst, sec. 6.1). The N = 1 untapped Cs is 0: no
+crossing, and the LA and LB drops, 12 um apart, are farther than the w + s within which the
+model counts turn coupling; the two-port square and octagon of N = 1 have the same zero.
+``test_pi_of_the_untapped_equals_the_tapped_on_the_same_path`` holds these equalities, and
+``test_series_library_picks_the_untapped_by_its_tuple`` the library's choice (N = 2 to 4; ngspice
+.ac of the kit device line with the shunt lines against the cell's whole pi, within 1e-6: the
+library's R_FLOOR branches).
+
+Tuples in one configuration. Untapped N = 2 shares its tuple (7.99, 2, 164.04, 2) with the
+tapped N = 2, but they are different devices (``inductor``, ``inductor3``) and both fit in one
+library. Untapped N = 1 (7.997, 12, 184.006, 1) equals the two-port octagon of N = 1 at the same
+d_out and w: the kit deck cannot tell them apart, and ``kimcoil.netlist`` refuses the two in
+one configuration (``test_untapped_n1_collides_with_the_octagon``).
+
+The library's untapped cell is the tank, spiral_tank (design/spiral_tank.toml, N 2, w 24.82 um):
+deck w 24.812, s 2.02, d 188.812 um, nr_r 2 (``make``, 2026-12-25), carried by
+cells/spiral_tank.sch (kit symbol ``inductor``, ports LA LB VSS); its own extraction
+(``kimcoil.pex``) holds no couple copy, and signoff's drc, lvs, pex and the sym bench judge it
+(signoff/spirals.toml).
+
+11. A spiral from its inductance: the optimiser's command
+---------------------------------------------------------
+
+::
+
+    python -m kimcoil.optimise --shape symmetric --l-nh 1.5 --f-ghz 2.4 --shield [--centre-tap choose|yes|no]
+           [--l-tol 0.01] [--turns N] [--area-max-um2 A] [--srf-min-ghz 5.5] [--fixed design/spiral_sym.toml]
+           [--name CELL] [-j N] design/CELL.toml
+
+writes the design file of the spiral of most Q at ``--f-ghz`` (kimcoil's pi model, 27 C) whose
+Ls is within ``--l-tol`` of the target, with self-resonance and area bounds, w from TM2.a to the
+kit's Slt.c (30 um) and s from 2 to 10 um; the stub, [shield] and [tap] come from ``--fixed``,
+the lead is the least the layout takes at the chosen w. On the symmetric shape ``choose`` (the
+default) searches it with its centre tap and without and keeps the higher Q, the untapped on a
+tie. The file's head names the command and the model's figures; ``make`` builds it once its
+cell is in the Makefile's CELLS with an xschem schematic carrying the deck's w, s, d, nr_r (as
+build/geom/CELL.json gives them). Without ``--shield`` the command stops with the reason: the
+layout draws every spiral over its shield. design/spiral_tank.toml was written by it
+(``--l-nh 1.5 --l-tol 0.02``, the tank search's problem of doc/reports/optimiser.rst);
+``tests/test_optimise_cli.py`` runs the command at 1.75 nH and builds what it wrote (Ls within 1 %).

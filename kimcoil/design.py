@@ -1,7 +1,8 @@
 """Design files (design/CELL.toml): one parameter set per cell, read with every field checked.
 
 A missing or garbled field is a DesignError naming the file and the field; nothing is defaulted
-silently except the fields that SCHEMA marks optional.
+silently except the fields that SCHEMA marks optional: [spiral] centre_tap, for the symmetric
+spiral only, true (kit device inductor3) unless the file says false (inductor2, no tap drawn).
 """
 
 import tomllib
@@ -25,6 +26,7 @@ SCHEMA = {
         "s_um": (float, True),
         "lead_um": (float, True),
         "stub_um": (float, True),
+        "centre_tap": (bool, False),  # symmetric only; default true
     },
     "shield": {
         "finger_um": (float, True),
@@ -68,7 +70,9 @@ def load(path):
             value = table[name]
             if kind is float and isinstance(value, int) and not isinstance(value, bool):
                 value = float(value)
-            if not isinstance(value, kind) or isinstance(value, bool):
+            if kind is bool and not isinstance(value, bool):
+                raise DesignError(f"{path}: field {section}.{name} = {value!r} is not true or false")
+            if not isinstance(value, kind) or (isinstance(value, bool) and kind is not bool):
                 raise DesignError(f"{path}: field {section}.{name} = {value!r} is not a {kind.__name__}")
             if kind in (int, float) and value <= 0:
                 raise DesignError(f"{path}: field {section}.{name} = {value!r} must be above zero")
@@ -80,5 +84,10 @@ def load(path):
         raise DesignError(f"{path}: field cell.kit = {out['cell']['kit']!r}; kimcoil draws for {KIT} only")
     if out["spiral"]["shape"] not in SHAPES:
         raise DesignError(f"{path}: field spiral.shape = {out['spiral']['shape']!r}; known shapes: {', '.join(SHAPES)}")
+    if out["spiral"]["shape"] == "symmetric":
+        out["spiral"].setdefault("centre_tap", True)
+    elif "centre_tap" in out["spiral"]:
+        raise DesignError(f"{path}: field spiral.centre_tap is for shape \"symmetric\" only, not "
+                          f"{out['spiral']['shape']!r} (a two-port spiral has no centre tap)")
     out["path"] = str(path)
     return out

@@ -144,7 +144,11 @@ def _append(lines, new):
 
 @dataclasses.dataclass
 class SymmetricSpiral:
-    """Centre lines and outlines of a symmetric centre-tapped octagonal spiral (nm)."""
+    """Centre lines and outlines of a symmetric octagonal spiral (nm), with its centre tap (kit
+    device inductor3) or, tap=False, without (inductor2: no tap lead, landings, underpass or cuts;
+    tap = {}, tap_vias = [], tap_route = "none"; ports LA and LB only). The series path LA -> LB
+    is the same either way. After construction `tap` is the tap's shapes {layer: [boxes]} and
+    `tapped` the keyword."""
 
     turns: int
     d_out: int
@@ -153,8 +157,13 @@ class SymmetricSpiral:
     lead: int  # from the outer ring's outer edge down to the marker edge
     port_len: int  # port box height at the marker edge
     stub: int  # lead beyond the marker edge
+    tap: dataclasses.InitVar[bool] = True
+    tapped: bool = dataclasses.field(init=False)  # the keyword tap, kept (compared, printed)
 
-    def __post_init__(self):
+    def __post_init__(self, tap):
+        if not isinstance(tap, bool):
+            raise GeometryError(f"SymmetricSpiral: tap = {tap!r} is not true or false")
+        self.tapped = tap
         n, w, s = self.turns, self.w, self.s
         if not 1 <= n <= MAX_TURNS:
             raise GeometryError(f"a symmetric spiral is drawn with 1 to {MAX_TURNS} turns, not {n}")
@@ -173,7 +182,10 @@ class SymmetricSpiral:
         self.y_via = self.y_marker + self.port_len  # bottom of the lead's via square
         self.runs, self.vias = self._build()  # TopVia2 landings of the series path (x0, y0, x1, y1)
         self.tap_vias = []  # the centre tap's landings, each with a TopVia2 and a TopVia1 array
-        self.tap = self._tap()
+        if tap:
+            self.tap = self._tap()
+        else:  # inductor2: the path alone; ct_point and ct_side still name the path's midpoint
+            self.tap, self.tap_route = {}, "none"
 
     # a via square: (x0, y0, x1, y1)
     def _build(self):
@@ -274,11 +286,12 @@ class SymmetricSpiral:
         return out
 
     def ports(self):
-        """Port boxes at the marker edge, x-ordered LA, LC, LB (the deck sorts terminals by x)."""
+        """Port boxes at the marker edge, x-ordered LA, LC, LB (the deck sorts terminals by x);
+        without the tap LA, LB."""
         w, y0, y1 = self.w, self.y_marker, self.y_marker + self.port_len
         return [
             {"name": "LA", "layer": "TopMetal1", "box": (-self.x_lead - w // 2, y0, -self.x_lead + w // 2, y1)},
-            {"name": "LC", "layer": "TopMetal2", "box": (-w // 2, y0, w // 2, y1)},
+            *([{"name": "LC", "layer": "TopMetal2", "box": (-w // 2, y0, w // 2, y1)}] if self.tapped else []),
             {"name": "LB", "layer": "TopMetal1", "box": (self.x_lead - w // 2, y0, self.x_lead + w // 2, y1)},
         ]
 

@@ -1117,6 +1117,19 @@ def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None, direct: bool = Fal
     return out
 
 
+def drawn_without_tap(g: dict) -> bool:
+    """A record of a symmetric spiral drawn without its centre tap (kit device inductor2, read by the
+    deck as inductor): no geometry.centre_tap and its ports LA and LB only. Its pi is the two-port
+    one (p m sub); a record with neither a centre_tap nor LA, LB-only ports stays centre-tapped
+    (and pi_elements refuses it for the missing centre_tap)."""
+    if "centre_tap" in g:
+        return False
+    ports = g.get("ports")
+    if not isinstance(ports, list):
+        return False
+    return sorted(str(p.get("name")) if isinstance(p, dict) else "?" for p in ports) == ["LA", "LB"]
+
+
 def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple | None = None,
                 tc1: float | None = None, centre_tap: bool | None = None, rs_form: str = "kimcoil",
                 corner: str = "tt", shunt_form: str | None = None, direct: bool = False) -> Pi:
@@ -1124,7 +1137,8 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
 
     stack: a kimcoil.stack.Stack (None: the kit's ITF). shield: over the record's shield (its
     `shield` table is then required). tc1: 1/K for every layer, None takes each layer's from the
-    process specification (SPEC_TC1). centre_tap: None takes shape == "symmetric". rs_form:
+    process specification (SPEC_TC1). centre_tap: None takes shape == "symmetric", except a
+    symmetric record drawn without its tap (drawn_without_tap: two-port). rs_form:
     "kimcoil" (cross-section solve, ladders, vias; needs geometry.vias) or "eq2-12" (the thesis's).
     corner: tt, ss or ff (CORNERS: res and cap corner). shunt_form: "kimcoil" (Cox, Csub, Rsub
     and the turn-to-turn coupling from the cross-section solve, kimcoil.shunt) or "eq2-14" (the
@@ -1151,9 +1165,10 @@ def pi_elements(geometry: dict, stack, *, cell: str, shield: bool, deck: tuple |
     if shield and "shield" not in g:
         raise ModelError(f"{cell}: shield=True but the geometry has no shield table (geometry.shield)")
     if centre_tap is None:
-        centre_tap = g["shape"] == "symmetric"
+        centre_tap = g["shape"] == "symmetric" and not drawn_without_tap(g)
     if centre_tap and "centre_tap" not in g:
-        raise ModelError(f"{cell}: centre-tapped but geometry.centre_tap is missing")
+        raise ModelError(f"{cell}: centre-tapped but geometry.centre_tap is missing (a symmetric spiral drawn "
+                         "without its tap has no geometry.centre_tap and ports LA, LB only)")
     if rs_form == "kimcoil" and "vias" not in g:
         raise ModelError(f"{cell}: geometry.vias is missing (the cut count of every landing; kimcoil's Rs adds "
                          "their resistance)")

@@ -37,18 +37,21 @@ kimcoil.model.pi_elements takes it. Leads, port pads, the shield and its tie are
 
 from __future__ import annotations
 
+import argparse
 import dataclasses
+import json
 import math
 import os
 import pathlib
 import re
+import sys
 
 import numpy as np
 from scipy import optimize as _opt
 
 from . import KimcoilError, design, formulas, model as _model, stack as _stack
 from .geometry import (MAX_TURNS, TM2_MIN, GeometryError, OctagonalSpiral, SquareSpiral, SymmetricSpiral,
-                       model_record, to_nm)
+                       model_record, to_nm, via_cuts)
 
 F_Q_HZ = 2.4e9
 SRF_MIN_HZ = 5.5e9
@@ -57,10 +60,12 @@ STEP_UM = 0.02  # every length of the drawing: half of each on the geometry's 10
 STEP_NM = 20
 TM2_MIN_UM = TM2_MIN / 1000  # TM2.a width, TM2.b space
 SHAPES = ("square", "octagon", "symmetric")
-# The searches of doc/reports/optimiser.rst were run on thesis eq. 2-12 with the kit model file's
-# TC1 (3.53e-3/K); the optimiser keeps that form until they are run again on kimcoil's
-# (kimcoil.model's default), which moves the tank's w, s and N.
-RS_FORM = "eq2-12"
+# Rs and the shunt in kimcoil's form (kimcoil.model's default: the cross-section solves, tabulated);
+# "eq2-12" gives the thesis's form, in which the first searches of this project were run
+RS_FORM = "kimcoil"
+# the kit's rule file (KLayout DRC), read for the widest TopMetal2 line drawn without slits
+KIT_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+W_MAX_RULE = "Slt_c"  # Slt.c: max. metal width without requiring a slit (kimcoil draws no slits)
 OCTAGON_AREA = 2.0 * (math.sqrt(2.0) - 1.0)  # area / (across-flats)^2 of a regular octagon
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_DESIGN = ROOT / "design" / "spiral_sym.toml"
@@ -77,6 +82,11 @@ class Refused(GeometryError):
     """A drawing that kimcoil.geometry builds but whose segments short (formulas.greenhouse refuses it)."""
 
 
+class ModelRefused(GeometryError):
+    """A drawn spiral that kimcoil.model can't evaluate (a ModelError: say, a square coil whose outer
+    ring reaches past the substrate tie ring the model takes at the marker's outline): infeasible."""
+
+
 class GridCheckError(OptimiseError):
     """The optimum disagrees with the brute-force grid."""
 
@@ -85,9 +95,10 @@ class GridCheckError(OptimiseError):
 
 @dataclasses.dataclass(frozen=True)
 class Fixed:
-    """What the optimiser holds fixed (um): the leads, the Metal1 shield and its tie."""
+    """What the optimiser holds fixed (um): the leads, the Metal1 shield and its tie. lead_um None:
+    each spiral's lead is the least its layout takes (lead_um_for)."""
 
-    lead_um: float
+    lead_um: float | None
     stub_um: float
     finger_um: float
     slot_um: float
@@ -106,8 +117,12 @@ class Fixed:
         return cls(sp["lead_um"], sp["stub_um"], sh["finger_um"], sh["slot_um"], sh["spine_um"], sh["margin_um"],
                    tp["width_um"], tp["gap_um"], tp["strap_um"], source=str(path))
 
-    def with_lead(self, lead_um: float) -> "Fixed":
+    def with_lead(self, lead_um: float | None) -> "Fixed":
         return dataclasses.replace(self, lead_um=lead_um)
+
+    def least_lead(self) -> "Fixed":
+        """The same, each spiral's lead the least its layout takes."""
+        return dataclasses.replace(self, lead_um=None)
 
     def nm(self, key: str) -> int:
         return to_nm(getattr(self, key), step=STEP_NM if key != "lead_um" else 10, what=f"fixed {key}")
@@ -119,24 +134,67 @@ def lead_min_um(fixed: Fixed, w_um: float) -> float:
     return fixed.margin_um + MARKER_CLEAR_NM / 1000 + 2 * w_um
 
 
+def lead_um_for(fixed: Fixed, shape: str, n: int, w_um: float, s_um: float, tap: bool = True) -> float:
+    """The spiral's lead: fixed.lead_um, or when that is None the least the layout takes: the lead
+    rule (lead_min_um) and, for a centre tap's Metal5 underpass (symmetric, N >= 3), room for the
+    tap's TopMetal1 landing under the LA and LB leads, port box + 2 w + s (kimcoil.geometry)."""
+    if fixed.lead_um is not None:
+        return fixed.lead_um
+    least = lead_min_um(fixed, w_um)
+    if shape == "symmetric" and tap and n >= 3:
+        least = max(least, PORT_LEN_NM / 1000 + 2 * w_um + s_um)
+    return round(math.ceil(round(least / STEP_UM, 6)) * STEP_UM, 6)
+
+
+def kit_rule(key: str) -> float:
+    """A value of the kit's DRC rule file ($PDK_ROOT/KIT_RULES, table drc_rules), um or a ratio.
+    A missing file, table or key, or a value that is not a number above zero, is an OptimiseError."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise OptimiseError(f"PDK_ROOT is not set: kimcoil.optimise reads the kit's rule {key} from {KIT_RULES} under it")
+    path = pathlib.Path(root) / KIT_RULES
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+        value = rules[key]
+    except FileNotFoundError:
+        raise OptimiseError(f"{path}: the kit's rule file is missing") from None
+    except json.JSONDecodeError as e:
+        raise OptimiseError(f"{path}: not JSON: {e}") from None
+    except (KeyError, TypeError):
+        raise OptimiseError(f"{path}: no rule {key} in its drc_rules table") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise OptimiseError(f"{path}: rule {key} = {value!r} is not a number above zero")
+    return float(value)
+
+
+def w_max_um() -> float:
+    """The widest TopMetal2 turn the optimiser draws: the kit's Slt.c (a wider line needs slits)."""
+    return kit_rule(W_MAX_RULE)
+
+
 # --- geometry and record -----------------------------------------------------------------------
 
-def spiral(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed: Fixed):
-    """The kimcoil.geometry spiral (nm). Refusals: GeometryError (NoRoomError among them); for the
-    symmetric spiral also the layout's lead rule (lead_min_um), as a GeometryError."""
+def spiral(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed: Fixed, tap: bool = True):
+    """The kimcoil.geometry spiral (nm); tap: the symmetric spiral's centre tap (kit inductor3), or
+    none (inductor2). Refusals: GeometryError (NoRoomError among them); for the symmetric spiral also
+    the layout's lead rule (lead_min_um), and for every shape a via landing that holds no cut."""
     if shape not in SHAPES:
         raise OptimiseError(f"shape {shape!r} is none of {', '.join(SHAPES)}")
     d, w, s = (to_nm(v, step=STEP_NM, what=k) for v, k in ((d_out_um, "d_out_um"), (w_um, "w_um"), (s_um, "s_um")))
-    lead, stub = fixed.nm("lead_um"), fixed.nm("stub_um")
+    lead_um = lead_um_for(fixed, shape, n, w_um, s_um, tap)
+    lead, stub = to_nm(lead_um, step=10, what="lead_um"), fixed.nm("stub_um")
     if w < TM2_MIN or s < TM2_MIN:
         raise GeometryError(f"w = {w_um:g} um, s = {s_um:g} um: TopMetal2 needs 2 um at least (TM2.a, TM2.b)")
     if shape == "symmetric":
-        if fixed.lead_um < lead_min_um(fixed, w_um) - 1e-9:
-            raise GeometryError(f"lead_um = {fixed.lead_um:g} um is below the layout's least lead "
+        if lead_um < lead_min_um(fixed, w_um) - 1e-9:
+            raise GeometryError(f"lead_um = {lead_um:g} um is below the layout's least lead "
                                 f"{lead_min_um(fixed, w_um):g} um at w = {w_um:g} um (kimcoil.layout.spiral)")
-        return SymmetricSpiral(n, d, w, s, lead, PORT_LEN_NM, stub)
-    cls = SquareSpiral if shape == "square" else OctagonalSpiral
-    return cls(n, d, w, s, lead, PORT_LEN_NM, stub)
+        sp = SymmetricSpiral(n, d, w, s, lead, PORT_LEN_NM, stub, **({} if tap else {"tap": False}))
+    else:
+        sp = (SquareSpiral if shape == "square" else OctagonalSpiral)(n, d, w, s, lead, PORT_LEN_NM, stub)
+    # the layout refuses a via landing that holds no cut both metals enclose (wide turns)
+    sp.drawn_vias = via_cuts(sp)
+    return sp
 
 
 def shield_apothem_nm(shape: str, d_out_nm: int, margin_nm: int) -> int:
@@ -145,23 +203,31 @@ def shield_apothem_nm(shape: str, d_out_nm: int, margin_nm: int) -> int:
     return d_out_nm // 2 + margin_nm
 
 
-def record(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed: Fixed, shield: bool) -> dict:
+def record(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed: Fixed, shield: bool,
+           tap: bool = True) -> dict:
     """The geometry record (as build/geom/CELL.json's "geometry") of one spiral, with its centre tap
-    and ports (symmetric) and, when shield, the octagonal Metal1 shield table as
+    (symmetric, tap) and ports and, when shield, the octagonal Metal1 shield table as
     kimcoil.layout.spiral records it."""
-    sp = spiral(shape, n, d_out_um, w_um, s_um, fixed)
-    g = model_record(sp)
+    return drawn(shape, n, d_out_um, w_um, s_um, fixed, shield, tap)[1]
+
+
+def drawn(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed: Fixed, shield: bool,
+          tap: bool = True) -> tuple:
+    """(kimcoil.geometry spiral, geometry record) of one spiral (record())."""
+    sp = spiral(shape, n, d_out_um, w_um, s_um, fixed, tap)
+    g = model_record(sp, sp.drawn_vias)
     um = 1e-3
-    if shape == "symmetric":
+    if shape == "symmetric" and tap:
         g["centre_tap"] = {"x_um": sp.ct_point[0] * um, "y_um": sp.ct_point[1] * um, "side": sp.ct_side,
                            "route": sp.tap_route}
+    if shape == "symmetric":
         g["ports"] = [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]}
                       for p in sp.ports()]
     if shield:
         g["shield"] = shield_table(shape, sp.d_out, fixed)
     a = shield_apothem_nm(shape, sp.d_out, fixed.nm("margin_um")) + MARKER_CLEAR_NM
     g["marker_um"] = [-a * um, sp.y_marker * um, a * um, a * um]  # the IND marker kimcoil.layout.spiral draws
-    return g
+    return sp, g
 
 
 def shield_table(shape: str, d_out_nm: int, fixed: Fixed) -> dict:
@@ -193,13 +259,65 @@ def rs_array(pi: _model.Pi, f_hz, temp_c: float = TEMP_C) -> np.ndarray:
     return np.real(pi.z_series(np.asarray(f_hz, dtype=float), temp_c))
 
 
-def y_matrix(pi: _model.Pi, f_hz, temp_c: float = TEMP_C) -> np.ndarray:
-    """Y (nf, 2, 2) of the pi between LA (port 1) and LB (port 2), LC open, B grounded
-    (kimcoil.model.y_matrix); a frequency at or below zero is an OptimiseError."""
+@dataclasses.dataclass(frozen=True)
+class Tapped:
+    """The pi with the centre tap's conductors hung on its midpoint LC (the series branch split in two
+    equal halves there, as kimcoil.netlist writes it): C to LA, to LB and to the ground node B, from
+    kimcoil.tap.elements. LC open."""
+
+    pi: _model.Pi
+    c_la_f: float
+    c_lb_f: float
+    c_b_f: float
+    parts: dict = dataclasses.field(default_factory=dict, compare=False)
+
+    @property
+    def cell(self):
+        return self.pi.cell
+
+    def z_series(self, f_hz, temp_c=TEMP_C):
+        return self.pi.z_series(f_hz, temp_c)
+
+    def rs(self, f_hz, temp_c=TEMP_C):
+        return self.pi.rs(f_hz, temp_c)
+
+
+def tap_c(t: dict) -> tuple:
+    """(C to LA, C to LB) for Tapped from kimcoil.tap.elements' parts: each coupling of the tap to the
+    path at u (u / L from LA) weighted by (1 - 2 u / L)^2, the square of the path's voltage there
+    against the tap's in differential drive (LC at the differential ground), as kimcoil.model weights
+    the turns' coupling in Cs. A straight tap (route "direct", N <= 2) is already a conductor of
+    kimcoil.model's Cs beside the path (turn_pairs): its couplings are not counted again."""
+    if t["route"] == "direct":
+        return 0.0, 0.0
+    return tuple(sum(p["c_f"] * (1.0 - 2.0 * p["u_frac"]) ** 2 for p in t["parts"][k]) for k in ("C_LC_LA", "C_LC_LB"))
+
+
+def y_matrix(pi, f_hz, temp_c: float = TEMP_C) -> np.ndarray:
+    """Y (nf, 2, 2) of the pi (kimcoil.model.Pi, or a Tapped one) between LA (port 1) and LB (port 2),
+    LC open, B grounded (kimcoil.model.y_matrix); a frequency at or below zero is an OptimiseError.
+    Tapped: the three nodes LA, LB, LC with the halves Zs / 2 to LC and the tap's C, LC eliminated
+    (Kron reduction); with the tap's C at zero it is the pi's Y."""
+    base = pi.pi if isinstance(pi, Tapped) else pi
     try:
-        return _model.y_matrix(pi, f_hz, temp_c)
+        y = _model.y_matrix(base, f_hz, temp_c)
     except _model.ModelError as err:
-        raise OptimiseError(str(err).replace("y_matrix:", "y_matrix:", 1)) from None
+        raise OptimiseError(str(err)) from None
+    if not isinstance(pi, Tapped):
+        return y
+    f = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    jw = 1j * 2.0 * math.pi * f
+    ys = -y[:, 0, 1]  # 1 / Zs + j w Cs
+    ysh = y[:, 0, 0] + y[:, 0, 1]  # each port's shunt
+    yh = 2.0 * (ys - jw * base.cs_f)  # one half of the series branch, 2 / Zs
+    ya, yb = jw * pi.c_la_f, jw * pi.c_lb_f
+    ycc = 2.0 * yh + ya + yb + jw * pi.c_b_f
+    yac, ybc = -(yh + ya), -(yh + yb)
+    out = np.empty_like(y)
+    out[:, 0, 0] = yh + jw * base.cs_f + ysh + ya - yac * yac / ycc
+    out[:, 1, 1] = yh + jw * base.cs_f + ysh + yb - ybc * ybc / ycc
+    out[:, 0, 1] = out[:, 1, 0] = -jw * base.cs_f - yac * ybc / ycc
+    return out
 
 
 def q_at(pi: _model.Pi, f_hz: float, temp_c: float = TEMP_C) -> float:
@@ -252,12 +370,13 @@ class Point:
 class PiModel:
     """kimcoil's pi model (kimcoil.model.pi_elements) and the closed-form Y: the default figures."""
 
-    name = "kimcoil.model.pi_elements, closed-form Y"
+    name = "kimcoil.model.pi_elements, closed-form Y (the centre tap's C from kimcoil.tap on the symmetric spiral)"
 
     def __init__(self, fixed: Fixed | None = None, stack=None, tc1: float | None = None,
                  f_hz: float = F_Q_HZ, temp_c: float = TEMP_C, rs_form: str | None = None,
-                 shunt_form: str | None = None):
+                 shunt_form: str | None = None, tap: bool = True):
         self.fixed = Fixed.from_design() if fixed is None else fixed
+        self.tap = tap  # the symmetric spiral's centre tap: drawn, and its C in the figures (Tapped)
         self.rs_form = rs_form  # None: the module's RS_FORM at each call
         self.shunt_form = shunt_form  # None: kimcoil.model's choice for the Rs form
         self.stack = _stack.load() if stack is None else stack
@@ -266,34 +385,61 @@ class PiModel:
         self.calls = {"ls": 0, "point": 0}
 
     def with_fixed(self, fixed: Fixed) -> "PiModel":
-        return PiModel(fixed, self.stack, self.tc1, self.f_hz, self.temp_c, self.rs_form, self.shunt_form)
+        return PiModel(fixed, self.stack, self.tc1, self.f_hz, self.temp_c, self.rs_form, self.shunt_form, self.tap)
+
+    def with_tap(self, tap: bool) -> "PiModel":
+        return PiModel(self.fixed, self.stack, self.tc1, self.f_hz, self.temp_c, self.rs_form, self.shunt_form, tap)
 
     def check(self, shape, n, d_out_um, w_um, s_um):
         """Raise GeometryError when kimcoil.geometry or the layout's lead rule refuses the spiral."""
-        spiral(shape, n, d_out_um, w_um, s_um, self.fixed)
+        spiral(shape, n, d_out_um, w_um, s_um, self.fixed, self.tap)
 
     def ls(self, shape, n, d_out_um, w_um, s_um) -> float:
         """Greenhouse over the record's segments, H. A drawing whose segments overlap on one layer
         (formulas.greenhouse refuses it as a short) raises Refused, a GeometryError."""
         self.calls["ls"] += 1
-        g = model_record(spiral(shape, n, d_out_um, w_um, s_um, self.fixed))
+        sp = spiral(shape, n, d_out_um, w_um, s_um, self.fixed, self.tap)
+        g = model_record(sp, sp.drawn_vias)
         try:
             return formulas.greenhouse(g["segments"], self.stack)
         except formulas.FormulaError as err:
             raise Refused(f"{shape} N {n}, d_out {d_out_um:g}, w {w_um:g}, s {s_um:g} um: {err}") from None
 
     def pi(self, shape, n, d_out_um, w_um, s_um, shield: bool, cell: str = "opt") -> _model.Pi:
-        g = record(shape, n, d_out_um, w_um, s_um, self.fixed, shield)
+        """kimcoil.model.Pi of the spiral's path (the centre tap's C are not in it: figures_pi)."""
+        g = drawn(shape, n, d_out_um, w_um, s_um, self.fixed, shield, self.tap)[1]
         return _model.pi_elements(g, self.stack, cell=cell, shield=shield, tc1=self.tc1,
                                   rs_form=self.rs_form or RS_FORM, shunt_form=self.shunt_form)
 
+    def figures_pi(self, shape, n, d_out_um, w_um, s_um, shield: bool, cell: str = "opt") -> tuple:
+        """(kimcoil.model.Pi of the spiral's path, what its figures come from: the Pi, or for a
+        symmetric spiral with its centre tap the Tapped pi), a GeometryError when refused."""
+        sp, g = drawn(shape, n, d_out_um, w_um, s_um, self.fixed, shield, self.tap)
+        try:
+            pi = _model.pi_elements(g, self.stack, cell=cell, shield=shield, tc1=self.tc1,
+                                    rs_form=self.rs_form or RS_FORM, shunt_form=self.shunt_form)
+        except _model.ModelError as err:
+            raise ModelRefused(f"{shape} N {n}, d_out {d_out_um:g}, w {w_um:g}, s {s_um:g} um: kimcoil.model: {err}") from None
+        if shape != "symmetric" or not self.tap:
+            return pi, pi
+        from . import tap as _tap
+
+        try:
+            t = _tap.elements(sp, self.stack, "Metal1" if shield else None,
+                              margin_um=self.fixed.margin_um if shield else None)
+        except KimcoilError as err:
+            raise OptimiseError(f"{shape} N {n}, d_out {d_out_um:g}, w {w_um:g}, s {s_um:g} um: the centre tap: {err}") from None
+        return pi, Tapped(pi, *tap_c(t), t["C_LC_B"], t)
+
     def point(self, shape, n, d_out_um, w_um, s_um, shield: bool) -> Point:
         self.calls["point"] += 1
-        pi = self.pi(shape, n, d_out_um, w_um, s_um, shield)
-        return Point(shape, n, d_out_um, w_um, s_um, shield, ls_h=pi.ls_h, q=q_at(pi, self.f_hz, self.temp_c),
-                     rs_ohm=pi.rs(self.f_hz, self.temp_c), srf_hz=srf_hz(pi, self.temp_c),
+        pi, fig = self.figures_pi(shape, n, d_out_um, w_um, s_um, shield)
+        return Point(shape, n, d_out_um, w_um, s_um, shield, ls_h=pi.ls_h, q=q_at(fig, self.f_hz, self.temp_c),
+                     rs_ohm=pi.rs(self.f_hz, self.temp_c), srf_hz=srf_hz(fig, self.temp_c),
                      area_um2=area_um2(shape, d_out_um), d_in_um=round(d_out_um - 2 * (n * w_um + (n - 1) * s_um), 6),
-                     extra={"pi": pi})
+                     extra={"pi": pi, "figures": fig,
+                            "lead_um": lead_um_for(self.fixed, shape, n, w_um, s_um, self.tap),
+                            "tap": bool(self.tap) if shape == "symmetric" else None})
 
 
 # --- the problem ---------------------------------------------------------------------------------
@@ -352,8 +498,11 @@ def _bounds(value, what, least=None):
 
 
 def problem(shape, l_target_h, *, shield, area_max_um2, srf_min_hz=SRF_MIN_HZ, n_bounds=(1, MAX_TURNS),
-            w_bounds_um=(2.0, 24.0), s_bounds_um=(2.0, 10.0), d_out_bounds_um=(20.0, 600.0), l_tol=0.02) -> Problem:
-    """Check every input of optimise() / grid_check(); each refusal names its argument."""
+            w_bounds_um=None, s_bounds_um=(2.0, 10.0), d_out_bounds_um=(20.0, 600.0), l_tol=0.02) -> Problem:
+    """Check every input of optimise() / grid_check(); each refusal names its argument. w_bounds_um
+    None: TM2.a to the kit's Slt.c (w_max_um)."""
+    if w_bounds_um is None:
+        w_bounds_um = (TM2_MIN_UM, w_max_um())
     if shape not in SHAPES:
         raise OptimiseError(f"shape {shape!r} is none of {', '.join(SHAPES)}")
     if not isinstance(shield, bool):
@@ -398,7 +547,7 @@ class Eval:
         return self.why is None
 
 
-REASONS = ("geometry", "l_low", "l_high", "shield", "srf", "area")
+REASONS = ("geometry", "l_low", "l_high", "shield", "model", "srf", "area")
 
 
 class Solver:
@@ -520,6 +669,8 @@ class Solver:
         else:
             try:
                 pt = self.model.point(p.shape, n, _um(kd), _um(kw), _um(ks), p.shield)
+            except ModelRefused as err:  # drawn, but kimcoil.model can't evaluate it
+                ev = Eval(n, _um(kw), _um(ks), None, "model", str(err), reach)
             except GeometryError as err:  # the shield refuses this outline
                 ev = Eval(n, _um(kw), _um(ks), None, "shield", str(err), reach)
             else:
@@ -568,7 +719,7 @@ SEARCH = {"popsize": 8, "maxiter": 30, "seed": 1, "polish_steps": (64, 16, 4, 1)
 
 
 def optimise(shape: str, l_target_h: float, *, shield: bool, area_max_um2: float, srf_min_hz: float = SRF_MIN_HZ,
-             n_bounds=(1, MAX_TURNS), w_bounds_um=(2.0, 24.0), s_bounds_um=(2.0, 10.0),
+             n_bounds=(1, MAX_TURNS), w_bounds_um=None, s_bounds_um=(2.0, 10.0),
              d_out_bounds_um=(20.0, 600.0), l_tol: float = 0.02, model=None, search: dict | None = None,
              jobs: int = 1) -> Result:
     """Maximise Q at 2.4 GHz at the target inductance (see the module's docstring).
@@ -582,26 +733,40 @@ def optimise(shape: str, l_target_h: float, *, shield: bool, area_max_um2: float
     prob = problem(shape, l_target_h, shield=shield, area_max_um2=area_max_um2, srf_min_hz=srf_min_hz,
                    n_bounds=n_bounds, w_bounds_um=w_bounds_um, s_bounds_um=s_bounds_um,
                    d_out_bounds_um=d_out_bounds_um, l_tol=l_tol)
-    model = PiModel() if model is None else model
-    cfg = dict(SEARCH, **(search or {}))
-    solver = Solver(prob, model)
-    ns = list(range(prob.n_bounds[0], prob.n_bounds[1] + 1))
-    per_n, ls_calls = {}, 0
-    if jobs > 1 and len(ns) > 1:
-        for n, val, cache, calls in _pool(jobs, _search_worker, [(prob, model, cfg, n) for n in ns]):
-            per_n[n] = val
-            solver.cache.update(cache)
-            ls_calls += calls
+    out = _optimise_all([(prob, PiModel() if model is None else model)], dict(SEARCH, **(search or {})), jobs)[0]
+    if isinstance(out, OptimiseError):
+        raise out
+    return out
+
+
+def _optimise_all(runs: list, cfg: dict, jobs: int) -> list:
+    """[(Problem, model)] -> [Result or OptimiseError], every run's turn counts searched in one pool of
+    `jobs` worker processes (jobs 1: in this process, in order)."""
+    solvers = [Solver(prob, model) for prob, model in runs]
+    ns = [list(range(prob.n_bounds[0], prob.n_bounds[1] + 1)) for prob, _ in runs]
+    per_n = [{} for _ in runs]
+    ls_calls = [0 for _ in runs]
+    tasks = [(k, n) for k, nk in enumerate(ns) for n in nk]
+    if jobs > 1 and len(tasks) > 1:
+        got = _pool(jobs, _search_worker, [(runs[k][0], runs[k][1], cfg, n) for k, n in tasks])
+        for (k, _), (n, val, cache, calls) in zip(tasks, got):
+            per_n[k][n] = val
+            solvers[k].cache.update(cache)
+            ls_calls[k] += calls
     else:
-        for n in ns:
-            per_n[n] = _search_n(solver, cfg, n)
-    ls_calls += getattr(model, "calls", {}).get("ls", 0)
-    feas = [p for p in per_n.values() if isinstance(p, Point)]
-    if not feas:
-        raise OptimiseError(_diagnose(prob, list(solver.cache.values())))
-    best = max(feas, key=lambda p: p.q)
-    return Result(prob, best, per_n, len(solver.cache), ls_calls,
-                  _active(prob, best, solver), getattr(model, "name", type(model).__name__), cfg)
+        for k, n in tasks:
+            per_n[k][n] = _search_n(solvers[k], cfg, n)
+    out = []
+    for k, (prob, model) in enumerate(runs):
+        calls = ls_calls[k] + getattr(model, "calls", {}).get("ls", 0)
+        feas = [p for p in per_n[k].values() if isinstance(p, Point)]
+        if not feas:
+            out.append(OptimiseError(_diagnose(prob, list(solvers[k].cache.values()))))
+            continue
+        best = max(feas, key=lambda p: p.q)
+        out.append(Result(prob, best, per_n[k], len(solvers[k].cache), calls, _active(prob, best, solvers[k]),
+                          getattr(model, "name", type(model).__name__), cfg))
+    return out
 
 
 def _search_n(solver: "Solver", cfg: dict, n: int):
@@ -849,3 +1014,160 @@ def q_peak(pi: _model.Pi, temp_c: float = TEMP_C, f_lo: float = 1e8, f_hi: float
                              options={"xatol": 1e-6 * a})
     return float(-r.fun), float(r.x)
 
+
+
+# --- the command: a design file from L and f --------------------------------------------------------
+
+AREA_MAX_UM2 = 70685.83  # default area bound of the command: the thesis studies' outline (doc/reports/optimiser.rst)
+CLI = "python -m kimcoil.optimise"
+
+
+def choose_tap(shape: str, l_target_h: float, *, shield: bool, model: PiModel | None = None, jobs: int = 1,
+               **kw) -> tuple:
+    """The symmetric spiral searched with its centre tap (inductor3) and without (inductor2), the turn
+    counts of both in one pool of `jobs` workers: (chosen Result, {True: Result or OptimiseError
+    text, False: ...}). Chosen: the higher Q at f; on equal Q (within 1e-9) the spiral without the
+    tap, which draws fewer conductors. kw: optimise()'s bounds and search."""
+    if shape != "symmetric":
+        raise OptimiseError(f"choose_tap: shape {shape!r} has no centre tap; only the symmetric spiral does")
+    base = PiModel() if model is None else model
+    kw = dict(kw)
+    search = kw.pop("search", None)
+    prob = problem(shape, l_target_h, shield=shield, **kw)
+    got = _optimise_all([(prob, base.with_tap(t)) for t in (True, False)], dict(SEARCH, **(search or {})), jobs)
+    out = {t: (r if isinstance(r, Result) else str(r)) for t, r in zip((True, False), got)}
+    ok = {t: r for t, r in out.items() if isinstance(r, Result)}
+    if not ok:
+        raise OptimiseError(f"neither the tapped nor the untapped symmetric spiral is feasible: tapped: {out[True]}; "
+                            f"untapped: {out[False]}")
+    best = max(ok, key=lambda t: (ok[t].best.q + (1e-9 if not t else 0.0)))
+    return ok[best], out
+
+
+def design_text(cell: str, res: Result, fixed: Fixed, tap: bool | None, argv: list, f_hz: float,
+                chosen: bool = False) -> str:
+    """The design file (design/CELL.toml, kimcoil.design) of a Result's best spiral, with the
+    figures and the command that made it in its head."""
+    b = res.best
+    lead = b.extra.get("lead_um", fixed.lead_um) if b.extra else fixed.lead_um
+    p = res.problem
+    src = pathlib.Path(fixed.source)
+    try:
+        src = src.resolve().relative_to(ROOT)  # a design file of this tree by its path from the root
+    except ValueError:
+        pass
+    head = [
+        f"# {cell}: {b.shape} spiral on TopMetal2{' over a Metal1 patterned ground shield' if p.shield else ''},"
+        f" written by `{CLI} {' '.join(argv)}`",
+        *([f"# {'with its centre tap (kit device inductor3)' if tap else 'without a centre tap (kit device inductor2)'}"
+           f"{', chosen by Q' if chosen else ''}."] if b.shape == "symmetric" else []),
+        f"# (kimcoil.optimise: Q at {f_hz / 1e9:g} GHz maximised at Ls {p.l_target_h * 1e9:g} nH +- {p.l_tol:.0%},"
+        f" self-resonance >= {p.srf_min_hz / 1e9:g} GHz, area <= {p.area_max_um2:g} um^2, w {p.w_bounds_um[0]:g} to"
+        f" {p.w_bounds_um[1]:g} um, s {p.s_bounds_um[0]:g} to {p.s_bounds_um[1]:g} um, N {p.n_bounds[0]} to {p.n_bounds[1]}).",
+        f"# Model figures (kimcoil's pi, {TEMP_C:g} C): Ls {b.ls_h * 1e9:.4f} nH, Q {b.q:.3f}, Rs {b.rs_ohm:.4f} ohm at"
+        f" {f_hz / 1e9:g} GHz, self-resonance {b.srf_hz / 1e9:.2f} GHz, area {b.area_um2:.0f} um^2;"
+        f" binding: {', '.join(res.active) or 'none'}.",
+        f"# Stub, shield and tie from {src.as_posix()}; lead the least the layout takes at this w."
+        if fixed.lead_um is None else f"# Leads, shield and tie from {src.as_posix()}.",
+        "# Lengths in um, each a multiple of 0.02 um.",
+        "",
+        "[cell]",
+        f'name = "{cell}"',
+        'kit = "ihp-sg13g2"',
+        "",
+        "[spiral]",
+        f'shape = "{b.shape}"',
+        f"turns = {b.n}",
+        f"d_out_um = {b.d_out_um:.2f}",
+        f"w_um = {b.w_um:.2f}",
+        f"s_um = {b.s_um:.2f}",
+        f"lead_um = {lead:.2f}",
+        f"stub_um = {fixed.stub_um:.2f}",
+    ]
+    if b.shape == "symmetric":
+        head.append(f"centre_tap = {'true' if tap else 'false'}")
+    head += ["", "[shield]", f"finger_um = {fixed.finger_um:.2f}", f"slot_um = {fixed.slot_um:.2f}",
+             f"spine_um = {fixed.spine_um:.2f}", f"margin_um = {fixed.margin_um:.2f}",
+             "", "[tap]", f"width_um = {fixed.tap_width_um:.2f}", f"gap_um = {fixed.tap_gap_um:.2f}",
+             f"strap_um = {fixed.strap_um:.2f}", ""]
+    return "\n".join(head)
+
+
+def write_design(out, text: str) -> pathlib.Path:
+    """Write a design file whole or not at all, after kimcoil.design has read it back without error."""
+    from . import write_text
+
+    out = pathlib.Path(out)
+    tmp = out.with_name(f".{out.stem}.check.toml")
+    try:
+        write_text(tmp, text)
+        design.load(tmp)
+        os.replace(tmp, out)
+    finally:
+        tmp.unlink(missing_ok=True)
+    return out
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    ap = argparse.ArgumentParser(prog=CLI, description="Write the design file of the spiral of most Q at f for a "
+                                 "target inductance (kimcoil's pi model; doc/reports/optimiser.rst).")
+    ap.add_argument("--shape", required=True, choices=SHAPES)
+    ap.add_argument("--l-nh", type=float, required=True, help="target inductance Ls, nH")
+    ap.add_argument("--f-ghz", type=float, required=True, help="frequency of the Q to maximise, GHz")
+    ap.add_argument("--shield", action="store_true", help="over the Metal1 patterned ground shield (the layout draws "
+                    "every spiral over it: required)")
+    ap.add_argument("--centre-tap", choices=("choose", "yes", "no"), default="choose",
+                    help="symmetric only: with the tap (inductor3), without (inductor2), or the better by Q (default)")
+    ap.add_argument("--area-max-um2", type=float, default=AREA_MAX_UM2)
+    ap.add_argument("--srf-min-ghz", type=float, default=SRF_MIN_HZ / 1e9)
+    ap.add_argument("--l-tol", type=float, default=0.01, help="|Ls / target - 1| bound (default 0.01)")
+    ap.add_argument("--turns", type=int, help="search this turn count only (default: 1 to 4)")
+    ap.add_argument("--fixed", default=str(DEFAULT_DESIGN), help="design file whose stub, [shield] and [tap] are kept")
+    ap.add_argument("--name", help="cell name (default: OUT's stem)")
+    ap.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    ap.add_argument("out", metavar="OUT.toml")
+    args = ap.parse_args(argv)
+    out = pathlib.Path(args.out)
+    cell = args.name or out.stem
+    try:
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
+            raise OptimiseError(f"cell name {cell!r} is not a SPICE and GDS name (letters, digits, _)")
+        if out.suffix != ".toml":
+            raise OptimiseError(f"{out}: the design file is a .toml")
+        f_hz = _pos(args.f_ghz, "--f-ghz") * 1e9
+        if not args.shield:
+            raise OptimiseError("without --shield: kimcoil.layout draws every spiral over its Metal1 shield, so a "
+                                "design file of a spiral over the bare substrate would not build what was searched; "
+                                "kimcoil.optimise.optimise(shield=False) gives its figures")
+        if args.shape != "symmetric" and args.centre_tap == "yes":
+            raise OptimiseError(f"--centre-tap yes: the {args.shape} spiral has no centre tap")
+        fixed = Fixed.from_design(args.fixed).least_lead()
+        model = PiModel(fixed, f_hz=f_hz)
+        kw = dict(area_max_um2=args.area_max_um2, srf_min_hz=_pos(args.srf_min_ghz, "--srf-min-ghz") * 1e9,
+                  l_tol=args.l_tol, n_bounds=(1, MAX_TURNS) if args.turns is None else (args.turns, args.turns))
+        if args.shape == "symmetric" and args.centre_tap == "choose":
+            res, both = choose_tap(args.shape, args.l_nh * 1e-9, shield=args.shield, model=model, jobs=args.jobs, **kw)
+            tap = res.best.extra["tap"]
+            for t, r in both.items():
+                say = (f"Q {r.best.q:.3f}, self-resonance {r.best.srf_hz / 1e9:.2f} GHz" if isinstance(r, Result)
+                       else f"infeasible: {r}")
+                print(f"{'with' if t else 'without'} the centre tap: {say}")
+        else:
+            tap = args.centre_tap != "no" if args.shape == "symmetric" else None
+            res = optimise(args.shape, args.l_nh * 1e-9, shield=args.shield, model=model.with_tap(bool(tap)),
+                           jobs=args.jobs, **kw)
+        write_design(out, design_text(cell, res, fixed, tap, argv, f_hz,
+                                      chosen=args.shape == "symmetric" and args.centre_tap == "choose"))
+    except KimcoilError as err:
+        print(f"{CLI}: {err}", file=sys.stderr)
+        return 1
+    b = res.best
+    print(f"wrote {out}: {b.shape} N {b.n}, d_out {b.d_out_um:g}, w {b.w_um:g}, s {b.s_um:g} um"
+          f"{'' if b.shape != 'symmetric' else (', centre tap' if tap else ', no centre tap')}; Ls {b.ls_h * 1e9:.4f} nH,"
+          f" Q {b.q:.3f} at {f_hz / 1e9:g} GHz")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

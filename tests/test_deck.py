@@ -6,12 +6,13 @@ Deck rule (doc/spirals.rst, section 4; the kit KLayout LVS deck's custom extract
       - 2 (nr_r - 1) s - 2 nr_r w, floored at 0.
 """
 
+import pathlib
 import re
 
 import klayout.db as db
 import pytest
 
-from kimcoil.layout import deck
+from kimcoil.layout import deck, spiral
 from kimcoil.layout.deck import DeckError
 from kimcoil.layout.layers import LAYERS
 
@@ -165,3 +166,37 @@ def test_unknown_device_is_refused(device):
     layout, cell = square()
     with pytest.raises(DeckError, match="device"):
         deck.read(cell, device)
+
+
+# 14. the symmetric spiral without its centre tap (inductor2; doc/spirals.rst, section 10)
+
+UNTAPPED = pathlib.Path(__file__).parent / "cases" / "design" / "untapped" / "sym_untapped.toml"
+
+
+@pytest.fixture(scope="module")
+def untapped_n2():
+    layout, record = spiral.build(UNTAPPED)
+    return layout, layout.cell(record["cell"]), record
+
+
+def test_untapped_reads_by_hand(untapped_n2):
+    """The two-turn reference without its tap: the same TopMetal2 pieces as with it (the tap lead of
+    N = 2 is TopMetal2 on the path), so the same w, s, d, nr_r; ports LA, LB."""
+    layout, cell, record = untapped_n2
+    r = deck.read(cell, "inductor2")
+    assert r["terminals"] == ["LA", "LB"] and r["nr_r"] == 2
+    assert r["s"] == pytest.approx(2.0, abs=5e-4) and r["w"] == pytest.approx(8.0, abs=0.02)
+    assert r["d"] == pytest.approx(200 - 2 * r["s"] - 4 * r["w"], abs=1e-3)
+    assert (record["deck_w"], record["deck_s"], record["deck_d"], record["deck_nr_r"]) == (
+        pytest.approx(r["w"], abs=5e-4), pytest.approx(r["s"], abs=5e-4), pytest.approx(r["d"], abs=5e-4), 2)
+
+
+def test_untapped_is_no_inductor3(untapped_n2):
+    with pytest.raises(DeckError, match=r"2 ports on the IND edge \(found: LA, LB\), the deck's inductor3 wants 3"):
+        deck.read(untapped_n2[1], "inductor3")
+
+
+def test_tapped_is_no_inductor2(built_n2):
+    """The core that holds LA and LB holds LC too: the deck's inductor2 marker wants a core without it."""
+    with pytest.raises(DeckError, match="no IND marker holds an inductor2 text, its core and its ports"):
+        deck.read(built_n2[1], "inductor2")

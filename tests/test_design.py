@@ -26,6 +26,7 @@ BAD = {
     "short_lead_tap.toml": r"\[spiral\]: lead = 18 um leaves no room for the centre tap's landing",
     "nokit.toml": r"cell\.kit",
     "off_step_s.toml": r"spiral\.s_um",
+    "garbled_centre_tap.toml": r"field spiral\.centre_tap = 'no' is not true or false",
 }
 
 
@@ -93,3 +94,34 @@ def test_failure_after_the_gds_is_written_leaves_the_earlier_files(tmp_path, mon
     with pytest.raises(TypeError):
         spiral.write(GOOD, tmp_path)
     assert {f: (tmp_path / f).read_bytes() for f in _files(tmp_path)} == before
+
+
+# the optional field [spiral] centre_tap (doc/spirals.rst, sections 1 and 10)
+
+def test_centre_tap_defaults_to_true_on_the_symmetric_spiral_only():
+    from kimcoil import design
+
+    assert "centre_tap" not in GOOD.read_text()
+    assert design.load(GOOD)["spiral"]["centre_tap"] is True
+    assert "centre_tap" not in design.load(ROOT / "design" / "spiral_sq.toml")["spiral"]
+
+
+@pytest.mark.parametrize("value, match", [("1", r"centre_tap = 1 is not true or false"),
+                                          ('"false"', r"centre_tap = 'false' is not true or false"),
+                                          ("[true]", r"centre_tap = \[True\] is not true or false")])
+def test_centre_tap_not_a_bool_is_refused(tmp_path, value, match):
+    src = tmp_path / "ct.toml"
+    src.write_text(GOOD.read_text().replace('shape = "symmetric"\n', f'shape = "symmetric"\ncentre_tap = {value}\n'))
+    with pytest.raises(DesignError, match=match):
+        spiral.write(src, tmp_path / "out")
+    assert _files(tmp_path / "out") == []
+
+
+@pytest.mark.parametrize("shape", ["square", "octagon"])
+def test_centre_tap_on_a_two_port_shape_is_refused(tmp_path, shape):
+    src = tmp_path / f"{shape}.toml"
+    text = (ROOT / "design" / {"square": "spiral_sq.toml", "octagon": "spiral_oct.toml"}[shape]).read_text()
+    src.write_text(text.replace(f'shape = "{shape}"\n', f'shape = "{shape}"\ncentre_tap = true\n'))
+    with pytest.raises(DesignError, match=rf"field spiral\.centre_tap is for shape \"symmetric\" only, not '{shape}'"):
+        spiral.write(src, tmp_path / "out")
+    assert _files(tmp_path / "out") == []

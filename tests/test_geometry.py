@@ -319,3 +319,42 @@ def test_tank_via_cuts_enclosed(built, via, enclosures):
     for name, enc in enclosures:
         assert (cuts - layer(built, name)).is_empty(), name
         assert cuts.enclosed_check(layer(built, name), enc).is_empty(), name
+
+
+# 8. without the centre tap (tap=False: kit device inductor2; doc/spirals.rst, section 10)
+
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_untapped_keeps_the_series_path_and_drops_the_tap(n):
+    tapped = spiral_nm(n)
+    bare = SymmetricSpiral(n, 200000, 8000, 2000, 30000, 2000, 6000, tap=False)
+    assert tapped.tapped and not bare.tapped
+    assert bare != tapped and bare == SymmetricSpiral(n, 200000, 8000, 2000, 30000, 2000, 6000, tap=False)
+    assert (bare.tap, bare.tap_vias, bare.tap_route) == ({}, [], "none")
+    assert [p["name"] for p in bare.ports()] == ["LA", "LB"]  # LA left, LB right: the deck's x order
+    la, lb = bare.ports()
+    assert la["box"][2] < 0 < lb["box"][0] and la["box"][0] == -lb["box"][2]
+    assert [p for p in tapped.ports() if p["name"] != "LC"] == bare.ports()
+    assert bare.segments() == tapped.segments()
+    assert bare.vias == tapped.vias
+    assert bare.landings() == [v for v in tapped.landings() if v[2]]  # the path's landings, all path true
+    assert all(path for _, _, path in bare.landings())
+    polys = bare.polygons()
+    assert polys["Metal5"] == []
+    for name in ("TopMetal2", "TopMetal1"):
+        assert (region(polys[name]) - region(tapped.polygons()[name])).is_empty(), name
+    metal = region(polys["TopMetal2"] + polys["TopMetal1"])
+    assert (metal ^ metal.transformed(MIRROR)).is_empty()
+
+
+def test_lead_rule_of_the_tap_applies_only_with_the_tap():
+    """N = 3, lead 18 um: the tap's landing needs 2 + 2 w + s = 20 um (short_lead_tap.toml)."""
+    with pytest.raises(GeometryError, match="no room for the centre tap's landing"):
+        SymmetricSpiral(3, 200000, 8000, 2000, 18000, 2000, 6000)
+    bare = SymmetricSpiral(3, 200000, 8000, 2000, 18000, 2000, 6000, tap=False)
+    assert bare.tap_route == "none" and len(bare.segments()) == 14 * 3 - 1
+
+
+@pytest.mark.parametrize("tap", ["no", 0, None, "false"])
+def test_tap_keyword_not_a_bool_is_refused(tap):
+    with pytest.raises(GeometryError, match=r"tap = .* is not true or false"):
+        SymmetricSpiral(2, 200000, 8000, 2000, 30000, 2000, 6000, tap=tap)

@@ -308,3 +308,134 @@ def test_record_marker_is_the_layouts(tmp_path):
     g = rec["geometry"]
     mine = o.record("symmetric", g["N"], g["d_out_um"], g["w_um"], g["s_um"], o.Fixed.from_design(), shield=True)
     assert mine["marker_um"] == pytest.approx(g["marker_um"], abs=1e-9)
+
+
+# --- the kit's width bound, the least lead, the centre tap's C ---------------------------------------
+
+def test_w_max_is_the_kits_slt_c():
+    assert o.w_max_um() == 30.0  # Slt.c: max. metal width without requiring a slit (the kit's rule file)
+    assert o.problem("symmetric", 1.75e-9, shield=True, area_max_um2=1e5).w_bounds_um == (2.0, 30.0)
+
+
+@pytest.mark.parametrize("text, msg", [(None, "rule file is missing"), ("{ not json", "not JSON"),
+                                       ('{"drc_rules": {}}', "no rule Slt_c"), ('{"rules": {}}', "no rule Slt_c"),
+                                       ('{"drc_rules": {"Slt_c": "30"}}', "not a number above zero"),
+                                       ('{"drc_rules": {"Slt_c": 0}}', "not a number above zero")])
+def test_a_missing_or_garbled_rule_file_fails(tmp_path, monkeypatch, text, msg):
+    path = tmp_path / o.KIT_RULES
+    if text is not None:
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(o.OptimiseError, match=msg):
+        o.w_max_um()
+
+
+def test_no_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(o.OptimiseError, match="PDK_ROOT is not set"):
+        o.kit_rule("Slt_c")
+
+
+def test_least_lead_by_hand():
+    fx = o.Fixed.from_design().least_lead()  # margin 6 um: the lead rule 6 + 1 + 2 w
+    assert o.lead_um_for(fx, "symmetric", 3, 20.0, 2.0) == 47.0
+    # a centre tap's landing needs port box 2 + 2 w + s: above the lead rule once s > 5 um
+    assert o.lead_um_for(fx, "symmetric", 3, 20.0, 5.0) == 47.0
+    assert o.lead_um_for(fx, "symmetric", 3, 20.0, 5.02) == 47.02
+    assert o.lead_um_for(fx, "symmetric", 3, 20.0, 5.02, tap=False) == 47.0
+    assert o.lead_um_for(fx, "symmetric", 2, 20.0, 5.02) == 47.0  # N 2: the tap runs straight, no landing
+    assert o.lead_um_for(fx.with_lead(45.0), "symmetric", 3, 20.0, 9.0) == 45.0  # a fixed lead is kept
+
+
+def test_least_lead_draws_and_one_step_less_is_refused():
+    fx = o.Fixed.from_design().least_lead()
+    w = 19.98
+    sp = o.spiral("symmetric", 3, 260.0, w, 2.0, fx)
+    assert sp.lead == round(o.lead_um_for(fx, "symmetric", 3, w, 2.0) * 1000)
+    with pytest.raises(GeometryError, match="least lead"):
+        o.spiral("symmetric", 3, 260.0, w, 2.0, fx.with_lead(o.lead_um_for(fx, "symmetric", 3, w, 2.0) - 0.02))
+
+
+def test_a_landing_without_a_cut_is_refused():
+    """Symmetric, N 3, w 3.12, s 10, d_out 108.06 um: a crossing's TopVia2 landing keeps no cut that both
+    metals enclose (kimcoil.geometry.via_cuts); the layout refuses it, so the optimiser must (kimcoil's
+    form reads the cut count into Rs and stops on a landing of none)."""
+    fx = o.Fixed.from_design().with_lead(70.0)
+    with pytest.raises(GeometryError, match="holds no cut"):
+        o.spiral("symmetric", 3, 108.06, 3.12, 10.0, fx)
+    with pytest.raises(GeometryError, match="holds no cut"):
+        o.Solver(o.problem("symmetric", 1e-9, shield=True, area_max_um2=1e6), o.PiModel(fx)).model.check(
+            "symmetric", 3, 108.06, 3.12, 10.0)
+
+
+def _tapped(pi, a, b, g):
+    return o.Tapped(pi, a, b, g)
+
+
+def test_tapped_y_with_no_tap_c_is_the_pis(pim):
+    pi = pim.pi("symmetric", 3, 220.0, 10.0, 2.0, True)
+    f = [1e9, 2.4e9, 8e9]
+    assert np.max(np.abs(o.y_matrix(_tapped(pi, 0.0, 0.0, 0.0), f) - o.y_matrix(pi, f))) < 1e-12
+
+
+def test_tapped_y_equals_ngspice_ac(pim):
+    """The Kron reduction of LC against ngspice .ac of the pi's subcircuit with three capacitors on LC
+    (LC open): a second computation of Tapped's closed form."""
+    pi = pim.pi("symmetric", 3, 220.0, 10.0, 2.0, True, cell="tapy")
+    a, b, g = 7e-15, 3e-15, 25e-15  # unequal, so a swapped LA / LB would show
+    text = netlist.pi_subckt(pi) + (f".subckt tapw LA LC LB B\nX1 LA LC LB B {pi.cell}_pi\nCa LA LC {a}\n"
+                                    f"Cb LB LC {b}\nCg LC B {g}\n.ends tapw\n")
+    f, y_ng = extract.y_by_ac(text, "tapw", extract.CENTRE_TAP, ("lin", 3, 1e9, 6e9))
+    y = o.y_matrix(_tapped(pi, a, b, g), f)
+    assert np.max(np.abs(y - y_ng) / np.abs(y_ng)) < 1e-9
+    ys = o.y_matrix(_tapped(pi, b, a, g), f)  # LA and LB swapped: Y11 and Y22 trade places
+    assert abs(ys[1, 0, 0] / y[1, 0, 0] - 1) > 1e-5 and np.max(np.abs(ys[:, 1, 1] - y[:, 0, 0])) < 1e-12 * np.max(np.abs(y))
+
+
+class TapStub(Stub):
+    """Stub whose Q is lowered by `cost` with the centre tap; infeasible where `dead` says."""
+
+    def __init__(self, tap=True, cost=0.0, dead=()):
+        super().__init__()
+        self.tap, self.cost, self.dead = tap, cost, dead
+
+    def with_tap(self, tap):
+        return TapStub(tap, self.cost, self.dead)
+
+    def point(self, shape, n, d, w, s, shield):
+        if self.tap in self.dead:
+            raise GeometryError("stub: this variant is never drawn")
+        p = super().point(shape, n, d, w, s, shield)
+        return dataclasses.replace(p, q=p.q - (self.cost if self.tap else 0.0), extra={"tap": self.tap})
+
+
+@pytest.mark.parametrize("cost, want", [(0.1, False), (-0.1, True), (0.0, False)])
+def test_choose_tap_takes_the_higher_q_and_the_untapped_on_a_tie(cost, want):
+    kw = dict(area_max_um2=1e6, n_bounds=(1, 1), w_bounds_um=(6.0, 8.0), s_bounds_um=(2.0, 2.0))
+    res, both = o.choose_tap("symmetric", L_T, shield=True, model=TapStub(cost=cost), **kw)
+    assert res.best.extra["tap"] is want
+    assert both[True].best.q == pytest.approx(both[False].best.q - cost)
+
+
+def test_choose_tap_with_one_variant_infeasible_and_with_none():
+    kw = dict(area_max_um2=1e6, n_bounds=(1, 1), w_bounds_um=(6.0, 8.0), s_bounds_um=(2.0, 2.0))
+    res, both = o.choose_tap("symmetric", L_T, shield=True, model=TapStub(cost=-1.0, dead=(True,)), **kw)
+    assert res.best.extra["tap"] is False and isinstance(both[True], str)
+    with pytest.raises(o.OptimiseError, match="neither the tapped nor the untapped"):
+        o.choose_tap("symmetric", L_T, shield=True, model=TapStub(dead=(True, False)), **kw)
+    with pytest.raises(o.OptimiseError, match="no centre tap"):
+        o.choose_tap("square", L_T, shield=True, model=TapStub(), **kw)
+
+
+def test_a_spiral_the_model_cannot_evaluate_is_infeasible_not_a_crash():
+    """A single-turn square of 450 um over the bare silicon: its outer ring (equal perimeter) reaches past
+    the substrate tie ring kimcoil.shunt takes at the marker's outline (equal area), so kimcoil.model
+    refuses it; the optimiser counts it infeasible, reason "model", and goes on. 400 um is evaluated."""
+    m = o.PiModel(o.Fixed.from_design().with_lead(67.0), tap=False)
+    assert m.point("square", 1, 400.0, 30.0, 2.0, False).q > 0
+    with pytest.raises(o.ModelRefused, match="tie ring .* lies inside the coil"):
+        m.point("square", 1, 450.0, 30.0, 2.0, False)
+    prob = o.problem("square", 1.2e-9, shield=False, area_max_um2=1e6, n_bounds=(1, 1), d_out_bounds_um=(20.0, 600.0))
+    ev = o.Solver(prob, m).evaluate(1, o._k(30.0), o._k(2.0))
+    assert ev.why == "model" and "tie ring" in ev.detail

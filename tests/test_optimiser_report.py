@@ -83,14 +83,17 @@ def test_trend_words():
 
 
 def test_design_file_holds_the_tank_the_optimiser_chose():
-    """design/spiral_sym.toml is the tank spiral of the report's sec. 6 (the record's tank search)."""
+    """design/spiral_tank.toml is the tank spiral of the report's sec. 6 (the record's tank search,
+    the centre tap chosen in sec. 6.1)."""
     from kimcoil import design
 
-    best = json.loads(RECORD.read_text())["tank"]["best"]
-    sp = design.load(ROOT / "design" / "spiral_sym.toml")["spiral"]
+    rec = json.loads(RECORD.read_text())
+    best = rec["tank"]["best"]
+    sp = design.load(ROOT / "design" / "spiral_tank.toml")["spiral"]
     assert best["shape"] == sp["shape"] == "symmetric" and best["shield"]
-    assert (sp["turns"], sp["d_out_um"], sp["w_um"], sp["s_um"], sp["lead_um"]) == (
-        best["n"], best["d_out_um"], best["w_um"], best["s_um"], best["lead_um"])
+    assert (sp["turns"], sp["d_out_um"], sp["w_um"], sp["s_um"], sp["lead_um"], sp["centre_tap"]) == (
+        best["n"], best["d_out_um"], best["w_um"], best["s_um"], best["lead_um"], best["tap"])
+    assert rec["tank"] == rec["tank_tapped" if best["tap"] else "tank_untapped"]
 
 
 @pytest.mark.parametrize("argv", [["-j", "0", "x.rst"], ["-j", "two", "x.rst"], ["-j"], [], ["-x"]])

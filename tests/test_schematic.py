@@ -19,9 +19,10 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ["spiral_sym", "spiral_sym3", "spiral_sq", "spiral_oct"]
+CELLS = ["spiral_tank", "spiral_sym", "spiral_sym3", "spiral_sq", "spiral_oct"]
 # cell -> (kit device, the cell's ports = the device's nodes in the kit symbol's pin order)
 DEVICE = {
+    "spiral_tank": ("inductor", ["LA", "LB", "VSS"]),  # the symmetric spiral without a centre tap: p m sub
     "spiral_sym": ("inductor3", ["LA", "LC", "LB", "VSS"]),  # LA LC LB B
     "spiral_sym3": ("inductor3", ["LA", "LC", "LB", "VSS"]),
     "spiral_sq": ("inductor", ["LA", "LB", "VSS"]),  # p m sub

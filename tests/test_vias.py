@@ -5,7 +5,7 @@ Kit rules (SG13G2 layout rules; kimcoil.geometry.VIA_RULES): TV2.a 0.90 um cut, 
 TV2.c/TV2.d 0.50 um enclosure in TopMetal1 and TopMetal2; TV1.a 0.42 um cut, TV1.b 0.42 um space,
 TV1.d 0.42 um in TopMetal1, TV1.c 0.10 um in Metal5.
 
-V1  spiral_sym (N 3, w 16 um), spiral_sq, spiral_oct, built: the record's cuts per landing are the
+V1  spiral_tank (N 2, w 24.82 um, no centre tap), spiral_sym (N 3, w 16 um), spiral_sq, spiral_oct, built: the record's cuts per landing are the
     TopVia2 / TopVia1 shapes of the GDS inside the landing box; no cut lies outside a landing.
 V2  the same, model_record of the undrawn spiral: the same "vias" list as the drawn record.
 V3  SymmetricSpiral N 1 to 4: path landings 2 (N - 1) crossings + 2 lead drops; N >= 3 the tap's
@@ -29,7 +29,7 @@ from kimcoil.layout import spiral, spiral2
 from kimcoil.layout.layers import LAYERS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ["spiral_sym", "spiral_sq", "spiral_oct"]
+CELLS = ["spiral_sym", "spiral_sq", "spiral_oct"]  # V3, V4 hand counts; V1, V2 also on spiral_tank
 
 
 def nm(values):
@@ -42,11 +42,21 @@ def spiral_of(path):
     sp = spiral.lengths_nm(path, d)["spiral"]
     shape = d["spiral"]["shape"]
     cls, port_len = (SymmetricSpiral, 2000) if shape == "symmetric" else (spiral2.SHAPES[shape][0], spiral2.PORT_LEN)
-    return cls(d["spiral"]["turns"], sp["d_out_um"], sp["w_um"], sp["s_um"], sp["lead_um"], port_len, sp["stub_um"])
+    tap = {"tap": False} if shape == "symmetric" and not d["spiral"]["centre_tap"] else {}
+    return cls(d["spiral"]["turns"], sp["d_out_um"], sp["w_um"], sp["s_um"], sp["lead_um"], port_len, sp["stub_um"], **tap)
 
 
 @pytest.fixture(scope="module", params=CELLS)
 def drawn(request, tmp_path_factory):
+    return _drawn(request, tmp_path_factory)
+
+
+@pytest.fixture(scope="module", params=CELLS + ["spiral_tank"])
+def drawn_all(request, tmp_path_factory):
+    return _drawn(request, tmp_path_factory)
+
+
+def _drawn(request, tmp_path_factory):
     """(layout, cell, record, design path) of design/CELL.toml, built into tmp_path."""
     path = ROOT / "design" / f"{request.param}.toml"
     gds, geom = spiral.write(path, tmp_path_factory.mktemp(request.param))
@@ -64,8 +74,8 @@ def cut_shapes(layout, cell, layer):
 
 # V1, V2
 
-def test_record_counts_the_drawn_cuts(drawn):
-    layout, cell, rec, _ = drawn
+def test_record_counts_the_drawn_cuts(drawn_all):
+    layout, cell, rec, _ = drawn_all
     vias = rec["geometry"]["vias"]
     assert vias and all(v["cuts"] >= 1 for v in vias)
     for v in vias:
@@ -75,8 +85,8 @@ def test_record_counts_the_drawn_cuts(drawn):
         assert cut_shapes(layout, cell, layer).count() == sum(v["cuts"] for v in vias if v["layer"] == layer)
 
 
-def test_model_record_is_the_drawn_list(drawn):
-    rec, path = drawn[2], drawn[3]
+def test_model_record_is_the_drawn_list(drawn_all):
+    rec, path = drawn_all[2], drawn_all[3]
     mr = model_record(spiral_of(path))
     assert mr["vias"] == rec["geometry"]["vias"]
     for key in ("shape", "N", "d_out_um", "d_in_um", "w_um", "s_um", "length_um", "segments"):
@@ -103,7 +113,7 @@ def test_path_flags(n):
     assert any(nm(b) == [x - 4000, y - 4000, x + 4000, y + 4000] for b in boxes)
 
 
-def test_tank_path_flags(drawn):
+def test_sym_path_flags(drawn):
     g = drawn[2]["geometry"]
     if g["shape"] != "symmetric":
         assert all(v["path"] for v in g["vias"]) and len(g["vias"]) == 2  # LA's drop, the inner end

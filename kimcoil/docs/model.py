@@ -2,7 +2,7 @@
 corners, kimcoil's Rs and shunt beside the thesis's eq. 2-12 and eq. 2-14 to 2-16, the tank's
 shunt old and new, and the bias of the thesis single-frequency equations against the sweep fit.
 
-    python -m kimcoil.docs.model design/spiral_sym.toml doc/reports/model.rst
+    python -m kimcoil.docs.model design/spiral_tank.toml doc/reports/model.rst
 
 Writes the .rst whole or not at all, and its plots beside it (doc/reports/model/*.png).
 """

@@ -37,21 +37,20 @@ RUNS, BENCH, PROBE = "runs.json", "bench.json", "tank_probe.spice"
 # the thesis's studies, sec. 4-3: one outline area for every shape
 THESIS_AREA_UM2 = 70685.83
 D_OUT = {"square": 265.86, "octagon": 292.10, "symmetric": 292.10}  # area 70681.5, 70683.5, 70683.5 um^2
-LEAD_STUDY_UM = 64.0  # admits w up to 28.5 um on the symmetric spiral (the layout's lead rule)
+LEAD_STUDY_UM = 67.0  # admits w up to the kit's Slt.c, 30 um, on the symmetric spiral (the layout's lead rule)
 STUDY = {
     "a": {"title": "spacing s", "var": "s_um", "values": [round(2.0 + 0.5 * k, 2) for k in range(17)],
           "fixed": {"n": 3, "w_um": 10.0}, "thesis": "W 25 um, N 3, S 0.5 to 10 um"},
-    "b": {"title": "width w", "var": "w_um", "values": [float(w) for w in range(2, 29)],
+    "b": {"title": "width w", "var": "w_um", "values": [float(w) for w in range(2, 31)],
           "fixed": {"n": 2, "s_um": 2.0}, "thesis": "N 2, S 2 um, W 16 to 28 um (circular)"},
     "c": {"title": "turns N", "var": "n", "values": [1, 2, 3, 4],
           "fixed": {"w_um": 10.0, "s_um": 2.0}, "thesis": "N 1 to 4, S and W fixed (values not given)"},
 }
 SHAPE_ORDER = ("square", "octagon", "symmetric")
 AREA_MAX_UM2 = THESIS_AREA_UM2  # area bound of every optimiser run here
-W_BOUNDS, S_BOUNDS = (2.0, 28.0), (2.0, 10.0)
-# the tank's width bound: eq. 2-12 has no current crowding, so the model's Q rises with w without end;
-# at 2.4 GHz TopMetal2's skin depth is 1.9 um and the tank keeps w within about 8 of them
-W_TANK = (2.0, 16.0)
+# w from TM2.a to the kit's Slt.c (the widest TopMetal2 line without slits; kimcoil draws none):
+# kimcoil.optimise.w_max_um reads it from the kit's rule file, and the run stops if it is not this
+W_BOUNDS, S_BOUNDS = (2.0, 30.0), (2.0, 10.0)
 GRID_STEP = {"runs": 1.0, "tank": 0.5}  # grid check steps (um) in w and s
 
 # band plan (architecture sec. 9) and rows (vco.limits.toml)
@@ -64,7 +63,7 @@ I_TAIL = 3.0e-3  # analysis: tail current, the probe's 2 x 1.5 mA
 MIM_SHARE = 0.70  # architecture sec. 9: MIM about 70 % of the tank at C_max
 Q_BANK = 40.0  # assumed: the switched bank's Q at the band's low edge (its switches sized for it)
 C_WIRE = 50e-15  # assumed: tank wiring, differential
-L_SCAN_NH = (1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0)
+L_SCAN_NH = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0)
 
 
 class ReportError(KimcoilError):
@@ -76,23 +75,29 @@ class ReportError(KimcoilError):
 _table = list_table  # kimcoil.docs
 
 
-def _geom(p: o.Point, lead_um: float) -> dict:
+def _geom(p: o.Point, lead_um: float | None = None) -> dict:
+    """A point's geometry for the record: its drawn lead (the least the layout takes when the search
+    ran with lead None) and, symmetric, whether it carries the centre tap."""
+    lead = p.extra.get("lead_um", lead_um) if p.extra else lead_um
     return {"shape": p.shape, "n": p.n, "d_out_um": p.d_out_um, "w_um": p.w_um, "s_um": p.s_um,
-            "shield": p.shield, "lead_um": lead_um}
+            "shield": p.shield, "lead_um": lead, "tap": bool(p.extra.get("tap")) if p.extra else False}
 
 
 def _models(base: o.PiModel) -> dict:
+    """get(lead_um, tap): the model with that lead (None: the least the layout takes at each w) and,
+    on the symmetric spiral, with or without the centre tap."""
     cache = {}
 
-    def get(lead_um):
-        if lead_um not in cache:
-            cache[lead_um] = base.with_fixed(base.fixed.with_lead(lead_um))
-        return cache[lead_um]
+    def get(lead_um, tap=False):
+        if (lead_um, tap) not in cache:
+            cache[(lead_um, tap)] = base.with_fixed(base.fixed.with_lead(lead_um)).with_tap(tap)
+        return cache[(lead_um, tap)]
     return get
 
 
 def _point(get, g: dict) -> o.Point:
-    return get(g["lead_um"]).point(g["shape"], g["n"], g["d_out_um"], g["w_um"], g["s_um"], g["shield"])
+    return get(g["lead_um"], bool(g.get("tap", False))).point(g["shape"], g["n"], g["d_out_um"], g["w_um"],
+                                                              g["s_um"], g["shield"])
 
 
 def _shield_word(s):
@@ -157,23 +162,33 @@ def run_probe(deck: Path) -> dict:
 
 # --- the tank analysis ----------------------------------------------------------------------------
 
+def own_c(p: o.Point, f_hz: float) -> float:
+    """The spiral's own differential capacitance at f_hz: Cs plus the two shunt branches in series,
+    and a centre tap's C to LA and to LB in series (LC sits at the differential ground, so its C to
+    the shield carries no differential current)."""
+    pi, fig = p.extra["pi"], p.extra["figures"]
+    y = o.y_matrix(pi, f_hz)[0]
+    ysh = y[0, 0] + y[0, 1]
+    c = pi.cs_f + (ysh / 2).imag / (2 * math.pi * f_hz)
+    if isinstance(fig, o.Tapped) and fig.c_la_f + fig.c_lb_f > 0:
+        c += fig.c_la_f * fig.c_lb_f / (fig.c_la_f + fig.c_lb_f)
+    return c
+
+
 def tank_figures(p: o.Point, probe: dict, get) -> dict:
     """The tank at inductance p.ls_h with the spiral p (see section 6 of the report)."""
     L = p.ls_h
     w_lo, w_hi = 2 * math.pi * F_LO, 2 * math.pi * F_HI
     c_max, c_min = 1 / (w_lo ** 2 * L), 1 / (w_hi ** 2 * L)
-    pi = p.extra["pi"]
-    # the spiral's own differential capacitance at f_lo: Cs plus the two shunt branches in series
-    y = o.y_matrix(pi, F_LO)[0]
-    ysh = y[0, 0] + y[0, 1]
-    c_self = pi.cs_f + (ysh / 2).imag / w_lo
+    fig = p.extra["figures"]
+    c_self = own_c(p, F_LO)
     dc = c_max - c_min
     c_bank_off = probe["tau"] * Q_BANK * w_lo * dc / 2
     c_fix = probe["c_pair"] + c_self + C_WIRE + c_bank_off
     # worst swing: ss (C x 1.1, 85 C) at the band's low edge
     f_ss = F_LO / math.sqrt(CAP_SS)
     w_ss = 2 * math.pi * f_ss
-    y = o.y_matrix(pi, f_ss, T_SS)[0]
+    y = o.y_matrix(fig, f_ss, T_SS)[0]
     yd = (y[0, 0] - y[0, 1] - y[1, 0] + y[1, 1]) / 4
     r_l = 1 / yd.real
     r_c = Q_BANK / (w_ss * CAP_SS * (c_max - c_fix))
@@ -187,7 +202,7 @@ def tank_figures(p: o.Point, probe: dict, get) -> dict:
 
 # --- the searches -----------------------------------------------------------------------------------
 
-def _result_record(res: o.Result, lead_um: float, gc: o.GridCheck | None) -> dict:
+def _result_record(res: o.Result, lead_um: float | None, gc: o.GridCheck | None) -> dict:
     rec = {"best": _geom(res.best, lead_um), "evaluations": res.evaluations, "ls_calls": res.ls_calls,
            "active": res.active,
            "per_n": {str(n): (_geom(v, lead_um) if isinstance(v, o.Point) else v) for n, v in res.per_n.items()}}
@@ -197,45 +212,89 @@ def _result_record(res: o.Result, lead_um: float, gc: o.GridCheck | None) -> dic
     return rec
 
 
-def _search(get, lead_um, shape, l_target, shield, grid_step=None, **bounds) -> dict:
-    m = get(lead_um)
+def _search_task(args) -> dict:
+    """One search (and its grid check when grid_step), in one process: the record of _result_record."""
+    m, lead_um, shape, l_target, shield, grid_step, bounds = args
     kw = dict(shield=shield, area_max_um2=AREA_MAX_UM2, w_bounds_um=W_BOUNDS, s_bounds_um=S_BOUNDS)
     kw.update(bounds)
     try:
-        res = o.optimise(shape, l_target, model=m, jobs=JOBS, **kw)
+        res = o.optimise(shape, l_target, model=m, jobs=1, **kw)
     except o.OptimiseError as err:
         return {"error": str(err)}
-    gc = o.grid_check(res, w_step_um=grid_step, s_step_um=grid_step, model=m, jobs=JOBS) if grid_step else None
+    gc = o.grid_check(res, w_step_um=grid_step, s_step_um=grid_step, model=m, jobs=1) if grid_step else None
     return _result_record(res, lead_um, gc)
+
+
+def _run_searches(get, tasks: dict, log) -> dict:
+    """{key: record} of the searches {key: (lead_um, tap, shape, l_target, shield, grid_step, bounds)},
+    each in one process, JOBS of them at a time (kimcoil.tables.pool_map); the searches with a grid
+    check first, the longest."""
+    from ..tables import pool_map
+
+    keys = sorted(tasks, key=lambda k: tasks[k][5] is None)
+    log(f"{len(keys)} searches in {min(JOBS, len(keys))} worker processes: " + ", ".join(keys))
+    args = [(get(t[0], t[1]),) + (t[0],) + tuple(t[2:]) for t in (tasks[k] for k in keys)]
+    return dict(zip(keys, pool_map(JOBS, _search_task, args)))
 
 
 def searches(get, lead_kept: float, probe: dict, log=print) -> dict:
     """Every optimiser run of the report; the record (runs.json) holds what each found."""
+    if tuple(W_BOUNDS) != (o.TM2_MIN_UM, o.w_max_um()):
+        raise ReportError(f"W_BOUNDS {W_BOUNDS} um is not TM2.a to the kit's Slt.c ({o.TM2_MIN_UM:g} to "
+                          f"{o.w_max_um():g} um): rewrite the studies' bounds")
     rec = {"made_by": COMMAND, "tank_scan": {}, "one_variable": {}, "runs": {}}
-    for l_nh in L_SCAN_NH:
-        log(f"tank scan {l_nh} nH")
-        rec["tank_scan"][f"{l_nh:g}"] = _search(get, lead_kept, "symmetric", l_nh * 1e-9, True, w_bounds_um=W_TANK)
+    log("tank scan")
+    got = _run_searches(get, {f"{l_nh:g}": (None, False, "symmetric", l_nh * 1e-9, True, None, {})
+                              for l_nh in L_SCAN_NH}, log)
+    rec["tank_scan"] = {f"{l_nh:g}": got[f"{l_nh:g}"] for l_nh in L_SCAN_NH}
     l_tank = choose_l(rec, get, probe)[0]
     rec["l_tank_nh"] = l_tank
-    log(f"tank {l_tank} nH: grid check")
-    rec["tank"] = _search(get, lead_kept, "symmetric", l_tank * 1e-9, True, grid_step=GRID_STEP["tank"],
-                          w_bounds_um=W_TANK)
+    tasks = {}
+    for tap in (True, False):
+        tasks[TANK_KEY[tap]] = (None, tap, "symmetric", l_tank * 1e-9, True, GRID_STEP["tank"], {})
+    for shape in SHAPE_ORDER:
+        for shield in (False, True):
+            tasks[f"runs/{shape}/{int(shield)}"] = (LEAD_STUDY_UM, False, shape, l_tank * 1e-9, shield,
+                                                    GRID_STEP["runs"], {})
+    for key, st in STUDY.items():
+        fx = st["fixed"]
+        b = {"n_bounds": (fx["n"], fx["n"]) if "n" in fx else (1, 4),
+             "w_bounds_um": (fx["w_um"], fx["w_um"]) if "w_um" in fx else W_BOUNDS,
+             "s_bounds_um": (fx["s_um"], fx["s_um"]) if "s_um" in fx else S_BOUNDS}
+        for shape in SHAPE_ORDER:
+            for shield in (False, True):
+                tasks[f"one_variable/{key}/{shape}/{int(shield)}"] = (LEAD_STUDY_UM, False, shape, l_tank * 1e-9,
+                                                                       shield, None, b)
+    log(f"tank {l_tank} nH, the studies and the runs")
+    got = _run_searches(get, tasks, log)
+    for tap in (True, False):
+        rec[TANK_KEY[tap]] = got[TANK_KEY[tap]]
+    rec["tank"] = rec[TANK_KEY[tank_tap(rec, get)]]
     for key, st in STUDY.items():
         for shape in SHAPE_ORDER:
             for shield in (False, True):
-                log(f"study {key} {shape} {_shield_word(shield)}")
-                fx = st["fixed"]
-                b = {"n_bounds": (fx["n"], fx["n"]) if "n" in fx else (1, 4),
-                     "w_bounds_um": (fx["w_um"], fx["w_um"]) if "w_um" in fx else W_BOUNDS,
-                     "s_bounds_um": (fx["s_um"], fx["s_um"]) if "s_um" in fx else S_BOUNDS}
-                rec["one_variable"][f"{key}/{shape}/{int(shield)}"] = _search(get, LEAD_STUDY_UM, shape, l_tank * 1e-9,
-                                                                             shield, **b)
+                rec["one_variable"][f"{key}/{shape}/{int(shield)}"] = got[f"one_variable/{key}/{shape}/{int(shield)}"]
     for shape in SHAPE_ORDER:
         for shield in (False, True):
-            log(f"run {shape} {_shield_word(shield)}: grid check")
-            rec["runs"][f"{shape}/{int(shield)}"] = _search(get, LEAD_STUDY_UM, shape, l_tank * 1e-9, shield,
-                                                           grid_step=GRID_STEP["runs"])
+            rec["runs"][f"{shape}/{int(shield)}"] = got[f"runs/{shape}/{int(shield)}"]
     return rec
+
+
+TANK_KEY = {True: "tank_tapped", False: "tank_untapped"}
+
+
+def tank_tap(rec: dict, get) -> bool:
+    """The tank's centre tap: with it (inductor3) when its optimum's Q at 2.4 GHz is the higher, else
+    without (inductor2; also on equal Q within 1e-9, fewer conductors drawn)."""
+    q = {}
+    for tap, key in TANK_KEY.items():
+        r = rec[key]
+        if "error" not in r:
+            q[tap] = _point(get, r["best"]).q
+    if not q:
+        raise ReportError(f"neither tank search is feasible: {rec[TANK_KEY[True]]['error']}; "
+                          f"{rec[TANK_KEY[False]]['error']}")
+    return max(q, key=lambda t: q[t] + (1e-9 if not t else 0.0))
 
 
 def choose_l(rec: dict, get, probe: dict) -> tuple:
@@ -325,29 +384,29 @@ THESIS_TRENDS = {
 # ours as the model gives it, checked at every run: (cases: None all, or the shield flag; the trend
 # words allowed; the verdict). A trend outside its words stops the generator.
 OUR_TRENDS = {
-    ("a", "q"): [(None, {"falls"}, "Differs: the model's Rs (eq. 2-12) has no proximity term, so s acts only "
-                  "through the path and the mutual inductance; at a fixed outline a wider s shortens the inner "
-                  "turns and loses Ls faster than it saves Rs. The thesis's field solver also sees the proximity "
-                  "loss that a wider s relieves, which may hold its Q level")],
+    ("a", "q"): [(None, {"flat", "peaks"}, "Agrees: the pseudo-stability. In kimcoil's form a wider s relieves "
+                  "the proximity loss between turns while, at a fixed outline, it shortens the inner turns and "
+                  "loses Ls; the two nearly cancel")],
     ("a", "ls"): [(None, {"falls"}, "Agrees")],
-    ("a", "rs"): [(None, {"falls"}, "Agrees in sign, not in cause: here Rs falls only because the inner turns get "
-                   "shorter (eq. 2-12 has no proximity effect)")],
+    ("a", "rs"): [(None, {"falls"}, "Agrees in sign; here both causes act: shorter inner turns and less proximity "
+                   "loss (kimcoil's cross-section solve)")],
     ("a", "srf"): [(None, {"rises"}, "Agrees")],
-    ("b", "q"): [(None, {"rises"}, "Agrees; the model has no current crowding in wide turns, so nothing turns its "
-                  "Q over at large w")],
+    ("b", "q"): [(None, {"rises"}, "Agrees; the current crowding of kimcoil's cross-section solve slows the rise "
+                  "but does not turn Q over below 30 um, the kit's Slt.c")],
     ("b", "ls"): [(None, {"falls"}, "Agrees in sign; ours falls faster. The outline here is 266 to 292 um against "
                    "the thesis's 300 um circle, and the leads are included; the cause of the rest is not "
                    "established here")],
-    ("b", "rs"): [(None, {"falls"}, "Agrees in sign, not in shape: eq. 2-12 at a near-fixed length gives Rs about "
-                   "1 / w, a hyperbola, not the thesis's line")],
-    ("b", "srf"): [(True, {"falls", "dips"}, "Agrees: Cox to the Metal1 shield grows with w"),
-                   (False, {"rises", "not monotonic"}, "Differs: Cox sits in series with a substrate capacitance "
-                    "of a few fF (eq. 2-16), so the spiral's own capacitance grows slowly with w while Ls falls by "
-                    "more than half. The thesis's spirals sit on its own substrate, which this model does not "
-                    "have")],
-    ("c", "q"): [(None, {"rises"}, "Differs, and is not the thesis's figure: at 2.4 GHz Q is about omega Ls / Rs; "
-                  "at a fixed outline Ls grows about as N^2 and Rs about as N, so Q at 2.4 GHz rises while the "
-                  "self-resonance stays above it. The peak over frequency is the next line")],
+    ("b", "rs"): [(None, {"falls"}, "Agrees in sign, not in shape: at a near-fixed length Rs falls about as 1 / w, "
+                   "a hyperbola, not the thesis's line")],
+    ("b", "srf"): [(True, {"rises", "flat"}, "Differs: over the Metal1 shield the model's C grows with w more "
+                    "slowly than Ls falls, so the self-resonance holds or rises; the thesis's spirals sit on its "
+                    "own substrate, without this shield"),
+                   (False, {"rises", "not monotonic"}, "Differs: Cox sits in series with the substrate's "
+                    "capacitance to the tie ring, so the spiral's own capacitance grows slowly with w while Ls "
+                    "falls by more than half")],
+    ("c", "q"): [(None, {"peaks"}, "Differs, and is not the thesis's figure: at 2.4 GHz Q is about omega Ls / Rs; "
+                  "at a fixed outline Ls grows about as N^2 and Rs about as N, so Q at 2.4 GHz rises until the "
+                  "self-resonance comes near 2.4 GHz and turns it over. The peak over frequency is the next line")],
     ("c", "qpk"): [(None, {"falls"}, "Agrees: the peak frequency falls with N too (table above)")],
     ("c", "ls"): [(None, {"rises"}, "Agrees")],
     ("c", "rs"): [(None, {"rises"}, "Agrees")],
@@ -497,17 +556,22 @@ def _render(out_rst, rec, bench, probe, get, lead_kept, plots) -> str:
           "optimiser/study_a.png, study_b.png, study_c.png, tank.png.", ""]
     # 1 method
     L += ["1. Method", "---------", ""]
-    L += ["- Rs form: thesis eq. 2-12 with the kit model file's TC1 (kimcoil.optimise.RS_FORM), the form these "
-          "searches were run on. kimcoil.model's default is now kimcoil's own form (2-D cross-section solves, "
-          "doc/reports/model.rst, which prints the chosen tank under both); the searches have not been run on it.",
-          "- Figures: Ls Greenhouse over the drawn segments, body and leads (kimcoil.formulas), Rs(2.4 GHz) by "
-          "thesis eq. 2-12, Q and self-resonance from the pi's Y in closed form (the first zero of Im(Y11)); the "
-          "closed form equals ngspice .ac of kimcoil.netlist.pi_subckt to 1e-9 (tests/test_optimise.py).",
+    L += [f"- Form: kimcoil's (kimcoil.optimise.RS_FORM = {o.RS_FORM!r}, kimcoil.model's default): Rs(f, T) from "
+          "the 2-D cross-section current solves with proximity and current crowding, the shunt (Cox, Csub, Rsub) "
+          "and the turns' coupling Cs from the 2-D solves of kimcoil.shunt, both through the committed tables "
+          "(doc/reports/model.rst). The project's first searches ran on thesis eq. 2-12 and chose w 16 um; every "
+          "figure here is kimcoil's form.",
+          "- Figures: Ls Greenhouse over the drawn segments, body and leads (kimcoil.formulas), Q and "
+          "self-resonance from the pi's Y in closed form (the first zero of Im(Y11)); the closed form equals "
+          "ngspice .ac of kimcoil.netlist.pi_subckt to 1e-9 (tests/test_optimise.py). The symmetric spiral of "
+          "the studies and runs (sec. 2 to 5) is drawn without its centre tap (kit inductor2): the path alone; "
+          "sec. 6.1 weighs the tap.",
           "- Area: the outline, d_out^2 (square), 2 (sqrt 2 - 1) d_out^2 (octagon, symmetric; d_out across flats).",
-          f"- Rules: w, s >= {o.TM2_MIN_UM:.2f} um (TM2.a, TM2.b), every length on the {o.STEP_UM} um step; "
-          "geometries that kimcoil.geometry refuses, that the model refuses (segments overlapping: a short), or "
-          "whose symmetric lead the layout refuses (lead_um >= shield margin + 1 um + 2 w, "
-          "kimcoil.layout.spiral) are infeasible.",
+          f"- Rules: w, s >= {o.TM2_MIN_UM:.2f} um (TM2.a, TM2.b), w <= {W_BOUNDS[1]:g} um (Slt.c: no slits "
+          f"drawn), every length on the {o.STEP_UM} um step; geometries that kimcoil.geometry refuses, that the "
+          "model refuses (segments overlapping: a short), with a via landing that holds no cut (a wide turn's "
+          "landing past the 45-degree corner), or whose symmetric lead the layout refuses (lead_um >= shield "
+          "margin + 1 um + 2 w, kimcoil.layout.spiral) are infeasible.",
           f"- Leads, port pads, shield and its tie from {Path(fx.source).relative_to(o.ROOT).as_posix()}: stub "
           f"{fx.stub_um:g} um; shield Metal1 fingers {fx.finger_um:g} um, slots {fx.slot_um:g} um, spines "
           f"{fx.spine_um:g} um, outline {fx.margin_um:g} um beyond the spiral. Shield under the octagon and the "
@@ -536,8 +600,8 @@ def _render(out_rst, rec, bench, probe, get, lead_kept, plots) -> str:
               f"{st['thesis']}, square and circular spirals of one area. "
               + ({"a": "w is 10 um here, not 25: at 25 um the two-port spirals' inner end and jogs leave no room "
                        "inside three turns of this outline (kimcoil.geometry), and s starts at the kit's 2.00 um.",
-                  "b": "The sweep runs from the kit's 2 um to the thesis's 28 um; points the geometry refuses are "
-                       "left out.",
+                  "b": "The sweep runs from the kit's 2 um (TM2.a) to 30 um (Slt.c), past the thesis's 28 um; "
+                       "points the geometry or the layout refuses are left out.",
                   "c": "w 10 um and s 2 um here (the thesis gives no values)."}[key]), ""]
         L += [f"Plot: optimiser/study_{key}.png. Table: each figure at the sweep's first, middle and last "
               "drawn points; refused: points the geometry refuses.", ""]
@@ -634,8 +698,7 @@ def _render(out_rst, rec, bench, probe, get, lead_kept, plots) -> str:
                  "area (um^2); binding"], rows)
     L += checks + [""]
     L += ["Binding: the constraint or bound that holds each optimum (kimcoil.optimise: within 0.5 % of a limit, "
-          "on a bound, or a next step refused). w runs to its bound wherever nothing else stops it: the model "
-          "has no current crowding, which in wide turns would stop it earlier; see sec. 8.", ""]
+          "on a bound, or a next step refused).", ""]
     L += _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx)
     L += _bench_section(bench)
     L += _weak_section()
@@ -654,8 +717,8 @@ def _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx) -> list:
           f"spiral's own capacitance must stay under {1 - MIM_SHARE:.0%} of C_max (and under C_min). Rows "
           f"(vco.limits.toml): swing >= {V_PP_MIN:g} V differential p-p at the least code (row 3) at <= "
           f"{I_ROW * 1e3:g} mA with bias (row 2).", ""]
-    L += ["Analysis, per target L (the optimiser's symmetric spiral over its shield at that L, lead "
-          f"{lead_kept:g} um as in design/spiral_sym.toml):", "",
+    L += ["Analysis, per target L (the optimiser's symmetric spiral without a centre tap over its shield at "
+          "that L, its lead the least the layout takes at its w):", "",
           f"1. C_max = 1 / (omega_lo^2 L), C_min = 1 / (omega_hi^2 L).",
           f"2. Pair (doc/reports/optimiser/{PROBE}, ngspice, mos_tt, 27 C): NMOS 120/0.13 um and PMOS 240/0.13 um "
           f"at 1.5 mA a side (I_tail {I_TAIL * 1e3:g} mA: row 2's {I_ROW * 1e3:g} mA less the bias branch and "
@@ -706,33 +769,95 @@ def _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx) -> list:
           "is a first cut for the VCO's benches. The pair's probe sizes leave TAIL "
           f"at {f['v_tail']:.3f} V at tt: the headroom at 1.2 V (architecture sec. 9) is the VCO's first "
           "experiment, not settled here.", ""]
+    L += _tap_section(rec, get, l_tank, fx)
+    return L
+
+
+def _tap_row(get, r: dict, label: str) -> list:
+    if "error" in r:
+        return [label, "infeasible", "", "", "", "", "", "", "", r["error"]]
+    p = _point(get, r["best"])
+    fig = p.extra["figures"]
+    tap = (f"{fig.c_la_f * 1e15:.2f} / {fig.c_lb_f * 1e15:.2f} / {fig.c_b_f * 1e15:.2f}"
+           if isinstance(fig, o.Tapped) else "none")
+    return [label, _short(p), f"{r['best']['lead_um']:g}", f"{p.ls_h * 1e9:.4f}", f"{p.q:.3f}",
+            f"{o.q_at(fig, o.F_Q_HZ, T_SS):.3f}", f"{p.srf_hz / 1e9:.2f}", f"{own_c(p, F_LO) * 1e15:.1f}", tap,
+            ", ".join(r["active"]) or "none"]
+
+
+def _tap_section(rec, get, l_tank, fx) -> list:
+    L = ["6.1 With or without the centre tap", "^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^", ""]
+    L += [f"A complementary core feeds the tank from its pairs and leaves the centre tap unconnected (architecture "
+          f"sec. 9); a tap of N >= 3 turns still draws its Metal5 underpass across the coil's hole and a TopMetal1 "
+          f"landing under the LA and LB leads. Both spirals searched at {l_tank:g} nH over the shield: "
+          f"kimcoil.optimise.optimise('symmetric', {l_tank:g} nH, shield=True, area_max_um2={AREA_MAX_UM2:.0f}, "
+          f"srf_min_hz=5.5e9, N 1 to 4, w {W_BOUNDS[0]:g} to {W_BOUNDS[1]:g} um (TM2.a to Slt.c), s "
+          f"{S_BOUNDS[0]:g} to {S_BOUNDS[1]:g} um), each spiral's lead the least the layout takes at its w "
+          "(kimcoil.optimise.lead_um_for). With the tap (kit inductor3) the figures carry the tap's conductors "
+          "on the series branch's midpoint LC (kimcoil.optimise.Tapped: C to LA, to LB and to the shield from "
+          "kimcoil.tap, LC open); without it (kit inductor2) the spiral is its path alone.", ""]
+    rows = [_tap_row(get, rec[TANK_KEY[t]], "with the tap (inductor3)" if t else "without (inductor2)")
+            for t in (True, False)]
+    L += _table(["spiral", "geometry", "lead (um)", "Ls (nH)", "Q 2.4 GHz, 27 C", "Q 2.4 GHz, 85 C",
+                 "self-res. (GHz)", "own differential C at f_lo (fF)", "tap C to LA / LB / shield (fF)", "binding"],
+                rows)
+    for t in (True, False):
+        r = rec[TANK_KEY[t]]
+        if "grid" in r:
+            L += [f"- {'with' if t else 'without'} the tap: {r['evaluations']} (N, w, s) points evaluated; "
+                  + _grid_line(get, r) + "."]
+    tapped = rec[TANK_KEY[True]]
+    if "error" not in tapped:
+        pt = _point(get, tapped["best"])
+        route = pt.extra["figures"].parts.get("route")
+        if route == "direct":
+            L += ["", f"At N {pt.n} the tap runs straight up between the LA and LB leads (route direct, no "
+                  "underpass): its coupling to them is already a conductor pair of the model's Cs (kimcoil.model, "
+                  "turn_pairs), so the LA and LB columns read 0; its C to the shield is kimcoil.tap's."]
+    alt = rec["tank_scan"].get("1.75")
+    if alt and "error" not in alt and alt["best"]["n"] >= 3:
+        g = alt["best"]
+        a_un, a_tap = _point(get, dict(g, tap=False)), _point(get, dict(g, tap=True))
+        ft = a_tap.extra["figures"]
+        L += ["", f"Where the tap needs its underpass: the 1.75 nH scan's optimum ({_short(a_un)}, sec. 6) drawn "
+              f"with its tap reads Q {a_tap.q:.3f} against {a_un.q:.3f} and self-resonance "
+              f"{a_tap.srf_hz / 1e9:.2f} against {a_un.srf_hz / 1e9:.2f} GHz; the tap's C to LA / LB / the shield "
+              f"{ft.c_la_f * 1e15:.2f} / {ft.c_lb_f * 1e15:.2f} / {ft.c_b_f * 1e15:.2f} fF (LA and LB weighted by "
+              "(1 - 2 u / L)^2, kimcoil.optimise.tap_c). A point evaluation at that geometry, not a search."]
+    tap = tank_tap(rec, get)
+    q = {t: _point(get, rec[TANK_KEY[t]]["best"]).q for t in (True, False) if "error" not in rec[TANK_KEY[t]]}
+    if len(q) == 2:
+        L += ["", f"Chosen: {'with' if tap else 'without'} the centre tap, Q {q[tap]:.3f} against {q[not tap]:.3f} "
+              f"at 2.4 GHz, 27 C ({q[tap] / q[not tap] - 1:+.2%}); kimcoil.docs.optimiser.tank_tap: the higher Q, "
+              "the untapped spiral on a tie.", ""]
+    else:
+        L += ["", f"Chosen: {'with' if tap else 'without'} the centre tap, the only feasible search.", ""]
     tk = rec["tank"]
-    if "error" in tk:
-        L += [f"The tank's optimiser run failed: {tk['error']}", ""]
-        return L
     p = _point(get, tk["best"])
-    L += [f"Geometry: kimcoil.optimise.optimise('symmetric', {l_tank:g} nH, shield=True, area_max_um2="
-          f"{AREA_MAX_UM2:.0f}, srf_min_hz=5.5e9, N 1 to 4, w {W_TANK[0]:g} to {W_TANK[1]:g} um, s "
-          f"{S_BOUNDS[0]:g} to {S_BOUNDS[1]:g} um), lead {lead_kept:g} um kept; {tk['evaluations']} (N, w, s) "
-          f"points evaluated. Binding: {', '.join(tk['active']) or 'none'}.", ""]
-    L += ["- " + _grid_line(get, tk) + ".", ""]
-    q85 = o.q_at(p.extra["pi"], o.F_Q_HZ, T_SS)
+    q85 = o.q_at(p.extra["figures"], o.F_Q_HZ, T_SS)
     L += _table(["figure", "value", "condition"], [
         ["N", f"{p.n}", "turns (kimcoil.geometry.MAX_TURNS 4)"],
         ["d_out", f"{p.d_out_um:g} um", "across flats"],
         ["w / s", f"{p.w_um:g} / {p.s_um:g} um", "TopMetal2"],
         ["d_in", f"{p.d_in_um:g} um", ""],
+        ["lead", f"{tk['best']['lead_um']:g} um", "the least the layout takes at this w"],
+        ["centre tap", "yes (inductor3)" if tap else "no (inductor2)", ""],
         ["Ls", f"{p.ls_h * 1e9:.4f} nH", "Greenhouse, leads included"],
-        ["Rs", f"{p.rs_ohm:.3f} ohm", "2.4 GHz, 27 C, eq. 2-12"],
+        ["Rs", f"{p.rs_ohm:.3f} ohm", "2.4 GHz, 27 C, kimcoil's form"],
         ["Q", f"{p.q:.3f}", "2.4 GHz, 27 C (sym_q stretch row: >= 10)"],
         ["Q", f"{q85:.3f}", "2.4 GHz, 85 C"],
         ["self-resonance", f"{p.srf_hz / 1e9:.2f} GHz", "27 C (sym_srf row: >= 5.5 GHz)"],
         ["area", f"{p.area_um2:.0f} um^2", "octagon outline"],
     ])
-    L += [f"w is bounded at {W_TANK[1]:g} um: eq. 2-12 has no current crowding, so the model's Q rises with w "
-          "without end; at 2.4 GHz TopMetal2's skin depth is 1.9 um, and the tank keeps w within about 8 of them.",
-          "",
-          "design/spiral_sym.toml holds these values (tests/test_optimiser_report.py holds it to this run's "
+    at_bound = "w_bounds_um (upper)" in tk["active"]
+    L += [f"w may run to the kit's Slt.c, {W_BOUNDS[1]:g} um (the widest TopMetal2 line without slits; kimcoil "
+          "draws none), read from the kit's rule file (kimcoil.optimise.w_max_um); eq. 2-12's bound of 16 um is "
+          "gone. Study b (sec. 3), at fixed N, s and outline, shows kimcoil's form, with the current crowding of "
+          "its cross-section solve, still gaining Q up to that width. "
+          + (f"The tank's optimum sits on it (binding: {', '.join(tk['active'])})." if at_bound else
+             f"The tank's optimum stops inside it, at w {p.w_um:g} um (binding: {', '.join(tk['active']) or 'none'}); "
+             "the grid check above, to the bound, finds no higher Q at wider turns."), "",
+          "design/spiral_tank.toml holds these values (tests/test_optimiser_report.py holds it to this run's "
           "geometry):", "",
           "::", "",
           "    [spiral]",
@@ -741,15 +866,9 @@ def _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx) -> list:
           f"    d_out_um = {p.d_out_um:.2f}",
           f"    w_um = {p.w_um:.2f}",
           f"    s_um = {p.s_um:.2f}",
-          f"    lead_um = {lead_kept:.1f}     # the layout's lead rule admits w up to {(lead_kept - fx.margin_um - 1) / 2:g} um",
-          f"    stub_um = {fx.stub_um:.1f}      # kept; [shield] and [tap] kept", ""]
-    alt = rec["runs"].get("symmetric/1")
-    if alt and "error" not in alt:
-        a = _point(get, alt["best"])
-        L += [f"With lead {LEAD_STUDY_UM:g} um and w up to {W_BOUNDS[1]:g} um (sec. 5, symmetric over its shield, "
-              f"same target) the optimum is {_short(a)}: Q {a.q:.3f}, self-resonance {a.srf_hz / 1e9:.2f} GHz, "
-              f"area {a.area_um2:.0f} um^2. That gain rests on turns wider than the tank's bound, where the "
-              "model's Rs (eq. 2-12, no current crowding) is least trustworthy; the tank does not take it.", ""]
+          f"    lead_um = {tk['best']['lead_um']:.2f}",
+          f"    stub_um = {fx.stub_um:.2f}      # kept; [shield] and [tap] kept",
+          f"    centre_tap = {'true' if tap else 'false'}", ""]
     return L
 
 
@@ -797,9 +916,17 @@ def _bench_section(b: dict) -> list:
 
 def _weak_section() -> list:
     return ["8. Limits of these figures", "--------------------------", "",
-            "- Rs is thesis eq. 2-12 (skin depth, no proximity effect or current crowding): wide turns and small "
-            "spacings look better than they are; the optimiser drives w to whatever stops it.",
-            "- TopVia arrays are not in Rs (kimcoil.model); the shield's resistance is kimcoil's estimate.",
+            "- Rs and the shunt are kimcoil's form, held against the vendor's measured L3 2n0 "
+            "(doc/reports/silicon.rst): within its bars at 1 and 2.4 GHz; R +12.8 % and Q -11.8 % at 5 GHz and "
+            "the self-resonance -5.5 % are listed misses (signoff/pending). Nothing in it is fitted to that coil.",
+            "- kimcoil.shunt refuses a coil over the bare silicon whose outer ring (the circle of its perimeter) "
+            "reaches past the substrate tie ring it takes at the marker's outline (the circle of its area): single "
+            "square turns above about 400 um. The searches count those infeasible (reason model), so a large "
+            "unshielded square is never offered.",
+            "- The centre tap's C (kimcoil.tap) is a strip and plate estimate of its drawn conductors, above "
+            "Magic's extraction of the drawn tap (tests/test_tap.py, listed misses: C to the shield 57.3 against "
+            "33.6 fF on spiral_sym, part of it Magic's, which counts no C to the silicon inside the IND marker); "
+            "its eddy loss and its share of the path's C to the shield are not in the figures.",
             "- The tank analysis rests on assumptions named where used: bank Q 40, wiring 50 fF, a first-cut pair "
             "at tt 27 C, the current-limited swing formula; the VCO's benches replace them.",
             "- At the least d_out that kimcoil.geometry draws, symmetric spirals with s well above w have "

@@ -1,5 +1,7 @@
-"""Spiral cells: TopMetal2 spiral, TopMetal1 crossings, Metal1 shield. The symmetric centre-tapped
-spiral is drawn here; the two-port square and octagon in kimcoil.layout.spiral2.
+"""Spiral cells: TopMetal2 spiral, TopMetal1 crossings, Metal1 shield. The symmetric spiral is
+drawn here, with its centre tap (kit device inductor3) or, [spiral] centre_tap = false, without
+(inductor2, read by the kit deck as its device inductor); the two-port square and octagon in
+kimcoil.layout.spiral2.
 
     python -m kimcoil.layout.spiral design/CELL.toml build    (doc/spirals.rst)
 """
@@ -52,22 +54,44 @@ def build(path):
     w, s, d_out, lead, stub = (nm["spiral"][k] for k in ("w_um", "s_um", "d_out_um", "lead_um", "stub_um"))
     finger, slot, spine, margin = (nm["shield"][k] for k in ("finger_um", "slot_um", "spine_um", "margin_um"))
     tap_w, tap_gap, strap = (nm["tap"][k] for k in ("width_um", "gap_um", "strap_um"))
+    if not sp["centre_tap"]:  # inductor2: the same series path, no tap (doc/spirals.rst, section 10)
+        try:
+            g = SymmetricSpiral(sp["turns"], d_out, w, s, lead, port_len=2000, stub=stub, tap=False)
+        except GeometryError as err:
+            raise design.DesignError(f"{path}: [spiral]: {err}") from None
+        return draw_symmetric(path, name, g, Shield(d_out // 2 + margin, finger, slot, spine), strap, tap_gap, tap_w)
     try:
         g = SymmetricSpiral(sp["turns"], d_out, w, s, lead, port_len=2000, stub=stub)
     except GeometryError as err:
         raise design.DesignError(f"{path}: [spiral]: {err}") from None
     shield = Shield(d_out // 2 + margin, finger, slot, spine)
+    return draw_symmetric(path, name, g, shield, strap, tap_gap, tap_w)
 
+
+# the symmetric spiral's kit device text, the terminals the deck must read, in its x order
+SYMMETRIC_DECK = {True: ("inductor3", ["LA", "LC", "LB"]), False: ("inductor2", ["LA", "LB"])}
+
+
+def draw_symmetric(path, name, g, shield, strap, tap_gap, tap_w):
+    """(klayout Layout, geometry record) of the SymmetricSpiral g over its shield: inductor3 with the
+    centre tap, inductor2 (the kit deck's device inductor) without; the record's centre_tap only
+    with the tap."""
+    device, terminals = SYMMETRIC_DECK[g.tapped]
     layout, cell, put, box, text = new_cell(name)
     for layer, polys in g.polygons().items():
         for poly in polys:
             put(layer, poly)
     vias = draw_vias(box, g, path)
-    mk, strap_box = surround(put, box, text, g, shield, "inductor3", strap, tap_gap, tap_w)
+    mk, strap_box = surround(put, box, text, g, shield, device, strap, tap_gap, tap_w)
 
-    reading = deck.read(cell, "inductor3")
-    if reading["terminals"] != ["LA", "LC", "LB"]:
-        raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not LA LC LB")
+    reading = deck.read(cell, device)
+    if reading["terminals"] != terminals:
+        raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not {' '.join(terminals)}")
+    if not g.tapped:
+        record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,
+                             "the kit LVS deck's w, s, d, nr_r of its device inductor (marker text inductor2), "
+                             "read from the drawn cell by kimcoil.layout.deck")
+        return layout, record
     um = 1e-3
     tap = {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um, "side": g.ct_side, "route": g.tap_route}
     record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,

@@ -1,0 +1,10 @@
+* spiral_sym_couple, extracted by Magic
+* test input of tests/test_pex.py: the form signoff extract wrote for spiral_sym_couple (taken)
+.subckt spiral_sym_couple LA LC LB VSS
+Cw0 LA LB 1.36068e-14
+Cw1 LA LC 4.86852e-15
+Cw2 LA VSS 4.43761e-14
+Cw3 LB LC 2.56206e-14
+Cw4 LB VSS 5.27744e-14
+Cw5 LC VSS 3.3636e-14
+.ends spiral_sym_couple

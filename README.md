@@ -15,6 +15,7 @@ taken from 2-D solves of cross-sections.
 | command | does |
 |---|---|
 | `make` | the main job: builds every layout (build/gds), geometry record (build/geom), schematic netlist (build/cells) and pi model (build/models: CELL_pi.spice and series_library.spice) from source, in a venv (.venv) it makes from PyPI |
+| `python -m kimcoil.optimise --shape symmetric --l-nh 1.75 --f-ghz 2.4 --shield design/CELL.toml` | writes the design file of the spiral of most Q at that frequency for that inductance (kimcoil's pi model; with or without the centre tap, the better by Q; doc/spirals.rst, section 11); `make` builds it once CELL is in the Makefile's CELLS with its schematic |
 | `make check` | every test: the build above (with each cell's own extraction, build/extracted), pytest, `make check-layout`, the open rows of signoff/pending, and `signoff run signoff/spirals.toml` whole; fails when signoff fails |
 
 `.ci/run` installs what these use and runs `make check`; it works with an empty HOME.
@@ -36,10 +37,11 @@ SIGNOFF PASS (drc, lvs, pex on kimcoil's own extraction, spec at tt, ss, ff, fau
 
 | cell | what | design file | self-resonance, worst (ss) | Q at 2.4 GHz, tt / ss (stretch, at least 10) |
 |---|---|---|---|---|
-| spiral_sym | the VCO's tank, chosen by the optimiser on thesis eq. 2-12 (doc/reports/optimiser.rst, sec. 6; not yet chosen again on kimcoil's Rs form, signoff/pending `brief:r1:optimiser`): symmetric centre-tapped octagonal spiral, 3 turns, d_out 205.62 um, w 16 um, s 2 um, TopMetal2 with TopMetal1 crossings, centre tap through a Metal5 underpass, over a Metal1 patterned ground shield; kit device `inductor3` | design/spiral_sym.toml | 13.89 GHz | 14.26 / 9.78: met at tt and ff, missed at ss |
+| spiral_tank | the VCO's tank, chosen by the optimiser on kimcoil's form (doc/reports/optimiser.rst, secs. 6 and 6.1): symmetric octagonal spiral without a centre tap, 2 turns, d_out 292.1 um, w 24.82 um, s 2.02 um, TopMetal2 with a TopMetal1 crossing, over a Metal1 patterned ground shield; kit device `inductor` (the deck's reading of `inductor2`) | design/spiral_tank.toml (written by `python -m kimcoil.optimise`) | 11.71 GHz | 17.33 / 12.07: met at every corner |
+| spiral_sym | symmetric centre-tapped octagonal spiral, 3 turns, d_out 205.62 um, w 16 um, s 2 um, centre tap through a Metal5 underpass, over a Metal1 patterned ground shield (the first tank, chosen on thesis eq. 2-12); kit device `inductor3` | design/spiral_sym.toml | no bench (no row names it) | - |
 | spiral_sym3 | symmetric, 3 turns, d_out 200 um, w 8 um, s 2 um, centre tap through a Metal5 underpass; kit device `inductor3` | design/spiral_sym3.toml | no bench (no row names it) | - |
-| spiral_sq | square spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over a square Metal1 shield; kit device `inductor` | design/spiral_sq.toml | 19.43 GHz | 9.15 / 6.11, missed (met at ff) |
-| spiral_oct | octagonal spiral, 3 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over an octagonal Metal1 shield; kit device `inductor` | design/spiral_oct.toml | 15.58 GHz | 11.63 / 7.91: met at tt and ff, missed at ss |
+| spiral_sq | square spiral, 2 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over a square Metal1 shield; kit device `inductor` | design/spiral_sq.toml | 15.42 GHz | 9.02 / 6.03, missed (met at ff) |
+| spiral_oct | octagonal spiral, 3 turns, d_out 200 um, w 8 um, s 2 um, TopMetal1 underpass, over an octagonal Metal1 shield; kit device `inductor` | design/spiral_oct.toml | 12.45 GHz | 11.40 / 7.76: met at tt and ff, missed at ss |
 
 Figures from `signoff run signoff/spirals.toml` (build/signoff/spirals/spec/values.csv, 2026-12-25).
 The ss corner takes the sheet resistance at the process specification's maximum (TopMetal2 +32 %).
@@ -63,11 +65,11 @@ thesis's eq. 2-12 (one skin layer) and eq. 2-14 to 2-16 (plate and effective dep
 selectable (`--rs-form eq2-12`, `--shunt-form eq2-14`) and are printed beside them in every report. The netlists are plain
 R, L and C: valid in .op, .tran, .ac, .sp and .noise.
 
-spiral_sym over its shield, from doc/reports/model.rst (`make docs`, ngspice-45 .ac, 27 C):
+spiral_tank over its shield, from doc/reports/model.rst (`make docs`, ngspice-45 .ac, 27 C):
 
 | Ls (DC) | L at 2.4 GHz | Rs at 2.4 GHz | Q at 2.4 GHz | self-resonance |
 |---|---|---|---|---|
-| 1.750 nH | 1.701 nH | 1.73 ohm (eq. 2-12: 2.30) | 14.05 (eq. 2-12 with eq. 2-14 to 2-16: 11.07); 12.20 at 85 C; 9.60 at ss | 12.5 GHz (14.1 with the shunt of eq. 2-14 to 2-16) |
+| 1.500 nH | 1.449 nH | 1.16 ohm (eq. 2-12: 1.54) | 17.34 (eq. 2-12 with eq. 2-14 to 2-16: 13.94); 15.01 at 85 C; 11.97 at ss | 11.8 GHz (13.0 with the shunt of eq. 2-14 to 2-16) |
 
 Against silicon (doc/reports/silicon.rst, `make docs`): the kit vendor's measured 2-turn octagon
 L3 2n0 (tests/fixtures/ihp-inductor-l3-2n0), drawn by kimcoil's generator
@@ -78,9 +80,13 @@ signoff/pending (`brief:r1:extraction:silicon-*`).
 50 ohm, 0.1 to 20 GHz, as Touchstone (scikit-rf), so a user's own simulator reads the same
 figures (`--corner ss|ff`, `--temp`, `--rs-form`, `--no-shield`).
 
-The optimiser (kimcoil.optimise, doc/reports/optimiser.rst) chose spiral_sym on eq. 2-12: tank
-L 1.75 nH from the band plan, then the symmetric spiral of best Q at 2.4 GHz over its shield,
-w held to 16 um; its searches have not been run on kimcoil's form yet.
+The optimiser (kimcoil.optimise, doc/reports/optimiser.rst) chose spiral_tank on kimcoil's form:
+tank L 1.5 nH from the band plan's margins, then the symmetric spiral of best Q at 2.4 GHz over
+its shield, searched with its centre tap and without (the untapped one wins: Q 17.344 against
+17.309), w up to the kit's Slt.c (30 um). A product team gets a spiral from its inductance and
+frequency with one command, which writes the design file (doc/spirals.rst, section 11):
+
+    python -m kimcoil.optimise --shape symmetric --l-nh 1.75 --f-ghz 2.4 --shield design/CELL.toml
 
 ## Layout
 
@@ -96,7 +102,7 @@ w held to 16 um; its searches have not been run on kimcoil's form yet.
     tests/       pytest; tests/cases/ own inputs; tests/fixtures/ files from elsewhere (measured silicon)
     doc/         design_review.rst: the design-review findings table; spirals.rst: the spiral user guide (design file, drawing, centre tap, what the kit deck reads);
                  thesis-errata.rst: the thesis equations kimcoil corrects; reports/formulas.rst: the three
-                 inductance formulas on 531 spirals (generated); reports/model.rst: spiral_sym's pi
+                 inductance formulas on 531 spirals (generated); reports/model.rst: spiral_tank's pi
                  elements, Q and self-resonance, and the thesis equations' bias (generated);
                  reports/optimiser.rst: the thesis's s, w and N studies on the kit stack, the tank's
                  choice, speed (generated); reports/silicon.rst: the model against the kit vendor's
