@@ -107,17 +107,15 @@ below).
        annulus, a multi-cut tap gives parallel edges), so the shield_loop and
        guard_ring_removed faults are void.
      - high: clean cells fail the check and the planted faults prove nothing.
-     - Shield shapes inside the IND marker only, via clusters as one edge, fail only on a loop
-       around the spiral's centre; each ring from its own shapes (architecture sec. 7).
+     - Conductors inside the IND marker only, the spiral (what the IND.pin ports reach) not
+       followed, a via array or a tap's cut array one junction; fail any loop enclosing more
+       than 1 um^2 (architecture sec. 7; the row below); each ring from its own shapes.
      - Shield: ``kimcoil.checks.shield_loop``, run by ``make check-layout`` on every cell of
-       CELLS (doc/checks.rst). ``tests/test_shield_loop.py``: ``test_every_built_cell_passes``
-       (every cell of CELLS); ``test_via_cut_array_tap_is_one_edge``
-       (3 x 3 Via1), ``test_contact_array_tap_is_one_edge`` (5 Cont), a strap tied at both ends
-       and rings beside the centre pass; a finger closed into a ring, a spine ring, an annulus, a
-       Metal1 + Metal2 loop through two Via1 clusters and one through the hub fail. [[fault]]
-       shield_loop (tests/faults/shield_loop.patch) in ``signoff run signoff/spirals.toml --only
-       drc,faults`` on a copy of the tree, 2026-12-25: caught, ``make check-layout`` exited 2 and
-       printed "closed loop" for spiral_sym, spiral_sym3, spiral_oct, and passed on the clean copy.
+       CELLS (doc/checks.rst). ``tests/test_shield_loop.py``: ``test_every_built_cell_passes``,
+       ``test_built_cell_with_multi_cut_tap_passes`` (16 Cont),
+       ``test_built_cell_with_via_array_pad_passes`` (6 x 3 Via1),
+       ``test_strap_tied_at_one_end_passes``; [[fault]] shield_loop and shield_via_loop in
+       ``signoff run signoff/spirals.toml`` (make check in a clean clone, run below).
        The guard-ring check is not built yet (``brief:r2:guard-ring-check``).
    * - R7
      - A run length by count lets a dead core print t90 = 87 ns and pass; the kick size sets
@@ -359,6 +357,102 @@ to 6.1) and extracting every drawn conductor; each figure names its run or test.
      - None yet: kimcoil.optimise's tap figures drop those couplings for route "direct"
        (kimcoil.optimise.tap_c); kimcoil.pex does not yet.
      - Written down here; no test.
+
+Release 1's checks against planted cases
+----------------------------------------
+
+A review of Release 1 ran the project's own checks and tests against planted cases and hand-made
+mutants that no test here wrote; the figures in the "failing case" column are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - The shield-loop check took its layers from the record (Metal1 in every cell) and failed
+       only a loop around the centre: of 30 loops planted on copies of the built cells it passed
+       the 7 closed through Via1 and Metal2 (a Metal2 ring with one gap on one comb through a Via1
+       pair; a Metal1 ring cut at four places bridged by Metal2), and eight Metal1 strips along
+       the octagon's edges (about 56 pH each, about +0.2 ohm of Rs at 2.4 GHz together) and a
+       10 to 170 degree sector loop; ``test_two_layer_c_listed_as_metal1_only_passes`` asserted
+       the blindness as a pass.
+     - high: a loop that costs Q passes the check.
+     - Judge the drawing (architecture sec. 7): every conductor and cut of the kit inside the IND
+       marker; the spiral told by the IND.pin ports and not followed; a junction is the cuts in
+       one connected part of their overlap; fail any hole of a piece, or any cycle's wound holes
+       of its own projected union, over 1 um^2, wherever it lies; a case that can't be judged
+       exits 2. A second planted fault closes a loop through Via1 and Metal2.
+     - ``tests/test_shield_loop.py``: ``test_metal2_ring_with_gap_on_one_comb_fails`` (5 cells),
+       ``test_metal1_ring_cut_four_times_bridged_by_metal2_fails``, ``test_eight_edge_strips_fail``,
+       ``test_sector_loop_fails``, ``test_metal2_sector_tied_to_the_hub_fails``,
+       ``test_one_layer_hole_just_over_and_under_one_um2``,
+       ``test_two_layer_loop_just_over_and_under_one_um2`` (1.001 fails; 1.000 and 0.999 um^2
+       pass), ``test_two_layer_c_listed_as_metal1_only_fails``, ``test_strap_tied_at_both_ends_fails``
+       (area as the hand calculation); [[fault]] shield_via_loop (tests/faults/shield_via_loop.patch)
+       and ``test_shield_via_loop_patch_is_caught``.
+   * - Limits with no case past them in the check: mutants NEAR 0.001 to 0.002, TOUCH 10 to 20,
+       ``_in_hull`` ``>= 0`` to ``> 0`` and the hub_cut clamp dropped survived the tests.
+     - low: a check's bound moved unseen.
+     - The new check has none of these constants (no centre, hull or hub); its one bound, 1 um^2,
+       has a case either side on one layer and through cuts. Ten mutants of the new check (each
+       comparison, the winding, the spiral's exclusion, the junction rule, Activ's channel, the
+       slit, TopVia1 over MIM, MAX_LOOPS, unknown layers) were each run against the tests and
+       killed.
+     - ``tests/test_shield_loop.py``: the 1 um^2 cases above, ``test_loops_up_to_max_are_judged``,
+       ``test_topvia1_over_mim_does_not_reach_metal5``, ``test_activ_ring_cut_by_gate_poly_is_open``,
+       ``test_ring_of_filler_fails_and_slit_opens_it``, ``test_unknown_layer_inside_marker_is_refused``.
+   * - Limits with no case past them in the model: the fringe window of kimcoil.model.side_eps
+       changed from w + s / 2 to w + s survived the tests.
+     - low: c' of the closed-form shunt (eq. 2-14's form) 3 % off unseen.
+     - side_eps pinned by a hand-worked value where its window crosses a dielectric boundary.
+     - ``tests/test_model.py``: ``test_side_eps_fringe_window_crosses_the_nitride_into_air_by_hand``
+       (TopMetal2, w 2, s 2 um: 4.1 below, nitTop 0.4 um and air above; w + s would read 3 % low).
+   * - kimcoil.measure.spiral printed ``q_2g4 = -5.5453`` for a coil already capacitive at 2.4 GHz
+       (self-resonance 1.81 GHz), and for a sweep paired with another cell's point file;
+       kimcoil.extract.q returned -inf at Re(Y11) = 0 and a negative Q below, and
+       kimcoil.docs.model called it unguarded.
+     - medium: a Q row could read a number that is no Q.
+     - The post script refuses a self-resonance at or below 2.4 GHz, Im(Y11) not below zero at
+       2.4 GHz ("above self-resonance, no Q"), and a point file whose Y11 is more than 1 % from
+       the sweep's at 2.4 GHz (another run's or cell's); exit 1, no number. kimcoil.extract.q
+       raises at Re(Y11) <= 0, naming the point.
+     - ``tests/test_measure.py``: ``test_self_resonance_just_above_2g4_gives_q`` (2.41 GHz),
+       ``test_self_resonance_just_below_2g4_gives_no_q`` (2.39 GHz),
+       ``test_capacitive_point_of_another_cell_gives_no_q``, ``test_point_file_must_be_the_sweeps``
+       (L 0.5 % off passes, 2 % either way refused), ``test_sweep_read_at_2g4_by_hand``;
+       ``tests/test_extract.py``: ``test_q_refuses_re_y11_not_above_zero`` (1e-12 S gives Q;
+       0 and -1e-12 S refused).
+   * - Tests that assert nothing or skip: ``test_limits_just_inside_are_accepted`` and
+       ``test_same_tuple_other_kind_or_nr_r_allowed`` only checked that nothing raised;
+       ``pytest.importorskip("skrf")`` skipped where scikit-rf, a dependency, is missing;
+       the ``extra_resistor`` case matched the quoted line, not the reason.
+     - low: a broken build of a limit case, a missing dependency or a refusal for the wrong
+       reason passes.
+     - Each now asserts what it built: N, w, s, lead and the marker edge; both ``.subckt``
+       lines and each cell's selection in its kind's block; a plain ``import skrf``; the
+       refusal's reason matched.
+     - ``tests/test_formulas.py``: ``test_limits_just_inside_are_accepted``;
+       ``tests/test_netlist.py``: ``test_same_tuple_other_kind_or_nr_r_allowed``;
+       ``tests/test_model.py``: ``test_errata_3_28_3_31_normalised_to_z0``;
+       ``tests/test_pex.py``: ``test_schematic_refused[extra_resistor]``.
+   * - kimcoil.layout.spiral and spiral2 imported each other (one import circle), and "spiral2"
+       said nothing of what it held; tests/faults/spacing_cut.patch applied only with fuzz 2 at
+       offset 9 (``git apply --check`` failed) and missed the untapped spiral_tank.
+     - low (the circle); medium (a fault that applies by luck).
+     - kimcoil.layout.cell holds what every cell shares (marker, ports, pins, shield, strap, tie,
+       the cell's writer, the command line), kimcoil.layout.symmetric the symmetric cell (inductor3
+       with the tap, inductor2 without), kimcoil.layout.two_port the square and octagon
+       (inductor); kimcoil.layout.spiral is the entry only and nothing imports it back. The patch
+       rewritten against kimcoil.layout.symmetric, whose one SymmetricSpiral call draws all three
+       symmetric cells.
+     - ``tests/test_layout2.py``: ``test_no_layout_module_imports_the_entry``; the five cells built
+       before and after the split, JSON identical and GDS with an empty per-layer XOR (2026-12-25);
+       ``tests/test_faults.py`` (``git apply --check`` of every fault patch, no fuzz);
+       ``signoff run signoff/spirals.toml --only drc`` on a patched copy fails TM2.b on spiral_tank,
+       spiral_sym and spiral_sym3 (30, 63, 63 markers; 2026-12-25).
 
 ngspice behaviour found while building the model
 ------------------------------------------------

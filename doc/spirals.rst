@@ -70,11 +70,17 @@ earlier output as it was (``tests/test_design.py``, cases in ``tests/cases/desig
     python -m kimcoil.layout.spiral design/CELL.toml build     # one cell
     make                                                        # every cell, and its schematic netlist
 
-writes ``build/gds/CELL.gds`` and ``build/geom/CELL.json``. The record holds two sets apart
-(design review R3): the geometry the model reads (N, d_out, d_in, w, s, the centre-line
-segments from LA to LB in the sense of the current, the via landings, the centre tap, the
-shield, the ports) and the kit deck's reading ``deck_w``, ``deck_s``, ``deck_d``, ``deck_nr_r``
-(section 4), which the schematic carries.
+writes ``build/gds/CELL.gds`` and ``build/geom/CELL.json``. ``kimcoil.layout.spiral`` is the entry
+only: it reads the design file and hands it by ``[spiral] shape`` to ``kimcoil.layout.symmetric``
+(the symmetric spiral, with and without its centre tap; sections 3 to 8 and 10) or to
+``kimcoil.layout.two_port`` (square and octagon; section 9). Both draw on ``kimcoil.layout.cell``,
+which holds what every cell shares: the new cell and its shape writers, the via cuts, the IND
+marker, port boxes and pins, the shield with its strap and the ptap tie (sections 7 and 8), the
+record, and the write of the GDS and the record together, whole or not at all. The record holds
+two sets apart (design review R3): the geometry the model reads (N, d_out, d_in, w, s, the
+centre-line segments from LA to LB in the sense of the current, the via landings, the centre tap,
+the shield, the ports) and the kit deck's reading ``deck_w``, ``deck_s``, ``deck_d``,
+``deck_nr_r`` (section 4), which the schematic carries.
 
 ``vias``: one entry a landing and via layer, in drawing order, ``{"layer": "TopVia2" |
 "TopVia1", "cuts": n, "box_um": [x0, y0, x1, y1], "path": true | false}``. ``cuts`` is the
@@ -137,9 +143,9 @@ leads' side) for even N, the top for odd N. The LC lead leaves it as follows.
    * - 3
      - top
      - a crossing sits on x = 0 between the tap and the leads either way, so the tap drops
-       through TopVia2 and TopVia1 to a Metal5 underpass (8 um wide, 0.088 ohm/sq in the ITF)
-       down the axis, and rises on a TopMetal1 landing below the outer ring; the LC lead is
-       TopMetal2 from there to the port
+       through TopVia2 and TopVia1 to a Metal5 underpass (w wide: 16 um in spiral_sym, 8 um in
+       spiral_sym3; 0.088 ohm/sq in the ITF) down the axis, and rises on a TopMetal1 landing
+       below the outer ring; the LC lead is TopMetal2 from there to the port
    * - 4
      - bottom
      - as N = 3, from the inner ring's bottom
@@ -147,10 +153,40 @@ leads' side) for even N, the top for odd N. The LC lead leaves it as follows.
 The lower landing runs under the LA and LB leads' TopMetal2, with no cut there. It is there
 for the deck (section 4): the deck takes the inductor core as the merged TopMetal2 and
 TopMetal1 inside the marker, and extracts an ``inductor3`` only where LB and LC sit on one
-such piece; the Metal5 underpass is not in it. The landing adds two overlaps of 8 x 8 um
-across the 2.8 um TopMetal1-TopMetal2 gap, about 0.8 fF each from LC to LA and to LB (hand
-figure from ``kimcoil.stack``'s 13.0 aF/um^2). The underpass of spiral_sym3 is about 198 um of
-Metal5, about 2.2 ohm in the tap (hand figure, 24.8 squares at 0.088 ohm/sq); in the
+such piece; the Metal5 underpass is not in it. The landing is w high and runs from the LA
+lead to the LB lead, so it adds two overlaps of w x w across the 2.8 um TopMetal1-TopMetal2 gap,
+one from LC to LA and one to LB. Hand figures, C = A x C/A with ``kimcoil.stack``'s
+``cap_per_area("TopMetal1", "TopMetal2")`` = 12.97 aF/um^2 (er 4.10 across 2.8 um), and
+R = 0.088 ohm/sq x length / w for the underpass. The underpass runs on x = 0 from the landing's
+bottom, y = -d_out/2 - lead + 2 um (the port box) + w + s, to the top of the tap's upper landing,
+y = d_out/2 - w/2 - (N - 1)(w + s) (the innermost ring's top centre line, N = 3) + w/2:
+spiral_sym -127.81 to 66.81 um, spiral_sym3 -118 to 80 um.
+
+.. list-table:: The tap's landing and underpass (N >= 3), by hand from the design files
+   :header-rows: 1
+   :widths: 16 10 26 24 24
+
+   * - cell
+     - w um
+     - landing overlap, LC to LA and to LB, each
+     - Metal5 underpass
+     - R of the underpass
+   * - spiral_sym
+     - 16
+     - 16 x 16 = 256 um^2, 3.32 fF
+     - 194.62 um long, 12.16 squares
+     - 1.07 ohm
+   * - spiral_sym3
+     - 8
+     - 8 x 8 = 64 um^2, 0.83 fF
+     - 198.0 um long, 24.75 squares
+     - 2.18 ohm
+
+A second computation, on the GDS of ``make gds`` in a copy of the tree (2026-12-25): TopMetal2 AND
+the landing's TopMetal1, per piece, and the Metal5 box, by KLayout region operations, gave the same
+areas (256.0 um^2 at x -26 to -10 um and +10 to +26 um in spiral_sym; 64.0 um^2 at x -14 to -6
+and +6 to +14 um in spiral_sym3) and the same underpass boxes (16 x 194.62 um; 8 x 198.0 um). The
+third overlap, under the LC lead at x = 0, is LC's own net (the landing's TopVia2 array). In the
 planned complementary core (architecture sec. 9) the tap feeds no bias current.
 ``tests/test_geometry.py``, ``test_centre_tap_joins_the_path_at_the_tap_point_only``, holds
 that LC reaches LA and LB only through the tap point.
@@ -304,7 +340,7 @@ ptap strip.
 ``design/spiral_sq.toml`` (square, N 2) and ``design/spiral_oct.toml`` (octagon, N 3), both
 d_out 200 um, w 8 um, s 2 um, each over its own shield, are the library's two-port shapes
 beside the symmetric cells. ``python -m kimcoil.layout.spiral`` hands a design file whose
-shape is ``square`` or ``octagon`` to ``kimcoil.layout.spiral2``, which draws it from the
+shape is ``square`` or ``octagon`` to ``kimcoil.layout.two_port``, which draws it from the
 centre lines of ``kimcoil.geometry.SquareSpiral`` / ``OctagonalSpiral`` and writes the same
 record as for spiral_sym (geometry with segments and ``part``, vias, shield table, ports, marker,
 ``deck_*``). The kit device is ``inductor``; the schematics ``cells/spiral_sq.sch`` and
@@ -499,16 +535,17 @@ The design field. ``[spiral] centre_tap = false`` (symmetric only, optional, def
 (``tests/test_design.py``; ``tests/cases/design/garbled_centre_tap.toml``,
 ``tests/cases/design/untapped/square_centre_tap.toml``).
 
-The drawing. ``kimcoil.geometry.SymmetricSpiral(..., tap=False)`` keeps the series path as it
-is with the tap: the same centre lines LA -> LB, the same TopVia2 landings (``path`` true). It
-draws no LC lead, no tap landings, no Metal5 underpass and no TopVia1 cuts (``tap`` {},
-``tap_vias`` [], ``tap_route`` ``"none"``); ``ports()`` gives LA (left) and LB (right). The
-tap's lead rule (lead >= 2 um + 2 w + s for N >= 3, section 1) applies with the tap only:
-``tests/cases/design/short_lead_tap.toml`` (N 3, lead 18 um) is refused with the tap and drawn
-without it. The cell carries the text ``inductor2`` on TEXT 63/0, port boxes LA and LB on IND
-pin 27/2 with their texts on 27/25, the cell's pins LA and LB on the TopMetal1 leads beyond the
-marker, and the shield, strap, tie and VSS of section 7. Its record has no ``centre_tap``, ports
-LA and LB only, and the path's landings only. Against the tapped cell of the same sizes,
+The drawing. ``kimcoil.layout.symmetric`` passes ``centre_tap`` to
+``kimcoil.geometry.SymmetricSpiral`` as its ``tap``; ``SymmetricSpiral(..., tap=False)`` keeps the
+series path as it is with the tap: the same centre lines LA -> LB, the same TopVia2 landings
+(``path`` true). It draws no LC lead, no tap landings, no Metal5 underpass and no TopVia1 cuts
+(``tap`` {}, ``tap_vias`` [], ``tap_route`` ``"none"``); ``ports()`` gives LA (left) and LB
+(right). The tap's lead rule (lead >= 2 um + 2 w + s for N >= 3, section 1) applies with the tap
+only: ``tests/cases/design/short_lead_tap.toml`` (N 3, lead 18 um) is refused with the tap and
+drawn without it. The cell carries the text ``inductor2`` on TEXT 63/0, port boxes LA and LB on
+IND pin 27/2 with their texts on 27/25, the cell's pins LA and LB on the TopMetal1 leads beyond
+the marker, and the shield, strap, tie and VSS of section 7. Its record has no ``centre_tap``,
+ports LA and LB only, and the path's landings only. Against the tapped cell of the same sizes,
 TopMetal2, TopMetal1 and TopVia2 differ only inside the tap's own shapes, and Metal1, the marker
 and its recognition layers are the same (``tests/test_sym_untapped.py``, N = 1 to 4).
 

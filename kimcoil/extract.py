@@ -499,9 +499,15 @@ def thesis_single_frequency(f, Y) -> dict:
 
 
 def q(Y) -> np.ndarray:
-    """Q = -Im(Y11) / Re(Y11), thesis eq. 3-24."""
+    """Q = -Im(Y11) / Re(Y11), thesis eq. 3-24. Re(Y11) at or below zero at any point (no loss, or a
+    source) has no Q: an ExtractError naming the first such point, never -inf or a sign flipped."""
     y = _check_mat(Y, "q: Y")
-    return -y[..., 0, 0].imag / y[..., 0, 0].real
+    re = y[..., 0, 0].real
+    bad = np.flatnonzero(~(np.ravel(re) > 0.0))
+    if bad.size:
+        k = int(bad[0])
+        raise ExtractError(f"q: Re(Y11) = {np.ravel(re)[k]:.6g} S at point {k} is not above zero: no Q")
+    return -y[..., 0, 0].imag / re
 
 
 def srf(f, Y) -> float:

@@ -70,7 +70,7 @@ OCTAGON_AREA = 2.0 * (math.sqrt(2.0) - 1.0)  # area / (across-flats)^2 of a regu
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_DESIGN = ROOT / "design" / "spiral_sym.toml"
 PORT_LEN_NM = 2000  # port box height at the marker edge (kimcoil.layout.spiral draws 2 um)
-MARKER_CLEAR_NM = 1000  # IND marker beyond the shield outline (kimcoil.layout.spiral.MARKER_CLEAR)
+MARKER_CLEAR_NM = 1000  # IND marker beyond the shield outline (kimcoil.layout.cell.MARKER_CLEAR)
 SRF_SCAN = (1e8, 1e12, 40)  # self-resonance scan: f_start, f_stop (Hz), points a decade
 
 
@@ -232,8 +232,8 @@ def drawn(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed: 
 
 def shield_table(shape: str, d_out_nm: int, fixed: Fixed) -> dict:
     """The shield table kimcoil.layout.spiral records for this spiral's shield and strap."""
+    from .layout.cell import shield_table as layout_shield_table
     from .layout.shield import Shield, SquareShield
-    from .layout.spiral import shield_table as layout_shield_table
 
     finger, slot, spine = fixed.nm("finger_um"), fixed.nm("slot_um"), fixed.nm("spine_um")
     a = shield_apothem_nm(shape, d_out_nm, fixed.nm("margin_um"))

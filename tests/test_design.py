@@ -11,7 +11,7 @@ import re
 import pytest
 
 from kimcoil.design import DesignError
-from kimcoil.layout import spiral
+from kimcoil.layout import cell, spiral
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GOOD = ROOT / "design" / "spiral_sym.toml"
@@ -90,7 +90,7 @@ def test_failure_after_the_gds_is_written_leaves_the_earlier_files(tmp_path, mon
     def broken(*args, **kwargs):
         raise TypeError("record not serialisable")
 
-    monkeypatch.setattr(spiral.json, "dumps", broken)
+    monkeypatch.setattr(cell.json, "dumps", broken)
     with pytest.raises(TypeError):
         spiral.write(GOOD, tmp_path)
     assert {f: (tmp_path / f).read_bytes() for f in _files(tmp_path)} == before

@@ -389,6 +389,19 @@ def test_q_of_y11():
     assert np.allclose(x.q(y), [20.0, 10.0])
 
 
+@pytest.mark.parametrize("re, ok", [(1e-12, True), (0.0, False), (-1e-12, False)])
+def test_q_refuses_re_y11_not_above_zero(re, ok):
+    """Just above zero gives a (large) Q; zero or just below: no Q, an error naming the point (a NaN
+    is refused before, as any non-finite Y)."""
+    y = np.zeros((2, 2, 2), dtype=complex)
+    y[:, 0, 0] = [1e-3 - 0.02j, re - 0.01j]
+    if ok:
+        assert x.q(y)[1] == pytest.approx(0.01 / re, rel=1e-12)
+    else:
+        with pytest.raises(x.ExtractError, match="at point 1 is not above zero: no Q"):
+            x.q(y)
+
+
 def test_sweep_fit_refuses():
     p = BY["hand_two_pgs"]
     f, y = y_ac(p, ("lin", 20, 0.1e9, 10e9))

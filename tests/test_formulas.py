@@ -424,10 +424,15 @@ def test_bad_input_refused(cls, kw, message):
 
 
 def test_limits_just_inside_are_accepted():
+    """One turn; w and s at TM2.a / TM2.b's 2 um; the lead at its least, port_len + w: each built as
+    asked (turns, w, s, lead and its marker edge at -(d_out / 2 + lead))."""
     for cls in SHAPES:
-        make(cls, 1)
-        make(cls, w=2000, s=2000)
-        make(cls, lead=10000)  # port_len + w
+        for kw, want in (({"n": 1}, (1, 8000, 2000, 30000)), ({"w": 2000, "s": 2000}, (3, 2000, 2000, 30000)),
+                         ({"lead": 10000}, (3, 8000, 2000, 10000))):
+            sp = make(cls, **kw)
+            assert (sp.turns, sp.w, sp.s, sp.lead) == want, (cls.__name__, kw)
+            assert sp.y_marker == -(200000 // 2 + want[3])
+            assert len(sp.segments()) > 0 and sp.d_in > 0
 
 
 @pytest.mark.parametrize("cls, n, w, s, d_min", [

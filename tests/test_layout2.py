@@ -1,4 +1,4 @@
-"""Two-port spiral cells (kimcoil.layout.spiral2; SquareShield and Shield of kimcoil.layout.shield).
+"""Two-port spiral cells (kimcoil.layout.two_port; SquareShield and Shield of kimcoil.layout.shield).
 
 Built by spiral.write into pytest's tmp_path, never into build/: design/spiral_sq.toml and
 design/spiral_oct.toml as they stand, and each redrawn with N = 1 to 4 turns. Kit rules (SG13G2
@@ -23,7 +23,7 @@ from kimcoil import KimcoilError, formulas, model
 from kimcoil import stack as _stack
 from kimcoil.design import DesignError
 from kimcoil.geometry import ROOT2, STEP, GeometryError, OctagonalSpiral, SquareSpiral, model_record, octagon_sides
-from kimcoil.layout import spiral, spiral2
+from kimcoil.layout import spiral, symmetric, two_port
 from kimcoil.layout.layers import LAYERS, NOFILL
 from kimcoil.layout.shield import D4, SquareShield
 
@@ -436,14 +436,41 @@ def test_terminal_order_is_checked(monkeypatch):
         out["terminals"] = out["terminals"][::-1]
         return out
 
-    monkeypatch.setattr(spiral2.deck, "read", swapped)
+    monkeypatch.setattr(two_port.deck, "read", swapped)
     with pytest.raises(KimcoilError, match=r"orders the terminals \['LB', 'LA'\], not LA LB"):
         spiral.build(DESIGNS["square"])
 
 
-def test_spiral2_refuses_a_shape_it_does_not_draw():
+def test_two_port_refuses_a_shape_it_does_not_draw():
     from kimcoil import design
 
     d = design.load(ROOT / "design" / "spiral_sym.toml")
     with pytest.raises(DesignError, match=r"spiral\.shape = 'symmetric' is not a two-port shape"):
-        spiral2.build("design/spiral_sym.toml", d)
+        two_port.build("design/spiral_sym.toml", d)
+
+
+@pytest.mark.parametrize("shape", ["square", "octagon"])
+def test_symmetric_refuses_a_shape_it_does_not_draw(shape):
+    from kimcoil import design
+
+    d = design.load(DESIGNS[shape])
+    with pytest.raises(DesignError, match=rf"{DESIGNS[shape]}: field spiral\.shape = '{shape}' is not the symmetric shape"):
+        symmetric.build(DESIGNS[shape], d)
+
+
+def test_no_layout_module_imports_the_entry():
+    """kimcoil.layout.spiral dispatches to symmetric and two_port, which draw on cell: no module of
+    kimcoil.layout imports spiral, and cell imports neither drawing module (no import circle)."""
+    import ast
+
+    imports = {}
+    for src in (ROOT / "kimcoil" / "layout").glob("*.py"):
+        names = set()
+        for node in ast.walk(ast.parse(src.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level == 1:
+                names |= {node.module} if node.module else {a.name for a in node.names}
+        imports[src.stem] = names
+    assert {"cell", "symmetric", "two_port"} <= imports["spiral"]
+    assert [m for m, names in imports.items() if "spiral" in names] == []
+    assert not {"symmetric", "two_port", "spiral"} & imports["cell"]
+    assert "spiral2" not in imports

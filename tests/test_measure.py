@@ -249,3 +249,64 @@ def test_bench_against_y_by_ac(bench, cell, tmp_path, capsys):
     fq, yq = x.y_by_ac(text, cell, roles, F_Q)
     assert figs["q_2g4"] == pytest.approx(float(x.q(yq)[0]), rel=1e-5)
     assert 5.5 < figs["srf_ghz"] < 100 and 1 < figs["q_2g4"] < 20
+
+
+# ---------------------------------------------------------------- M6 no figure where there is none
+# C across the R-L for a self-resonance of about 2.39 and 2.41 GHz (w0^2 = 1 / (L C) - R^2 / L^2)
+
+
+def c_for(f0):
+    return 1 / (L * ((2 * math.pi * f0) ** 2 + R ** 2 / L ** 2))
+
+
+def test_self_resonance_just_above_2g4_gives_q(tmp_path, capsys):
+    run = write_raws(tmp_path, RLC.replace(f"C1 la 0 {C!r}", f"C1 la 0 {c_for(2.41e9)!r}"), "dec 100 0.1g 100g")
+    code, figs, err = post(run, capsys)
+    assert code == 0, err
+    assert figs["srf_ghz"] == pytest.approx(2.41, rel=1e-3) and 0 < figs["q_2g4"] < 1
+
+
+def test_self_resonance_just_below_2g4_gives_no_q(tmp_path, capsys):
+    run = write_raws(tmp_path, RLC.replace(f"C1 la 0 {C!r}", f"C1 la 0 {c_for(2.39e9)!r}"), "dec 100 0.1g 100g")
+    fails(run, capsys, "at or below 2.4 GHz: above self-resonance at 2.4 GHz, no Q")
+
+
+def test_capacitive_point_of_another_cell_gives_no_q(rlc, tmp_path, capsys):
+    """An inductive sweep paired with the point file of a coil already capacitive at 2.4 GHz
+    (self-resonance 1.81 GHz): no Q, never a negative one."""
+    other = write_raws(tmp_path / "other", RLC.replace(f"C1 la 0 {C!r}", f"C1 la 0 {c_for(1.81e9)!r}"),
+                       "dec 100 0.1g 100g")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "t_sweep.raw").write_bytes((rlc / "t_sweep.raw").read_bytes())
+    (run / "t_2g4.raw").write_bytes((other / "t_2g4.raw").read_bytes())
+    fails(run, capsys, "is not inductive (negative): above self-resonance, no Q")
+
+
+@pytest.mark.parametrize("l2, ok", [(L * 1.005, True), (L * 1.02, False), (L / 1.02, False)])
+def test_point_file_must_be_the_sweeps(rlc, tmp_path, capsys, l2, ok):
+    """The point file of a coil 0.5 % higher in L stays within AGREE (1 %) of the sweep; 2 % higher or
+    lower is another coil's file and is refused."""
+    other = write_raws(tmp_path / "other", RLC.replace(f"L1 n1 0 {L!r}", f"L1 n1 0 {l2!r}"), "dec 100 0.1g 100g")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "t_sweep.raw").write_bytes((rlc / "t_sweep.raw").read_bytes())
+    (run / "t_2g4.raw").write_bytes((other / "t_2g4.raw").read_bytes())
+    if ok:
+        code, figs, err = post(run, capsys)
+        assert code == 0, err
+    else:
+        fails(run, capsys, "not the same run's pair of files")
+
+
+def test_sweep_read_at_2g4_by_hand(rlc):
+    """Between the sweep's points around 2.4 GHz, linear in log f; on the RLC the reading is within
+    1e-4 of the point file's Y11 (the AGREE bound is 1e-2)."""
+    f, y = spiral.read_y11(rlc / "t_sweep.raw")
+    k = int(np.searchsorted(f, F_Q))
+    t = math.log(F_Q / f[k - 1]) / math.log(f[k] / f[k - 1])
+    assert spiral.sweep_at(f, y) == pytest.approx(y[k - 1] + t * (y[k] - y[k - 1]), rel=1e-15)
+    fq, yq = spiral.read_y11(rlc / "t_2g4.raw")
+    assert abs(spiral.sweep_at(f, y) - yq[0]) / abs(yq[0]) < 1e-4
+    with pytest.raises(MeasureError, match="does not hold"):
+        spiral.sweep_at(f[:10], y[:10])

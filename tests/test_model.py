@@ -479,7 +479,7 @@ def test_errata_3_18_sign_and_3_20_condition():
 
 
 def test_errata_3_28_3_31_normalised_to_z0():
-    skrf = pytest.importorskip("skrf")
+    import skrf  # a dependency (pyproject.toml): a missing one fails, never a skip
     z0 = 50.0
     y = np.array([[y1() + y3(), -y3()], [-y3(), y1() + y3()]])
     s = skrf.network.y2s(y[None, :, :], z0)[0]
@@ -489,3 +489,21 @@ def test_errata_3_28_3_31_normalised_to_z0():
                         [-2 * s21 / dd, ((1 + s11) * (1 - s22) + s12 * s21) / dd]])
     assert np.allclose(printed / z0, y, rtol=1e-9, atol=0)
     assert np.allclose(skrf.network.s2y(s[None, :, :], z0)[0], y, rtol=1e-9, atol=0)
+
+
+def test_side_eps_fringe_window_crosses_the_nitride_into_air_by_hand():
+    """TopMetal2 (z 11.63 to 14.63 um in the kit's ITF), w 2, s 2 um: the fringe window is h = w + s / 2
+    = 3 um on either side. Below: oxTopMetal1 and oxTopMetal2, er 4.1. Above: nitTop 0.4 um at 6.6,
+    then 2.6 um of air: (0.4 x 6.6 + 2.6 x 1.0) / 3 = 1.746667. eps_fringe = (4.1 + 1.746667) / 2
+    = 2.923333; eps_side 4.1. A window of w + s (4 um) would read (2.64 + 3.6) / 4 = 1.56 above and
+    2.83 in all, 3 % off."""
+    from kimcoil.model import side_eps
+
+    st = load()
+    es, ef = side_eps(st, "TopMetal2", 2.0, 2.0)
+    assert es == pytest.approx(4.1, rel=1e-12)
+    assert ef == pytest.approx((4.1 + (0.4 * 6.6 + 2.6) / 3) / 2, rel=1e-12)
+    assert abs(ef / 2.83 - 1) > 0.03
+    k = 2.0 / (2.0 + 2 * 2.0)
+    c = EPS0 * (4.1 * 3.0 / 2.0 + ef * float(ellipk(1 - k * k) / ellipk(k * k)))
+    assert c_per_length(st, "TopMetal2", 2.0, 2.0) == pytest.approx(c, rel=1e-12)

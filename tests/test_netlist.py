@@ -233,9 +233,34 @@ def test_duplicate_tuple_fails_the_build(dw_um, refused):
             assert ".subckt inductor3 " in n.series_library(order)
 
 
+def _blocks(lib):
+    """{subckt name: its text} of a series library."""
+    out, name = {}, None
+    for line in lib.splitlines():
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1]
+            out[name] = []
+        elif line.lower().startswith(".ends"):
+            name = None
+        elif name:
+            out[name].append(line)
+    return {k: "\n".join(v) for k, v in out.items()}
+
+
 def test_same_tuple_other_kind_or_nr_r_allowed():
-    n.series_library([A, C])  # inductor3 and inductor may share a tuple
-    n.series_library([A, _cell("sym_e", 2e-9, (7.99, 2.0, 164.04, 3))])
+    """inductor3 and inductor may share a tuple; so may two inductor3 of another nr_r. Each cell gets its
+    own selection in its kind's .subckt, both .subckt lines written."""
+    lib = n.series_library([A, C])
+    assert ".subckt inductor3 LA LC LB B w=0 s=0 d=0 nr_r=0" in lib and ".subckt inductor p m sub w=0 s=0 d=0 nr_r=0" in lib
+    assert "sel 1: sym_a: w 7.99 um, s 2 um, d 164.04 um, nr_r 2" in lib
+    assert "sel 1: sq_c: w 7.99 um, s 2 um, d 164.04 um, nr_r 2" in lib
+    b = _blocks(lib)
+    for kind in ("inductor3", "inductor"):  # one selection each, the shared tuple
+        assert b[kind].count("nr_r==2) ? 1 : 0") == 1 and "nr_r==3" not in b[kind], kind
+    lib = n.series_library([A, _cell("sym_e", 2e-9, (7.99, 2.0, 164.04, 3))])
+    assert "sel 2: sym_e: w 7.99 um, s 2 um, d 164.04 um, nr_r 3" in lib
+    b = _blocks(lib)
+    assert "nr_r==2) ? 1 :" in b["inductor3"] and "nr_r==3) ? 2 : 0" in b["inductor3"]
 
 
 def test_pi_without_deck_or_bad_deck_refused():

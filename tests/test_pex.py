@@ -316,7 +316,7 @@ def test_swapped_pins_miss(done):
     ("two_devices", "holds 2 kit inductors"),
     ("no_nr_r", "lacks nr_r"),
     ("three_pins", "takes 4 pins"),
-    ("extra_resistor", "R1 LC VSS 1k"),
+    ("extra_resistor", "'R1 LC VSS 1k' is no kit inductor; kimcoil.pex extracts cells of one kit inductor only"),
     ("no_ends", "no .ends"),
     ("garbled_w", "'7.99uu' is not a SPICE number"),
 ])

@@ -1,5 +1,5 @@
 """Via cut counts of the geometry record: geometry["vias"] (kimcoil.geometry.via_cuts, model_record;
-drawn by kimcoil.layout.spiral and spiral2), one entry a landing and via layer.
+drawn by kimcoil.layout.symmetric and two_port), one entry a landing and via layer.
 
 Kit rules (SG13G2 layout rules; kimcoil.geometry.VIA_RULES): TV2.a 0.90 um cut, TV2.b 1.06 um space,
 TV2.c/TV2.d 0.50 um enclosure in TopMetal1 and TopMetal2; TV1.a 0.42 um cut, TV1.b 0.42 um space,
@@ -25,7 +25,7 @@ import pytest
 
 from kimcoil import design
 from kimcoil.geometry import TOPVIA2, GeometryError, SymmetricSpiral, model_record, via_array, via_cuts
-from kimcoil.layout import spiral, spiral2
+from kimcoil.layout import cell, spiral, symmetric, two_port
 from kimcoil.layout.layers import LAYERS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -39,9 +39,10 @@ def nm(values):
 def spiral_of(path):
     """The spiral of a design file, undrawn, with the lengths and port box the layout takes."""
     d = design.load(path)
-    sp = spiral.lengths_nm(path, d)["spiral"]
+    sp = cell.lengths_nm(path, d)["spiral"]
     shape = d["spiral"]["shape"]
-    cls, port_len = (SymmetricSpiral, 2000) if shape == "symmetric" else (spiral2.SHAPES[shape][0], spiral2.PORT_LEN)
+    cls, port_len = ((SymmetricSpiral, symmetric.PORT_LEN) if shape == "symmetric"
+                     else (two_port.SHAPES[shape][0], two_port.PORT_LEN))
     tap = {"tap": False} if shape == "symmetric" and not d["spiral"]["centre_tap"] else {}
     return cls(d["spiral"]["turns"], sp["d_out_um"], sp["w_um"], sp["s_um"], sp["lead_um"], port_len, sp["stub_um"], **tap)
 

@@ -1,35 +1,40 @@
-"""Shield-loop check: no closed path of shield conductor around the spiral's centre.
+"""Shield-loop check: no closed path of shield conductor inside the IND marker encloses more than 1 um^2.
 
     python -m kimcoil.checks.shield_loop build/gds/CELL.gds build/geom/CELL.json
 
-Exit 0: no loop around the centre. Exit 1: a closed loop around the centre, or more independent
-loops than the check enumerates. Exit 2: unusable input (a file, the cell, the IND marker, the
-centre or a shield layer missing, unreadable or inconsistent; shield metal on the centre with no
-hub recorded). Architecture sec. 7, design review R6; doc/checks.rst.
+Exit 0: no such loop. Exit 1: a closed loop (each line says "closed loop", names the layers and
+cuts, the area it encloses and where). Exit 2: the check can't judge: a file missing or
+unreadable, no cell of the record's name, no IND marker or one unlike the record's, a layer inside
+the marker that the check does not know, no IND.pin to tell the spiral by, no shield, the shield
+joined to the spiral, more independent loops than MAX_LOOPS. Architecture sec. 7, design review
+R6; doc/checks.rst, section 1.
 
-What it judges: the shield layers that the record names (geometry.shield.layer or .layers) and
-the kit's cuts between them, flattened and clipped to the IND marker (27/0); the tie to the
-substrate tap lies outside the marker. The centre is geometry.centre_um, else the centre of the
-bounding box of the spiral's body segments. The hub, the one piece of solid metal the design
-puts on the centre (shield.hub_half_um, .hub_cut_um: |x - cx|, |y - cy| <= hub_half,
-|x - cx| + |y - cy| <= hub_cut), is taken out of each layer: its metal is one node per layer,
-and a route across it is the chord between the points where it enters and leaves. Outside it:
+It judges the drawing, not the record. Inside the IND marker (27/0) the cell is flattened and
+every conductor of the kit is read: Activ (less GatPoly: no joint through a channel), GatPoly,
+Metal1 to Metal5, MIM, TopMetal1, TopMetal2, each drawing plus filler less slit, as the kit's LVS
+deck builds them; cuts as the kit's deck connects them: Cont (Activ or GatPoly to Metal1), Via1
+to Via4, TopVia1 (Metal5 to TopMetal1; over MIM it lands on MIM), Vmim (MIM to TopMetal1), TopVia2.
+A cut joins the conductors it overlaps. Conductors outside the marker (the tie to the ptap strip,
+guard rings on VSS) are not read; the substrate is no conductor here.
 
-- nodes: the merged pieces of each shield layer; edges: each via cluster (cuts of one via layer
-  joining the same two nodes, no more than CLUSTER_GAP apart) and each strip where a piece
-  meets the hub's metal. A cut array is one edge, so a multi-cut tap closes no loop;
-- a hole of a piece that holds the centre fails (with the hub taken out, a ring that runs
-  round the hub and is tied to it leaves such a hole);
-- every simple cycle of the graph is walked through its pieces and across the hub, and fails if
-  its winding number about the centre is not 0, or if it runs through the centre: across the
-  hub, when the centre lies in the convex hull of the two strips (or cut clusters) it enters
-  and leaves by, so that chords between them pass the centre on either side.
-
-Inside a piece without a hole about the centre every path between two points turns by the same
-angle about it; the check gets that angle from a slit along the ray y = cy, x > cx (a piece cut
-by the slit falls into parts, and each part carries its count of turns).
+- The spiral: every piece joined through cuts to a TopMetal1 or TopMetal2 piece under an IND.pin
+  (27/2) shape, the kit deck's inductor ports (LA, LB, LC). It is not followed. Everything else
+  inside the marker is shield conductor, joined to the shield or floating: all of it is judged.
+  The record says where the shield is (geometry.shield.layer or .layers): that layer must hold
+  shield conductor inside the marker and none of the spiral's.
+- Nodes: the merged polygons of each conductor layer (pieces) and the junctions; a junction is a
+  cluster of cuts of one via layer joining the same pieces inside one connected part of their
+  overlap (every cut of a via array or a tap's cut row lies in one such part: one junction).
+  Two cuts in one part close a path that can be drawn back on itself in that part: no area.
+- Loops on one layer: each hole of a piece is enclosed by it; a hole over LIMIT_UM2 fails.
+- Loops through cuts: every simple cycle of the node graph is walked as a polyline through its
+  pieces (a route inside each polygon over its trapezoids) and across each junction inside one of
+  its cuts; its area is the sum of the holes of the union of its own pieces and cuts, projected
+  flat, about which the walk has a winding number other than 0: the area it encloses that its
+  own conductor does not cover. Over LIMIT_UM2 fails.
 """
 
+import collections
 import dataclasses
 import itertools
 import json
@@ -42,47 +47,59 @@ import klayout.db as db
 from .. import KimcoilError
 from ..layout.layers import LAYERS
 
-# Conductors and cuts of the kit, as its KLayout LVS deck defines and connects them
-# (libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs, general_connections.lvs).
-KIT_LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0), "IND": (27, 0),
-}
-CUTS = {
-    ("Activ", "Metal1"): "Cont", ("GatPoly", "Metal1"): "Cont", ("Metal1", "Metal2"): "Via1",
-    ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
-    ("Metal5", "TopMetal1"): "TopVia1", ("TopMetal1", "TopMetal2"): "TopVia2",
-}
-for _name, _ld in KIT_LAYERS.items():  # one table of layer numbers: kimcoil.layout.layers agrees
-    assert LAYERS.get(_name, _ld) == _ld, _name
+LIMIT_UM2 = 1.0   # um^2: a closed path enclosing more than this fails
+MAX_LOOPS = 16    # independent cycles of the node graph; 2**MAX_LOOPS edge sets are tried
+SHOW = 20         # findings printed in full; the rest are counted
 
-CLUSTER_GAP = 1.0  # um: cuts of one via layer no more than this apart join one cluster
-NEAR = 0.001       # um: a walk passing the centre closer than this passes through it
-SLIT = 1           # database units: half width of the slit along the ray from the centre
-TOUCH = 10         # database units: depth of the strip where a piece meets the hub's metal
-MAX_LOOPS = 16     # independent cycles of the graph; 2**MAX_LOOPS combinations are walked
+# Conductors and cuts of the kit, as its KLayout LVS deck defines and connects them
+# (the deck's layer definitions and general connections): conductor = drawing (0) and filler (22)
+# less slit (24) on the layer's number
+CONDUCTORS = {
+    "Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+    "MIM": 36, "TopMetal1": 126, "TopMetal2": 134,
+}
+CUTS = {  # name: (GDS layer, lower conductors, upper conductor)
+    "Cont": (6, ("Activ", "GatPoly"), "Metal1"),
+    "Via1": (19, ("Metal1",), "Metal2"),
+    "Via2": (29, ("Metal2",), "Metal3"),
+    "Via3": (49, ("Metal3",), "Metal4"),
+    "Via4": (66, ("Metal4",), "Metal5"),
+    "TopVia1": (125, ("Metal5",), "TopMetal1"),   # less MIM: over MIM it lands on MIM (kit: topvia1_n_cap)
+    "Vmim": (129, ("MIM",), "TopMetal1"),         # with TopVia1 over MIM (kit: mim_via)
+    "TopVia2": (133, ("TopMetal2",), "TopMetal1"),
+}
+IND, IND_PIN = (27, 0), (27, 2)
+PORT_LAYERS = ("TopMetal1", "TopMetal2")  # the kit's inductor core: ind_pin on these inside IND
+# layers that carry no current: datatypes of a conductor's number other than 0, 22, 24, and these
+NONCONDUCTING_DATATYPES = {2, 20, 21, 23, 25, 26, 28, 29, 33, 34}
+NONCONDUCTING = {
+    (27, 0), (27, 2), (27, 25),        # IND marker, pin, text
+    (63, 0),                           # TEXT
+    (7, 0), (7, 21), (14, 0),          # nSD, nSD.block, pSD
+    (31, 0), (31, 2), (46, 0), (46, 2), (46, 21),  # NWell, PWell, PWell.block
+    (32, 0), (32, 21), (40, 0),        # nBuLay, nBuLay.block, Substrate
+    (24, 0), (26, 0), (28, 0), (44, 0),  # RES, TRANS, SalBlock, ThickGateOx
+}
+for _name, _num in CONDUCTORS.items():  # one table of layer numbers: kimcoil.layout.layers agrees
+    assert LAYERS.get(_name, (_num, 0)) == (_num, 0), _name
+for _name, (_num, _, _) in CUTS.items():
+    assert LAYERS.get(_name, (_num, 0)) == (_num, 0), _name
 
 
 class CheckInputError(KimcoilError):
-    """The input can't be judged: exit 2."""
-
-
-class CantJudge(KimcoilError):
-    """The input reads but the check can't judge it all: exit 1."""
+    """The check can't judge the input: exit 2."""
 
 
 @dataclasses.dataclass
 class Inputs:
     cell: str
     dbu: float
-    layers: list           # shield layers, in the order the record gives them
-    metal: dict            # layer -> Region (flat, whole cell)
-    cuts: dict             # (lower, upper) -> (via name, Region)
+    shield_layers: list    # where the record says the shield is
+    conductors: dict       # layer name -> merged Region inside the marker
+    cuts: dict             # cut name -> (Region inside the marker, lower layers, upper layer)
+    pins: db.Region        # IND.pin shapes
+    ports: list            # the record's ports: [(name, layer, Box)]
     marker: db.Region
-    centre: tuple          # database units
-    hub: db.Region         # empty: no hub recorded
     layout: db.Layout = None  # held: the regions read through it
 
 
@@ -95,46 +112,12 @@ def _number(value, what):
     return float(value)
 
 
-def _centre_um(geo, where):
-    """geometry.centre_um, else the centre of the bounding box of the spiral's body segments."""
-    if "centre_um" in geo:
-        c = geo["centre_um"]
-        if not isinstance(c, list) or len(c) != 2:
-            raise CheckInputError(f"{where}: geometry.centre_um is not [x, y]")
-        return tuple(_number(v, f"{where}: geometry.centre_um") for v in c)
-    segs = geo.get("segments")
-    if not isinstance(segs, list) or not segs:
-        raise CheckInputError(f"{where}: the record gives no centre (geometry.centre_um) and no segments")
-    body = [s for s in segs if isinstance(s, dict) and s.get("part", "body") == "body"]
-    if not body:
-        raise CheckInputError(f"{where}: the record's segments hold no body segment to take the centre from")
-    xs, ys = [], []
-    for s in body:
-        for key, out in (("x0", xs), ("x1", xs), ("y0", ys), ("y1", ys)):
-            if key not in s:
-                raise CheckInputError(f"{where}: a segment lacks {key}")
-            out.append(_number(s[key], f"{where}: segment {key}"))
-    return ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
-
-
-def _hub(shield, centre, dbu, where):
-    """Region of the recorded hub about the centre, empty if the record names none."""
-    if "hub_half_um" not in shield:
-        return db.Region()
-    h = _number(shield["hub_half_um"], f"{where}: shield.hub_half_um")
-    k = _number(shield.get("hub_cut_um", 2 * h), f"{where}: shield.hub_cut_um")
-    if h <= 0 or k <= h:
-        raise CheckInputError(f"{where}: shield.hub_half_um = {h:g}, hub_cut_um = {k:g}: not a hub about the centre")
-    k = min(k, 2 * h)
-    cx, cy = centre
-    hn, kn = round(h / dbu), round(k / dbu)
-    pts = [(kn - hn, -hn), (hn, hn - kn), (hn, kn - hn), (kn - hn, hn),
-           (hn - kn, hn), (-hn, kn - hn), (-hn, hn - kn), (hn - kn, -hn)]
-    return db.Region(db.Polygon([db.Point(cx + x, cy + y) for x, y in pts]))
+def _um_box(box, dbu):
+    return f"x {box.left * dbu:.3f}..{box.right * dbu:.3f}, y {box.bottom * dbu:.3f}..{box.top * dbu:.3f}"
 
 
 def read(gds, geom):
-    """Inputs of the cell in gds that the record geom describes; CheckInputError if unusable."""
+    """Inputs of the cell in gds that the record geom names; CheckInputError if unusable."""
     gds, geom = Path(gds), Path(geom)
     for path in (gds, geom):
         if not path.is_file():
@@ -153,20 +136,16 @@ def read(gds, geom):
     if not isinstance(layers, list) or not layers or not all(isinstance(x, str) for x in layers):
         raise CheckInputError(f"{geom}: the record names no shield layer (geometry.shield.layer or .layers)")
     for layer in layers:
-        if layer not in KIT_LAYERS or layer in CUTS.values() or layer == "IND":
-            raise CheckInputError(f"{geom}: shield layer {layer!r} is not a conductor of the kit")
-    pairs = [pair for pair in CUTS if pair[0] in layers and pair[1] in layers]
-    joined = {layers[0]}
-    for _ in layers:
-        joined |= {x for pair in pairs if joined & set(pair) for x in pair}
-    if joined != set(layers):
-        raise CheckInputError(f"{geom}: shield layers {', '.join(layers)} are not joined by the kit's cuts "
-                              f"(list every layer between them)")
+        if layer not in CONDUCTORS:
+            raise CheckInputError(f"{geom}: shield layer {layer!r} is not a conductor of the kit "
+                                  f"({', '.join(CONDUCTORS)})")
     mk = geo.get("marker_um")
     if not isinstance(mk, list) or len(mk) != 4:
         raise CheckInputError(f"{geom}: the record has no marker (geometry.marker_um = [x0, y0, x1, y1])")
     mk = [_number(v, f"{geom}: geometry.marker_um") for v in mk]
-    centre_um = _centre_um(geo, geom)
+    ports_rec = geo.get("ports", [])
+    if not isinstance(ports_rec, list):
+        raise CheckInputError(f"{geom}: geometry.ports is not a list")
 
     layout = db.Layout()
     try:
@@ -178,11 +157,11 @@ def read(gds, geom):
         raise CheckInputError(f"{gds}: no cell {name} (the record {geom} is of cell {name})")
     dbu = layout.dbu
 
-    def region(layer):
-        index = layout.find_layer(*KIT_LAYERS[layer])
+    def region(ld):
+        index = layout.find_layer(*ld)
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
-    marker = region("IND").merged()
+    marker = region(IND).merged()
     if marker.is_empty():
         raise CheckInputError(f"{gds}: cell {name} has no IND marker (27/0)")
     box = marker.bbox()
@@ -190,261 +169,332 @@ def read(gds, geom):
     if [box.left, box.bottom, box.right, box.top] != want:
         raise CheckInputError(f"{gds}: the IND marker of {name} spans {_um_box(box, dbu)} um, the record "
                               f"{geom} says {mk}: the record is not of this GDS")
-    centre = (round(centre_um[0] / dbu), round(centre_um[1] / dbu))
-    if not marker.interacting(db.Region(db.Box(centre[0], centre[1], centre[0] + 1, centre[1] + 1))).count():
-        raise CheckInputError(f"{geom}: the centre ({centre_um[0]:g}, {centre_um[1]:g}) um lies outside the IND marker")
-    hub = _hub(shield, centre, dbu, geom)
-    if not hub.is_empty() and not any(p.inside(db.Point(*centre)) for p in hub.sized(-1).each()):
-        raise CheckInputError(f"{geom}: the hub does not hold the centre")
-    metal = {layer: region(layer) for layer in layers}
-    for layer in layers:
-        if (metal[layer] & marker).is_empty():
-            raise CheckInputError(f"{gds}: cell {name} has no {layer} inside the IND marker: no shield to judge")
-    cuts = {pair: (CUTS[pair], region(CUTS[pair])) for pair in pairs}
-    return Inputs(name, dbu, list(layers), metal, cuts, marker, centre, hub, layout)
+    known = set(NONCONDUCTING)
+    for num in CONDUCTORS.values():
+        known |= {(num, 0), (num, 22), (num, 24)} | {(num, dt) for dt in NONCONDUCTING_DATATYPES}
+    for num, _, _ in CUTS.values():
+        known |= {(num, 0)} | {(num, dt) for dt in NONCONDUCTING_DATATYPES}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        ld = (info.layer, info.datatype)
+        if ld in known:
+            continue
+        if not db.Region(cell.begin_shapes_rec(index)).interacting(marker).is_empty():
+            raise CheckInputError(f"{gds}: cell {name} has shapes on layer {ld[0]}/{ld[1]} inside the IND marker, "
+                                  "a layer the check does not know: can't tell whether it conducts")
+
+    def conductor(num):
+        return ((region((num, 0)) + region((num, 22))) - region((num, 24))).merged()
+
+    drawn = {layer: conductor(num) for layer, num in CONDUCTORS.items()}
+    drawn["Activ"] = drawn["Activ"] - drawn["GatPoly"]
+    conductors = {layer: (r & marker).merged() for layer, r in drawn.items()}
+    cuts = {}
+    mim = drawn["MIM"]
+    for cut, (num, lower, upper) in CUTS.items():
+        r = region((num, 0))
+        if cut == "TopVia1":
+            r = r - mim
+        elif cut == "Vmim":
+            r = (r + (region((CUTS["TopVia1"][0], 0)) & mim))
+        cuts[cut] = ((r & marker).merged(), lower, upper)
+    ports = []
+    for k, p in enumerate(ports_rec):
+        if not (isinstance(p, dict) and isinstance(p.get("name"), str) and p.get("layer") in PORT_LAYERS
+                and isinstance(p.get("box_um"), list) and len(p["box_um"]) == 4):
+            raise CheckInputError(f"{geom}: geometry.ports[{k}] is not a port (name, layer TopMetal1 or "
+                                  "TopMetal2, box_um)")
+        b = [round(_number(v, f"{geom}: geometry.ports[{k}].box_um") / dbu) for v in p["box_um"]]
+        ports.append((p["name"], p["layer"], db.Box(*b)))
+    return Inputs(name, dbu, list(layers), conductors, cuts, region(IND_PIN).merged(), ports, marker, layout)
 
 
 # ---------------------------------------------------------------- geometry
 
 
-def _um_box(box, dbu):
-    return f"x {box.left * dbu:.3f}..{box.right * dbu:.3f}, y {box.bottom * dbu:.3f}..{box.top * dbu:.3f}"
-
-
-def _polygons(region):
-    return [p for p in region.merged().each()]
-
-
 def _inner_point(region):
-    """A point inside the first polygon of region (float database units), or None."""
+    """A point inside region (float database units): the centre of its largest trapezoid, or None."""
+    best, point = -1, None
     for trap in region.decompose_trapezoids_to_region().each():
-        pts = list(trap.each_point_hull())
-        return (sum(p.x for p in pts) / len(pts), sum(p.y for p in pts) / len(pts))
-    return None
+        if trap.area() > best:
+            pts = list(trap.each_point_hull())
+            best, point = trap.area(), (sum(p.x for p in pts) / len(pts), sum(p.y for p in pts) / len(pts))
+    return point
 
 
-def _turn(c, p, q):
-    """(signed angle from p to q seen from c, distance from c to the segment pq)."""
-    ax, ay, bx, by = p[0] - c[0], p[1] - c[1], q[0] - c[0], q[1] - c[1]
-    dx, dy = bx - ax, by - ay
-    d2 = dx * dx + dy * dy
-    t = 0.0 if d2 == 0 else min(1.0, max(0.0, -(ax * dx + ay * dy) / d2))
-    dist = math.hypot(ax + t * dx, ay + t * dy)
-    return math.atan2(ax * by - ay * bx, ax * bx + ay * by), dist
+def _winding(path, p):
+    """Winding number of the closed polyline path (list of points) about p."""
+    w = 0
+    px, py = p
+    for (x1, y1), (x2, y2) in zip(path, path[1:] + path[:1]):
+        cross = (x2 - x1) * (py - y1) - (px - x1) * (y2 - y1)
+        if y1 <= py < y2 and cross > 0:
+            w += 1
+        elif y2 <= py < y1 and cross < 0:
+            w -= 1
+    return w
 
 
+class Router:
+    """Routes between two points inside one polygon: over its trapezoids, through the midpoints
+    of the edges they share; each leg lies in one (convex) trapezoid."""
+
+    def __init__(self, poly):
+        self.traps = [list((p.x, p.y) for p in t.each_point_hull())
+                      for t in db.Region(poly).decompose_trapezoids_to_region().each()]
+        self.boxes = [(min(x for x, _ in t), min(y for _, y in t), max(x for x, _ in t), max(y for _, y in t))
+                      for t in self.traps]
+        self.adj = collections.defaultdict(list)
+        sides = collections.defaultdict(list)
+        for i, t in enumerate(self.traps):
+            for a, b in zip(t, t[1:] + t[:1]):
+                if a == b:
+                    continue
+                if a[1] == b[1]:
+                    sides[("h", a[1])].append((i, min(a[0], b[0]), max(a[0], b[0])))
+                else:
+                    sides[("s", min(a, b), max(a, b))].append((i, None, None))
+        for key, members in sides.items():
+            for (i, x0, x1), (j, u0, u1) in itertools.combinations(members, 2):
+                if i == j:
+                    continue
+                if key[0] == "h":
+                    lo, hi = max(x0, u0), min(x1, u1)
+                    if hi > lo:
+                        mid = ((lo + hi) / 2, key[1])
+                        self.adj[i].append((j, mid))
+                        self.adj[j].append((i, mid))
+                else:
+                    (ax, ay), (bx, by) = key[1], key[2]
+                    mid = ((ax + bx) / 2, (ay + by) / 2)
+                    self.adj[i].append((j, mid))
+                    self.adj[j].append((i, mid))
+
+    def _locate(self, p):
+        for i, (t, (x0, y0, x1, y1)) in enumerate(zip(self.traps, self.boxes)):
+            if x0 <= p[0] <= x1 and y0 <= p[1] <= y1 and _in_convex(t, p):
+                return i
+        raise CheckInputError(f"internal: point ({p[0]:g}, {p[1]:g}) lies in no trapezoid of its piece")
+
+    def route(self, a, b):
+        """[a, ..., b]: a polyline inside the polygon."""
+        start, goal = self._locate(a), self._locate(b)
+        prev = {start: None}
+        todo = collections.deque([start])
+        while todo and goal not in prev:
+            i = todo.popleft()
+            for j, mid in self.adj[i]:
+                if j not in prev:
+                    prev[j] = (i, mid)
+                    todo.append(j)
+        if goal not in prev:
+            raise CheckInputError(f"internal: no route inside one piece from ({a[0]:g}, {a[1]:g}) to ({b[0]:g}, {b[1]:g})")
+        mids = []
+        i = goal
+        while prev[i] is not None:
+            i, mid = prev[i]
+            mids.append(mid)
+        return [a] + mids[::-1] + [b]
+
+
+def _in_convex(pts, p):
+    sign = 0
+    for a, b in zip(pts, pts[1:] + pts[:1]):
+        c = (b[0] - a[0]) * (p[1] - a[1]) - (b[1] - a[1]) * (p[0] - a[0])
+        if c > 1e-9:
+            if sign < 0:
+                return False
+            sign = 1
+        elif c < -1e-9:
+            if sign > 0:
+                return False
+            sign = -1
+    return True
+
+
+@dataclasses.dataclass
 class Piece:
-    """A merged polygon of one shield layer outside the hub, with its parts split by the slit."""
+    layer: str
+    poly: db.Polygon
+    region: db.Region
+    bbox: db.Box
+    router: Router = None
 
-    def __init__(self, layer, poly, centre, slit):
-        self.layer, self.poly = layer, poly
-        self.region = db.Region(poly)
-        self.bbox = poly.bbox()
-        cx, cy = centre
-        self.centre = centre
-        self.parts = [db.Region(p) for p in _polygons(self.region - slit)]
-        self.turns = [None] * len(self.parts)
-        # each bridge of metal across the slit joins the part below it (y < cy) to the part above
-        links = []
-        for bridge in _polygons(self.region & slit):
-            above, below = [], []
-            for edge in db.Region(bridge).edges().each():
-                if edge.p1.y == edge.p2.y and edge.p1.x != edge.p2.x:
-                    x0, x1 = sorted((edge.p1.x, edge.p2.x))
-                    if edge.p1.y == cy + SLIT:
-                        above += self._parts_on(db.Box(x0, cy + SLIT, x1, cy + SLIT + 1))
-                    elif edge.p1.y == cy - SLIT:
-                        below += self._parts_on(db.Box(x0, cy - SLIT - 1, x1, cy - SLIT))
-            links += [(b, a) for b in below for a in above]
-        self.winds = False  # a closed path in the piece turns about the centre
-        for start in range(len(self.parts)):
-            if self.turns[start] is not None:
-                continue
-            self.turns[start] = 0
-            todo = [start]
-            while todo:
-                i = todo.pop()
-                for b, a in links:
-                    for here, there, step in ((b, a, 1), (a, b, -1)):
-                        if here == i:
-                            if self.turns[there] is None:
-                                self.turns[there] = self.turns[i] + step
-                                todo.append(there)
-                            elif self.turns[there] != self.turns[i] + step:
-                                self.winds = True
-
-    def _parts_on(self, box):
-        probe = db.Region(box)
-        return [i for i, part in enumerate(self.parts) if not (part & probe).is_empty()]
-
-    def part_of(self, region):
-        """(index of the part that region overlaps, a point of region in it), or None."""
-        for poly in _polygons(region):
-            probe = db.Region(poly)
-            for i, part in enumerate(self.parts):
-                if not (part & probe).is_empty():
-                    return i, _inner_point(part & probe)
-        return None
-
-    def angle(self, part, p):
-        """Angle of p about the centre, lifted by the turns its part carries."""
-        a = math.atan2(p[1] - self.centre[1], p[0] - self.centre[0])
-        return (a if a >= 0 else a + 2 * math.pi) + 2 * math.pi * self.turns[part]
+    def route(self, a, b):
+        if self.router is None:
+            self.router = Router(self.poly)
+        return self.router.route(a, b)
 
     def name(self, dbu):
         return f"{self.layer} piece at {_um_box(self.bbox, dbu)} um"
 
 
+@dataclasses.dataclass
+class Junction:
+    cut: str               # via layer
+    members: list          # cut polygons
+    pieces: list           # indices of the pieces joined
+    ports: dict = None     # piece index -> point inside the first cut and the piece
+    router: Router = None
+
+    def name(self, dbu):
+        c = self.members[0].bbox().center()
+        n = len(self.members)
+        return f"{self.cut} cluster of {n} cut{'s' if n > 1 else ''} at ({c.x * dbu:.3f}, {c.y * dbu:.3f}) um"
+
+
+def _holes(poly):
+    return [db.Polygon(list(poly.each_point_hole(h))) for h in range(poly.holes())]
+
+
 # ---------------------------------------------------------------- the check
 
 
-@dataclasses.dataclass
-class End:
-    """Where an edge meets a node: the piece's part (None on the hub), a point, and on the hub the
-    vertices of the whole strip or cut cluster that the point stands for."""
-    part: int
-    point: tuple
-    spread: list = None
-
-
-@dataclasses.dataclass
-class Edge:
-    u: int
-    v: int
-    pu: End
-    pv: End
-    label: str
-
-
 def judge(inp):
-    """(findings, can't-judge notes, summary): each finding a line that says "closed loop"."""
-    dbu, (cx, cy) = inp.dbu, inp.centre
-    c = (float(cx), float(cy))
-    far = inp.marker.bbox().right + 10
-    slit = db.Region(db.Box(cx, cy - SLIT, max(far, cx + 10), cy + SLIT))
-    where = f"around the centre ({cx * dbu:.3f}, {cy * dbu:.3f}) um"
-    hub_of, pieces, inside = {}, [], {}
+    """(findings, summary): each finding a line that says "closed loop". CheckInputError if the
+    drawing can't be judged."""
+    dbu = inp.dbu
+    limit = LIMIT_UM2 / dbu ** 2
+    pieces = [Piece(layer, poly, db.Region(poly), poly.bbox())
+              for layer, region in inp.conductors.items() for poly in region.each()]
+    by_layer = collections.defaultdict(list)
+    for i, p in enumerate(pieces):
+        by_layer[p.layer].append(i)
+
+    # which pieces each cut overlaps
+    contacts = []  # (cut name, cut polygon, [piece indices])
+    for cut, (region, lower, upper) in inp.cuts.items():
+        members = list(region.each())
+        if not members:
+            continue
+        key = {(c.bbox().left, c.bbox().bottom, c.bbox().right, c.bbox().top): k for k, c in enumerate(members)}
+        touched = [[] for _ in members]
+        for layer in (*lower, upper):
+            for i in by_layer[layer]:
+                for c in region.overlapping(pieces[i].region).each():
+                    b = c.bbox()
+                    touched[key[(b.left, b.bottom, b.right, b.top)]].append(i)
+        contacts += [(cut, c, t) for c, t in zip(members, touched)]
+
+    # the spiral: joined to a TopMetal1 or TopMetal2 piece under an IND.pin
+    root = list(range(len(pieces)))
+
+    def find(x):
+        while root[x] != x:
+            root[x] = root[root[x]]
+            x = root[x]
+        return x
+
+    for _, _, t in contacts:
+        for a, b in zip(t, t[1:]):
+            root[find(a)] = find(b)
+    seeds = [i for layer in PORT_LAYERS for i in by_layer[layer] if not pieces[i].region.interacting(inp.pins).is_empty()]
+    if not seeds:
+        raise CheckInputError(f"{inp.cell}: no IND.pin (27/2) on TopMetal1 or TopMetal2 inside the IND marker: the "
+                              "check can't tell the spiral's conductor from the shield")
+    spiral_roots = {find(i) for i in seeds}
+    spiral = {i for i in range(len(pieces)) if find(i) in spiral_roots}
+    for pname, layer, box in inp.ports:
+        probe = db.Region(box)
+        if inp.pins.interacting(probe).is_empty() or not any(
+                pieces[i].layer == layer and not pieces[i].region.interacting(probe).is_empty() for i in spiral):
+            raise CheckInputError(f"{inp.cell}: the record's port {pname} ({layer}, {_um_box(box, dbu)} um) is no "
+                                  "IND.pin on the drawn spiral: the record is not of this drawing")
+    for layer in inp.shield_layers:
+        joined = [i for i in by_layer[layer] if i in spiral]
+        if joined:
+            raise CheckInputError(f"{inp.cell}: the {pieces[joined[0]].name(dbu)} is joined to the spiral's conductor "
+                                  f"(the pieces under the IND.pin shapes): the check can't tell the shield from the "
+                                  "spiral")
+        if not by_layer[layer]:
+            raise CheckInputError(f"{inp.cell}: no {layer} inside the IND marker: no shield to judge")
+    shield = [i for i in range(len(pieces)) if i not in spiral]
     findings = []
-    for layer in inp.layers:
-        clipped = (inp.metal[layer] & inp.marker).merged()
-        outside = (clipped - inp.hub).merged()
-        if outside.interacting(db.Region(db.Box(cx - 2, cy - 2, cx + 2, cy + 2))).count():
-            raise CheckInputError(f"{inp.cell}: {layer} covers the centre ({cx * dbu:.3f}, {cy * dbu:.3f}) um and the "
-                                  "record states no hub there (geometry.shield.hub_half_um): the check can't tell a "
-                                  "loop around the centre from the metal on it")
-        inside[layer] = (clipped & inp.hub).merged()
-        for poly in _polygons(outside):
-            piece = Piece(layer, poly, inp.centre, slit)
-            pieces.append(piece)
-            for h in range(poly.holes()):
-                hole = db.Polygon(list(poly.each_point_hole(h)))
-                if hole.inside(db.Point(cx, cy)):
-                    findings.append(f"closed loop on {layer} {where}: a hole of the {piece.name(dbu)} holds the "
-                                    f"centre (winding number 1); the hole spans {_um_box(hole.bbox(), dbu)} um")
 
-    # nodes: pieces, then the hub's metal of each layer
-    nodes = [("piece", i) for i in range(len(pieces))]
-    for layer in inp.layers:
-        if not inside[layer].is_empty():
-            hub_of[layer] = len(nodes)
-            nodes.append(("hub", layer))
-    edges = []
-    # where a piece meets the hub's metal: one edge each
-    for i, piece in enumerate(pieces):
-        if piece.layer not in hub_of:
-            continue
-        metal = inside[piece.layer]
-        for strip in _polygons(piece.region & metal.sized(TOUCH)):
-            strip = db.Region(strip)
-            if not strip.interacting(metal).count():
-                continue
-            hit = piece.part_of(strip - slit)
-            if hit is None:
-                continue
-            part, p = hit
-            edges.append(Edge(i, hub_of[piece.layer], End(part, p), End(None, p, _vertices(strip)),
-                              f"meets the hub at ({p[0] * dbu:.3f}, {p[1] * dbu:.3f}) um"))
-    # via clusters: one edge each
-    gap = round(CLUSTER_GAP / dbu)
-    for (lo, up), (via, region) in inp.cuts.items():
-        groups = {}
-        for cut in _polygons(region & inp.marker):
-            cut_r = db.Region(cut)
-            ends = []
-            for layer in (lo, up):
-                here = []
-                for i, piece in enumerate(pieces):
-                    if piece.layer == layer and piece.bbox.overlaps(cut.bbox()):
-                        hit = piece.part_of((cut_r - inp.hub) - slit)
-                        if hit is not None:
-                            here.append((i, End(*hit)))
-                if layer in hub_of and not (cut_r & inside[layer]).is_empty():
-                    on_hub = cut_r & inside[layer]
-                    here.append((hub_of[layer], End(None, _inner_point(on_hub), _vertices(on_hub))))
-                ends.append(here)
-            for (a, ea), (b, eb) in itertools.product(*ends):
-                groups.setdefault((a, b), []).append((cut, ea, eb))
-        for (a, b), members in groups.items():
-            grown = db.Region()
-            for cut, _, _ in members:
-                grown.insert(cut)
-            for cluster in _polygons(grown.sized(gap // 2)):
-                cl = db.Region(cluster)
-                mine = [m for m in members if not (cl & db.Region(m[0])).is_empty()]
-                _, ea, eb = mine[0]
-                ea = End(ea.part, ea.point, [v for m in mine for v in (m[1].spread or [])] or None)
-                eb = End(eb.part, eb.point, [v for m in mine for v in (m[2].spread or [])] or None)
-                x, y = ea.point
-                edges.append(Edge(a, b, ea, eb, f"{via} cluster of {len(mine)} cut{'s' if len(mine) > 1 else ''} "
-                                                f"at ({x * dbu:.3f}, {y * dbu:.3f}) um"))
+    # loops on one layer: the holes of each piece
+    largest = 0.0
+    for i in shield:
+        for hole in _holes(pieces[i].poly):
+            area = hole.area()
+            largest = max(largest, area)
+            if area > limit:
+                findings.append((area, f"closed loop on {pieces[i].layer}: a ring of one piece encloses "
+                                       f"{area * dbu ** 2:.3f} um^2 at {_um_box(hole.bbox(), dbu)} um "
+                                       f"(a hole of the {pieces[i].name(dbu)})"))
 
-    # a piece with a hole about the centre is a finding already; loops through it are not walked
-    edges = [e for e in edges if not any(nodes[n][0] == "piece" and pieces[nodes[n][1]].winds for n in (e.u, e.v))]
-    try:
-        loops, count = _simple_cycles(len(nodes), edges)
-    except CantJudge as err:
-        return findings, [str(err)], ""
-    for cycle in loops:
-        turns, through = _walk(cycle, nodes, pieces, edges, c, NEAR / dbu)
-        if turns == 0 and not through:
-            continue
-        layers = sorted({_node_layer(nodes[n], pieces) for n in _cycle_nodes(cycle, edges)}, key=inp.layers.index)
-        path = "; ".join(_describe(cycle, nodes, pieces, edges, dbu))
-        how = (f"{where} (winding number {abs(turns)})" if not through
-               else f"through the centre ({cx * dbu:.3f}, {cy * dbu:.3f}) um, across the hub")
-        findings.append(f"closed loop on {'+'.join(layers)} {how}: {path}")
-    summary = (f"{_n(len(pieces), 'piece')} of {'+'.join(inp.layers)} outside the hub, {_n(len(edges), 'edge')}, "
-               f"{_n(count, 'independent loop')}")
-    return findings, [], summary
+    # junctions: cuts of one via layer joining the same pieces inside one connected part of their overlap
+    groups = collections.defaultdict(list)
+    for cut, poly, t in contacts:
+        t = sorted(set(t))
+        if len(t) >= 2 and t[0] not in spiral:
+            groups[(cut, tuple(t))].append(poly)
+    junctions = []
+    for (cut, t), members in groups.items():
+        overlap = pieces[t[0]].region
+        for i in t[1:]:
+            overlap = overlap & pieces[i].region
+        parts = list(overlap.merged().each())
+        owner = list(range(len(parts)))
+
+        def top(x):
+            while owner[x] != x:
+                x = owner[x]
+            return x
+
+        clusters = collections.defaultdict(list)
+        for k, poly in enumerate(members):
+            r = db.Region(poly)
+            hit = [n for n, part in enumerate(parts) if not (db.Region(part) & r).is_empty()]
+            for a, b in zip(hit, hit[1:]):
+                owner[top(a)] = top(b)
+            clusters[("part", top(hit[0])) if hit else ("cut", k)].append(poly)
+        merged = collections.defaultdict(list)
+        for key, polys in clusters.items():
+            merged[("part", top(key[1])) if key[0] == "part" else key] += polys
+        for polys in merged.values():
+            polys.sort(key=lambda p: (p.bbox().left, p.bbox().bottom))
+            first = db.Region(polys[0])
+            ports = {}
+            for i in t:
+                point = _inner_point(first & pieces[i].region)
+                if point is None:
+                    raise CheckInputError(f"internal: a {cut} cut overlaps the {pieces[i].name(dbu)} in no area")
+                ports[i] = point
+            junctions.append(Junction(cut, polys, list(t), ports, Router(polys[0])))
+
+    # the graph: shield pieces and junctions
+    nodes = [("piece", i) for i in shield] + [("junction", j) for j in range(len(junctions))]
+    index = {node: n for n, node in enumerate(nodes)}
+    edges = [(index[("junction", j)], index[("piece", i)]) for j, jn in enumerate(junctions) for i in jn.pieces]
+    basis = _cycle_basis(len(nodes), edges)
+    if len(basis) > MAX_LOOPS:
+        raise CheckInputError(f"{inp.cell}: {len(basis)} independent loops of shield conductor, more than the "
+                              f"{MAX_LOOPS} the check enumerates: can't judge them all")
+    for cycle in _simple_cycles(basis, edges):
+        area, where, text = _enclosed(cycle, nodes, pieces, junctions, dbu)
+        largest = max(largest, area)
+        if area > limit:
+            layers = sorted({pieces[nodes[n][1]].layer for n in cycle if nodes[n][0] == "piece"},
+                            key=list(CONDUCTORS).index)
+            cuts = sorted({junctions[nodes[n][1]].cut for n in cycle if nodes[n][0] == "junction"},
+                          key=list(CUTS).index)
+            findings.append((area, f"closed loop on {'+'.join(layers)} through {'+'.join(cuts)}: encloses "
+                                   f"{area * dbu ** 2:.3f} um^2 at {_um_box(where, dbu)} um: {text}"))
+    findings.sort(key=lambda f: -f[0])
+    used = sorted({pieces[i].layer for i in shield}, key=list(CONDUCTORS).index)
+    summary = (f"{_n(len(shield), 'piece')} of shield conductor ({'+'.join(used)}) apart from the spiral's "
+               f"{len(spiral)} (joined to {_n(len(seeds), 'piece')} under IND.pin, not followed), "
+               f"{_n(len(junctions), 'junction')}, {_n(len(basis), 'independent loop')} through cuts; "
+               f"largest area enclosed {largest * dbu ** 2:.3f} um^2")
+    return [f for _, f in findings], summary
 
 
 def _n(k, what):
     return f"{k} {what}{'' if k == 1 else 's'}"
 
 
-def _node_layer(node, pieces):
-    return pieces[node[1]].layer if node[0] == "piece" else node[1]
-
-
-def _cycle_nodes(cycle, edges):
-    out = []
-    for e, forward in cycle:
-        out.append(edges[e].u if forward else edges[e].v)
-    return out
-
-
-def _describe(cycle, nodes, pieces, edges, dbu):
-    out = []
-    for e, forward in cycle:
-        n = edges[e].u if forward else edges[e].v
-        kind, ref = nodes[n]
-        out.append(pieces[ref].name(dbu) if kind == "piece" else f"hub on {ref}")
-        out.append(edges[e].label)
-    return out
-
-
-def _simple_cycles(n, edges):
-    """(every simple cycle as [(edge, forward)], number of independent cycles); CantJudge past MAX_LOOPS."""
+def _cycle_basis(n, edges):
+    """Fundamental cycles of the graph (n nodes, edges as node pairs), each a bit mask of edges."""
     root = list(range(n))
 
     def find(x):
@@ -454,127 +504,86 @@ def _simple_cycles(n, edges):
         return x
 
     tree, extra = [], []
-    for i, e in enumerate(edges):
-        a, b = find(e.u), find(e.v)
+    for k, (u, v) in enumerate(edges):
+        a, b = find(u), find(v)
         if a == b:
-            extra.append(i)
+            extra.append(k)
         else:
             root[a] = b
-            tree.append(i)
-    if len(extra) > MAX_LOOPS:
-        raise CantJudge(f"{len(extra)} independent loops of shield conductor, more than the {MAX_LOOPS} the check "
-                        "enumerates: can't judge them all")
-    adj = {}
-    for i in tree:
-        adj.setdefault(edges[i].u, []).append((edges[i].v, i))
-        adj.setdefault(edges[i].v, []).append((edges[i].u, i))
+            tree.append(k)
+    adj = collections.defaultdict(list)
+    for k in tree:
+        u, v = edges[k]
+        adj[u].append((v, k))
+        adj[v].append((u, k))
 
     def tree_path(a, b):
         prev = {a: None}
         todo = [a]
         while todo:
             x = todo.pop()
-            for y, i in adj.get(x, []):
+            for y, k in adj[x]:
                 if y not in prev:
-                    prev[y] = (x, i)
+                    prev[y] = (x, k)
                     todo.append(y)
         mask = 0
         while b != a:
-            b, i = prev[b]
-            mask |= 1 << i
+            b, k = prev[b]
+            mask |= 1 << k
         return mask
 
-    basis = [tree_path(edges[i].u, edges[i].v) | (1 << i) for i in extra]
-    cycles = []
+    return [tree_path(*edges[k]) | (1 << k) for k in extra]
+
+
+def _simple_cycles(basis, edges):
+    """Every simple cycle (list of nodes in walking order) among the sums of basis cycles."""
     mask = 0
     for k in range(1, 2 ** len(basis)):
         mask ^= basis[(k & -k).bit_length() - 1]  # Gray code: one basis cycle in or out a step
-        cycle = _as_cycle(mask, edges)
-        if cycle is not None:
-            cycles.append(cycle)
-    return cycles, len(basis)
+        chosen = [i for i in range(mask.bit_length()) if mask >> i & 1]
+        at = collections.defaultdict(list)
+        for i in chosen:
+            for x in edges[i]:
+                at[x].append(i)
+        if any(len(v) != 2 for v in at.values()):
+            continue
+        first = chosen[0]
+        walk, node, e = [edges[first][0]], edges[first][1], first
+        while node != walk[0]:
+            walk.append(node)
+            a, b = at[node]
+            e = b if a == e else a
+            u, v = edges[e]
+            node = v if u == node else u
+        if len(walk) == len(chosen):
+            yield walk
 
 
-def _as_cycle(mask, edges):
-    """[(edge, forward)] in walking order if the edge set is one simple cycle, else None."""
-    chosen = [i for i in range(mask.bit_length()) if mask >> i & 1]
-    at = {}
-    for i in chosen:
-        for x in (edges[i].u, edges[i].v):
-            at.setdefault(x, []).append(i)
-    if any(len(v) != 2 for v in at.values()):
-        return None
-    first = chosen[0]
-    walk, node, e = [(first, True)], edges[first].v, first
-    while True:
-        a, b = at[node]
-        e = b if a == e else a
-        if e == first:
-            break
-        forward = edges[e].u == node
-        walk.append((e, forward))
-        node = edges[e].v if forward else edges[e].u
-    return walk if len(walk) == len(chosen) else None
-
-
-def _walk(cycle, nodes, pieces, edges, c, near):
-    """(winding number about c, runs through c) of a cycle through pieces that do not turn about c.
-
-    Across the hub the walk takes the chord between the points where it enters and leaves; it runs
-    through c if c lies in the convex hull of the two strips (or cut clusters) it enters and leaves
-    by, where some chord between them passes c on the other side. Across an edge it takes the
-    segment between its two ends (inside one cut or strip); within near of c it runs through c.
-    """
-    total, through = 0.0, False
-    steps = len(cycle)
-    for k, (e, forward) in enumerate(cycle):
-        edge = edges[e]
-        start, end = (edge.pu, edge.pv) if forward else (edge.pv, edge.pu)
-        angle, dist = _turn(c, start.point, end.point)
-        total += angle
-        through |= dist < near
-        e2, forward2 = cycle[(k + 1) % steps]
-        nxt = edges[e2].pu if forward2 else edges[e2].pv
-        kind, ref = nodes[edge.v if forward else edge.u]
+def _enclosed(cycle, nodes, pieces, junctions, dbu):
+    """(area in dbu^2, box of what it holds, description) of one simple cycle of the graph."""
+    path, union, text = [], db.Region(), []
+    m = len(cycle)
+    for k, n in enumerate(cycle):
+        kind, ref = nodes[n]
+        before, after = nodes[cycle[k - 1]][1], nodes[cycle[(k + 1) % m]][1]
         if kind == "piece":
-            total += pieces[ref].angle(nxt.part, nxt.point) - pieces[ref].angle(end.part, end.point)
+            a, b = junctions[before].ports[ref], junctions[after].ports[ref]
+            path += pieces[ref].route(a, b)[:-1]
+            union.insert(pieces[ref].poly)
+            text.append(pieces[ref].name(dbu))
         else:
-            angle, dist = _turn(c, end.point, nxt.point)
-            total += angle
-            through |= dist < near or _in_hull(c, (end.spread or [end.point]) + (nxt.spread or [nxt.point]))
-    w = total / (2 * math.pi)
-    turns = round(w)
-    if abs(w - turns) > 1e-6:
-        raise CantJudge(f"a loop's angle about the centre sums to {w:.6f} turns, not a whole number")
-    return turns, through
-
-
-def _vertices(region):
-    return [(float(p.x), float(p.y)) for poly in region.each() for p in poly.each_point_hull()]
-
-
-def _in_hull(c, pts):
-    """c inside or on the convex hull of pts (monotone chain)."""
-    pts = sorted(set(pts))
-    if len(pts) < 3:
-        return False
-
-    def cross(o, a, b):
-        return (a[0] - o[0]) * (b[1] - o[1]) - (a[1] - o[1]) * (b[0] - o[0])
-
-    lower, upper = [], []
-    for p in pts:
-        while len(lower) >= 2 and cross(lower[-2], lower[-1], p) <= 0:
-            lower.pop()
-        lower.append(p)
-    for p in reversed(pts):
-        while len(upper) >= 2 and cross(upper[-2], upper[-1], p) <= 0:
-            upper.pop()
-        upper.append(p)
-    hull = lower[:-1] + upper[:-1]
-    if len(hull) < 3:
-        return False
-    return all(cross(a, b, c) >= 0 for a, b in zip(hull, hull[1:] + hull[:1]))
+            jn = junctions[ref]
+            path += jn.router.route(jn.ports[before], jn.ports[after])[:-1]
+            union.insert(jn.members[0])
+            text.append(jn.name(dbu))
+    area, where = 0, db.Box()
+    for poly in union.merged().each():
+        for hole in _holes(poly):
+            p = _inner_point(db.Region(hole))
+            if p is not None and _winding(path, p) != 0:
+                area += hole.area()
+                where += hole.bbox()
+    return area, where, "; ".join(text)
 
 
 # ---------------------------------------------------------------- command
@@ -584,18 +593,17 @@ def check(gds, geom):
     """(exit code, lines to print)."""
     try:
         inp = read(gds, geom)
-        findings, notes, summary = judge(inp)
+        findings, summary = judge(inp)
     except CheckInputError as err:
         return 2, [f"shield_loop: can't judge: {err}"]
-    except CantJudge as err:
-        return 1, [f"shield_loop: {gds}: FAIL: {err}"]
-    if findings or notes:
-        head = (f"{len(findings)} closed loop{'s' if len(findings) != 1 else ''} of shield conductor inside the IND marker"
-                if findings else "can't judge every loop")
-        return 1, ([f"shield_loop: {inp.cell}: FAIL: {head}"] + [f"shield_loop: {inp.cell}: {f}" for f in findings]
-                   + [f"shield_loop: {inp.cell}: can't judge: {n}" for n in notes])
-    return 0, [f"shield_loop: {inp.cell}: pass: {summary}, none around the centre "
-               f"({inp.centre[0] * inp.dbu:.3f}, {inp.centre[1] * inp.dbu:.3f}) um"]
+    if findings:
+        head = (f"{len(findings)} closed loop{'s' if len(findings) != 1 else ''} of shield conductor inside the IND "
+                f"marker enclosing more than {LIMIT_UM2:g} um^2")
+        lines = [f"shield_loop: {inp.cell}: FAIL: {head}"] + [f"shield_loop: {inp.cell}: {f}" for f in findings[:SHOW]]
+        if len(findings) > SHOW:
+            lines.append(f"shield_loop: {inp.cell}: ... and {len(findings) - SHOW} more closed loops (smaller)")
+        return 1, lines
+    return 0, [f"shield_loop: {inp.cell}: pass: {summary}, none over {LIMIT_UM2:g} um^2"]
 
 
 def main(argv=None):

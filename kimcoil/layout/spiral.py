@@ -1,263 +1,38 @@
-"""Spiral cells: TopMetal2 spiral, TopMetal1 crossings, Metal1 shield. The symmetric spiral is
-drawn here, with its centre tap (kit device inductor3) or, [spiral] centre_tap = false, without
-(inductor2, read by the kit deck as its device inductor); the two-port square and octagon in
-kimcoil.layout.spiral2.
+"""The spiral cells' entry: one design file in, its GDS and geometry record out, the drawing picked
+by [spiral] shape (doc/spirals.rst, section 2):
 
-    python -m kimcoil.layout.spiral design/CELL.toml build    (doc/spirals.rst)
+    python -m kimcoil.layout.spiral design/CELL.toml build
+
+- symmetric (inductor3 with the centre tap, inductor2 without): kimcoil.layout.symmetric;
+- square, octagon (two-port, inductor): kimcoil.layout.two_port;
+- what every cell shares (marker, pins, shield and tie, record, the write): kimcoil.layout.cell.
+
+lengths_nm is kimcoil.layout.cell's, kept here for the callers that read a design file's lengths
+as the layout does.
 """
 
-import json
-import os
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from .. import KimcoilError, design
-from ..geometry import MAX_TURNS, GeometryError, SymmetricSpiral, model_record, snap, to_nm, via_cuts
-from . import deck
-from .layers import LAYERS, NOFILL
-from .shield import Shield
-
-MARKER_CLEAR = 1000  # nm, IND marker beyond the shield outline
-CONT, CONT_SPACE, CONT_ENC = 160, 180, 70
-
-
-def lengths_nm(path, d):
-    """Every length of design d (file path), um -> nm on the 0.02 um step, after the checks every
-    spiral shape shares: 1 to MAX_TURNS turns, a lead that reaches past the shield."""
-    sp = d["spiral"]
-    try:
-        nm = {sec: {key: to_nm(value, what=f"{sec}.{key}") for key, value in d[sec].items() if key.endswith("_um")}
-              for sec in ("spiral", "shield", "tap")}
-    except KimcoilError as err:
-        raise design.DesignError(f"{path}: {err}") from None
-    if not 1 <= sp["turns"] <= MAX_TURNS:
-        raise design.DesignError(f"{path}: field spiral.turns = {sp['turns']}: the {sp['shape']} spiral is drawn "
-                                 f"with 1 to {MAX_TURNS} turns")
-    w, lead, margin = nm["spiral"]["w_um"], nm["spiral"]["lead_um"], nm["shield"]["margin_um"]
-    if lead < margin + MARKER_CLEAR + 2 * w:
-        raise design.DesignError(f"{path}: field spiral.lead_um must reach past the shield "
-                                 f"(at least shield.margin_um + {(MARKER_CLEAR + 2 * w) / 1000:g} um)")
-    return nm
+from .. import design
+from . import cell, symmetric, two_port
+from .cell import lengths_nm  # noqa: F401  (kimcoil.layout.spiral.lengths_nm, read by kimcoil's tests)
 
 
 def build(path):
-    """(klayout Layout, geometry record) for the design file at path."""
+    """(klayout Layout, geometry record) for the design file at path, drawn by its shape."""
     d = design.load(path)
-    if d["spiral"]["shape"] != "symmetric":  # square, octagon: two-port spirals (kimcoil.layout.spiral2)
-        from . import spiral2
-        return spiral2.build(path, d)
-    sp = d["spiral"]
-    name = d["cell"]["name"]
-    nm = lengths_nm(path, d)
-    w, s, d_out, lead, stub = (nm["spiral"][k] for k in ("w_um", "s_um", "d_out_um", "lead_um", "stub_um"))
-    finger, slot, spine, margin = (nm["shield"][k] for k in ("finger_um", "slot_um", "spine_um", "margin_um"))
-    tap_w, tap_gap, strap = (nm["tap"][k] for k in ("width_um", "gap_um", "strap_um"))
-    if not sp["centre_tap"]:  # inductor2: the same series path, no tap (doc/spirals.rst, section 10)
-        try:
-            g = SymmetricSpiral(sp["turns"], d_out, w, s, lead, port_len=2000, stub=stub, tap=False)
-        except GeometryError as err:
-            raise design.DesignError(f"{path}: [spiral]: {err}") from None
-        return draw_symmetric(path, name, g, Shield(d_out // 2 + margin, finger, slot, spine), strap, tap_gap, tap_w)
-    try:
-        g = SymmetricSpiral(sp["turns"], d_out, w, s, lead, port_len=2000, stub=stub)
-    except GeometryError as err:
-        raise design.DesignError(f"{path}: [spiral]: {err}") from None
-    shield = Shield(d_out // 2 + margin, finger, slot, spine)
-    return draw_symmetric(path, name, g, shield, strap, tap_gap, tap_w)
-
-
-# the symmetric spiral's kit device text, the terminals the deck must read, in its x order
-SYMMETRIC_DECK = {True: ("inductor3", ["LA", "LC", "LB"]), False: ("inductor2", ["LA", "LB"])}
-
-
-def draw_symmetric(path, name, g, shield, strap, tap_gap, tap_w):
-    """(klayout Layout, geometry record) of the SymmetricSpiral g over its shield: inductor3 with the
-    centre tap, inductor2 (the kit deck's device inductor) without; the record's centre_tap only
-    with the tap."""
-    device, terminals = SYMMETRIC_DECK[g.tapped]
-    layout, cell, put, box, text = new_cell(name)
-    for layer, polys in g.polygons().items():
-        for poly in polys:
-            put(layer, poly)
-    vias = draw_vias(box, g, path)
-    mk, strap_box = surround(put, box, text, g, shield, device, strap, tap_gap, tap_w)
-
-    reading = deck.read(cell, device)
-    if reading["terminals"] != terminals:
-        raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not {' '.join(terminals)}")
-    if not g.tapped:
-        record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,
-                             "the kit LVS deck's w, s, d, nr_r of its device inductor (marker text inductor2), "
-                             "read from the drawn cell by kimcoil.layout.deck")
-        return layout, record
-    um = 1e-3
-    tap = {"x_um": g.ct_point[0] * um, "y_um": g.ct_point[1] * um, "side": g.ct_side, "route": g.tap_route}
-    record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,
-                         "the kit LVS deck's w, s, d, nr_r, read from the drawn cell by kimcoil.layout.deck",
-                         centre_tap=tap)
-    return layout, record
-
-
-def draw_vias(box, g, path):
-    """Draw the cuts of every via landing of spiral g (kimcoil.geometry.via_cuts) and return the
-    list, which the record counts. A landing that holds no cut is a GeometryError naming the
-    design file and the landing."""
-    try:
-        vias = via_cuts(g)
-    except GeometryError as err:
-        raise GeometryError(f"{path}: {err}") from None
-    for v in vias:
-        for cut in v["cuts"]:
-            box(v["layer"], *cut)
-    return vias
-
-
-def cell_record(path, name, g, vias, shield, strap_box, mk, reading, deck_note, centre_tap=None):
-    """build/geom/CELL.json of a drawn spiral: the geometry record (model_record with the drawn vias,
-    the centre tap when there is one, shield table, ports, marker) and the deck's reading."""
-    um = 1e-3
-    geometry = model_record(g, vias)
-    geometry["segments_note"] = "centre lines from LA to LB, each drawn in the sense of the current from LA to LB"
-    if centre_tap is not None:
-        geometry["centre_tap"] = centre_tap
-    geometry["shield"] = shield_table(shield, strap_box)
-    geometry["ports"] = [{"name": p["name"], "layer": p["layer"], "box_um": [v * um for v in p["box"]]}
-                         for p in g.ports()]
-    geometry["marker_um"] = [v * um for v in mk]
-    return {
-        "cell": name,
-        "made_by": "python -m kimcoil.layout.spiral " + str(path),
-        "geometry": geometry,
-        "deck_w": round(reading["w"], 4),
-        "deck_s": round(reading["s"], 4),
-        "deck_d": round(reading["d"], 4),
-        "deck_nr_r": reading["nr_r"],
-        "deck_note": deck_note,
-    }
-
-
-def new_cell(name):
-    """(layout, cell, put, box, text): a new top cell at 1 nm and its shape writers (nm, LAYERS names)."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-
-    def put(layer, poly):
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Polygon([db.Point(x, y) for x, y in poly]))
-
-    def box(layer, x0, y0, x1, y1):
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
-
-    def text(layer, string, x, y):
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(string, x, y))
-
-    return layout, cell, put, box, text
-
-
-def surround(put, box, text, g, shield, device, strap, tap_gap, tap_w):
-    """What every spiral cell draws around its spiral (nm): the IND marker with PWell block and
-    no-fill, the kit device text, port boxes and texts, the cell's pins on the leads beyond the
-    marker, the shield, its strap and the ptap tie above the marker with the VSS pin.
-    Returns (marker box, strap box)."""
-    A = shield.apothem
-    mk = (-A - MARKER_CLEAR, g.y_marker, A + MARKER_CLEAR, A + MARKER_CLEAR)
-    for layer in ["IND", "PWell.block"] + NOFILL:
-        box(layer, *mk)
-    text("TEXT", device, 0, A // 2)
-    for port in g.ports():
-        box("IND.pin", *port["box"])
-        x0, y0, x1, y1 = port["box"]
-        text("IND.text", port["name"], (x0 + x1) // 2, (y0 + y1) // 2)
-        # the cell's pin on the lead beyond the marker
-        yp = g.y_marker - g.stub
-        box(port["layer"] + ".pin", x0, yp, x1, yp + 2000)
-        text(port["layer"] + ".text", port["name"], (x0 + x1) // 2, yp + 1000)
-    for poly in shield.polygons():
-        put("Metal1", poly)
-    sx0, sx1 = shield.strap_foot()
-    if sx1 - sx0 < strap:
-        sx1 = sx0 + strap
-    y_tap = mk[3] + tap_gap
-    box("Metal1", sx0, A, sx1, y_tap + tap_w)
-    for layer, shapes in _tap(sx0 - 2000, y_tap, sx1 + 2000, y_tap + tap_w).items():
-        for b in shapes:
-            box(layer, *b)
-    box("Metal1.pin", sx0 - 2000, y_tap, sx1 + 2000, y_tap + tap_w)
-    text("Metal1.text", "VSS", (sx0 + sx1) // 2, y_tap + tap_w // 2)
-    return mk, (sx0, A, sx1, y_tap + tap_w)
-
-
-def shield_table(shield, strap_box):
-    """The record's shield table (um) of a Shield or SquareShield and its strap box (nm)."""
-    um = 1e-3
-    return {
-        "layer": "Metal1",
-        "apothem_um": shield.apothem * um,
-        "finger_um": shield.finger * um,
-        "slot_um": shield.slot * um,
-        "spine_um": shield.spine * um,
-        "hub_half_um": shield.hub * um,
-        "hub_cut_um": shield.hub_cut * um,
-        "fingers_per_octant": len(shield.h_fingers) + len(shield.d_fingers),
-        "fingers_one_octant": [{"dir": list(f["dir"]), "poly_um": [[x * um, y * um] for x, y in f["poly"]]}
-                               for f in shield.fingers()],
-        "ground_strap_um": [v * um for v in strap_box],
-    }
-
-
-def _tap(x0, y0, x1, y1):
-    """A ptap strip: Activ in pSD, a row of contacts, Metal1 over it (nm boxes by layer)."""
-    shapes = {"Activ": [(x0, y0, x1, y1)], "pSD": [(x0 - 200, y0 - 200, x1 + 200, y1 + 200)], "Metal1": [(x0, y0, x1, y1)],
-              "Cont": []}
-    pitch = CONT + CONT_SPACE
-    n = (x1 - x0 - 2 * CONT_ENC - 60 + CONT_SPACE) // pitch
-    ox = snap((x0 + x1 - (n * pitch - CONT_SPACE)) / 2, 5)
-    oy = snap((y0 + y1 - CONT) / 2, 5)
-    for i in range(n):
-        shapes["Cont"].append((ox + i * pitch, oy, ox + i * pitch + CONT, oy + CONT))
-    return shapes
+    if d["spiral"]["shape"] == "symmetric":
+        return symmetric.build(path, d)
+    return two_port.build(path, d)
 
 
 def write(path, out_dir):
     """Build the cell of design file path; write OUT/gds/CELL.gds and OUT/geom/CELL.json whole or not at all."""
-    layout, record = build(path)
-    name = record["cell"]
-    out = Path(out_dir)
-    gds, geom = out / "gds" / f"{name}.gds", out / "geom" / f"{name}.json"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    geom.parent.mkdir(parents=True, exist_ok=True)
-    tmp_gds, tmp_geom = gds.with_name(f"{name}.tmp.gds"), geom.with_name(f"{name}.tmp.json")
-    try:
-        layout.write(str(tmp_gds))
-        check = db.Layout()
-        check.read(str(tmp_gds))
-        if check.cell(name) is None:
-            raise KimcoilError(f"{tmp_gds}: written GDS lacks cell {name}")
-        tmp_geom.write_text(json.dumps(record, indent=1) + "\n")
-        os.replace(tmp_gds, gds)
-        os.replace(tmp_geom, geom)
-    finally:
-        for tmp in (tmp_gds, tmp_geom):
-            if tmp.exists():
-                tmp.unlink()
-    return gds, geom
+    return cell.write(*build(path), out_dir)
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m kimcoil.layout.spiral DESIGN.toml OUT_DIR", file=sys.stderr)
-        return 2
-    try:
-        gds, geom = write(argv[0], argv[1])
-    except KimcoilError as err:
-        print(f"kimcoil: {err}", file=sys.stderr)
-        return 1
-    rec = json.loads(Path(geom).read_text())
-    print(f"{gds}: deck w={rec['deck_w']} s={rec['deck_s']} d={rec['deck_d']} nr_r={rec['deck_nr_r']}")
-    return 0
+    return cell.main(sys.argv[1:] if argv is None else argv, build)
 
 
 if __name__ == "__main__":

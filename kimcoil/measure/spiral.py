@@ -10,12 +10,16 @@ and prints
   srf_ghz = ...    first resonance: Im(Y11) crossing from negative to positive, linear
                    interpolation between sweep points (kimcoil.extract.srf)
   q_2g4 = ...      Q = -Im(Y11) / Re(Y11) at 2.4 GHz (thesis eq. 3-24, kimcoil.extract.q)
-A missing, garbled or cut raw file, a sweep that starts capacitive or holds no resonance, a
-point file not at 2.4 GHz, or Re(Y11) not above zero there: exit 1 with the reason, no number.
+No number where there is none: a missing, garbled or cut raw file, a sweep that starts
+capacitive or holds no resonance, a self-resonance at or below 2.4 GHz, a point file not at
+2.4 GHz, Im(Y11) there not below zero (capacitive: above self-resonance, no Q) or Re(Y11) not
+above zero, or a point file whose Y11 is not the sweep's at 2.4 GHz (within AGREE: another run's
+or another cell's file): exit 1 with the reason.
 """
 
 from __future__ import annotations
 
+import math
 import sys
 
 import numpy as np
@@ -26,6 +30,10 @@ from . import MeasureError, figure, run_dir
 
 F_Q_HZ = 2.4e9
 VECTOR = "y11"
+# |Y11(point) - Y11(sweep at 2.4 GHz)| / |Y11(point)|: the sweep read between its two points around
+# 2.4 GHz (real and imaginary parts linear in log f; at 100 points a decade about 1e-4 off, the
+# tests' figure) must agree with the point file of the same run
+AGREE = 0.01
 
 
 def _as_y(y11) -> np.ndarray:
@@ -63,16 +71,42 @@ def q_at(f, y11, f_hz=F_Q_HZ, where="point") -> float:
     f = np.asarray(f, dtype=float)
     if len(f) != 1 or not np.isclose(f[0], f_hz, rtol=1e-12, atol=0.0):
         raise MeasureError(f"{where}: holds {len(f)} point(s) at {', '.join('%.9g Hz' % x for x in f[:4])}; one at {f_hz:.9g} Hz wanted")
+    if not y11[0].imag < 0:
+        raise MeasureError(f"{where}: Im(Y11) = {y11[0].imag:.6g} S at {f_hz:.6g} Hz is not inductive (negative): "
+                           "above self-resonance, no Q")
     if not y11[0].real > 0:
         raise MeasureError(f"{where}: Re(Y11) = {y11[0].real:.6g} S at {f_hz:.6g} Hz is not above zero: no Q")
     return float(_x.q(_as_y(y11))[0])
+
+
+def sweep_at(f, y11, f_hz=F_Q_HZ, where="sweep") -> complex:
+    """Y11 of a sweep at f_hz: its real and imaginary parts linear in log f between the two sweep
+    points around f_hz (a sweep point at f_hz itself is returned as it is)."""
+    f = np.asarray(f, dtype=float)
+    if not f[0] <= f_hz <= f[-1]:
+        raise MeasureError(f"{where}: the sweep {f[0]:.6g} to {f[-1]:.6g} Hz does not hold {f_hz:.6g} Hz")
+    k = int(np.searchsorted(f, f_hz))
+    if f[k] == f_hz:
+        return complex(y11[k])
+    t = math.log(f_hz / f[k - 1]) / math.log(f[k] / f[k - 1])
+    return complex(y11[k - 1] + t * (y11[k] - y11[k - 1]))
 
 
 def measure(folder, bench: str) -> dict[str, float]:
     sweep, point = folder / f"{bench}_sweep.raw", folder / f"{bench}_2g4.raw"
     f, y = read_y11(sweep)
     fq, yq = read_y11(point)
-    return {"srf_ghz": srf_hz(f, y, str(sweep)) / 1e9, "q_2g4": q_at(fq, yq, F_Q_HZ, str(point))}
+    srf = srf_hz(f, y, str(sweep))
+    if srf <= F_Q_HZ:
+        raise MeasureError(f"{sweep}: self-resonance {srf / 1e9:.6g} GHz, at or below {F_Q_HZ / 1e9:g} GHz: above "
+                           "self-resonance at 2.4 GHz, no Q")
+    q = q_at(fq, yq, F_Q_HZ, str(point))
+    ys = sweep_at(f, y, F_Q_HZ, str(sweep))
+    dev = abs(yq[0] - ys) / abs(yq[0])
+    if not dev <= AGREE:
+        raise MeasureError(f"{point}: Y11 = {complex(yq[0]):.6g} S at 2.4 GHz is {dev:.3%} from the sweep's "
+                           f"{ys:.6g} S there (bound {AGREE:.0%}): not the same run's pair of files")
+    return {"srf_ghz": srf / 1e9, "q_2g4": q}
 
 
 def main(argv=None, env=None) -> int:

@@ -1,8 +1,6 @@
-"""Two-port spiral cells (kit device inductor): square and octagonal spirals on TopMetal2 with a
-TopMetal1 underpass, each over its own Metal1 patterned ground shield (doc/spirals.rst, section 9).
-
-Built through kimcoil.layout.spiral, which hands it every design file whose spiral.shape is
-"square" or "octagon":
+"""The two-port spiral cells (kit device inductor): square and octagonal spirals on TopMetal2 with
+a TopMetal1 underpass, each over its own Metal1 patterned ground shield (doc/spirals.rst,
+section 9). The marker, pins, shield, tie and record are kimcoil.layout.cell's.
 
     python -m kimcoil.layout.spiral design/CELL.toml build
 """
@@ -10,6 +8,7 @@ Built through kimcoil.layout.spiral, which hands it every design file whose spir
 from .. import KimcoilError, design
 from ..geometry import GeometryError, OctagonalSpiral, SquareSpiral
 from . import deck
+from .cell import cell_record, draw_vias, lengths_nm, new_cell, surround
 from .shield import Shield, SquareShield
 
 # shape -> (centre lines, shield)
@@ -21,8 +20,6 @@ PORT_LEN = 2000  # nm, IND pin box height at the marker's bottom edge
 
 def build(path, d):
     """(klayout Layout, geometry record) of the two-port spiral of design file path, loaded as d."""
-    from .spiral import cell_record, draw_vias, lengths_nm, new_cell, surround  # shared with the symmetric cell
-
     sp = d["spiral"]
     name = d["cell"]["name"]
     shape = sp["shape"]
@@ -57,4 +54,3 @@ def build(path, d):
                          f"the kit LVS deck's w, s, d, nr_r of its device {DECK_DEVICE} (marker text {DECK_TEXT}), "
                          "read from the drawn cell by kimcoil.layout.deck")
     return layout, record
-

@@ -48,7 +48,8 @@ The ss corner takes the sheet resistance at the process specification's maximum 
 In the extracted netlists the pi's Cs, Cox and Csub stay at their typical values at ss and ff
 (signoff's pex reads only plain numbers; signoff/pending `brief:r1:cap-corner-extracted`).
 
-`make check-layout` judges every cell's shield for a closed loop around the spiral's centre
+`make check-layout` judges every cell's drawing inside the IND marker for a closed loop of
+conductor other than the spiral, on one layer or through cuts, enclosing more than 1 um^2
 (kimcoil.checks.shield_loop, doc/checks.rst).
 
 ## Model
@@ -96,7 +97,7 @@ frequency with one command, which writes the design file (doc/spirals.rst, secti
                  Touchstone), xsection (2-D cross-section current solve, R-L ladders),
                  netlist (pi subcircuits, series library; templates/), extract (ngspice .ac/.sp, raw
                  reader, S to Y, thesis equations, sweep fit), docs/ (report generators),
-                 layout/ (spiral, shield, deck reading, layers)
+                 layout/ (spiral: the entry; cell: what every cell shares; symmetric; two_port; shield, deck reading, layers)
     cells/       xschem schematics and symbols
     signoff/     configurations, locked limits, pending
     tests/       pytest; tests/cases/ own inputs; tests/fixtures/ files from elsewhere (measured silicon)
