@@ -436,7 +436,7 @@ def test_terminal_order_is_checked(monkeypatch):
         out["terminals"] = out["terminals"][::-1]
         return out
 
-    monkeypatch.setattr(two_port.deck, "read", swapped)
+    monkeypatch.setattr(deck, "read", swapped)  # the kit deck reading every cell writer calls (kimcoil.layout.cell.draw_cell)
     with pytest.raises(KimcoilError, match=r"orders the terminals \['LB', 'LA'\], not LA LB"):
         spiral.build(DESIGNS["square"])
 

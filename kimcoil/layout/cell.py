@@ -57,6 +57,24 @@ def draw_vias(box, g, path):
     return vias
 
 
+def draw_cell(path, name, g, shield, device, terminals, strap, tap_gap, tap_w):
+    """Draw spiral g (kimcoil.geometry, nm) with its via cuts and everything around it (surround),
+    and read it back by the kit deck's definitions (kimcoil.layout.deck), whose terminals must come
+    in the x order given. Returns (layout, vias, marker box, strap box, deck reading)."""
+    from . import deck
+
+    layout, cell, put, box, text = new_cell(name)
+    for layer, polys in g.polygons().items():
+        for poly in polys:
+            put(layer, poly)
+    vias = draw_vias(box, g, path)
+    mk, strap_box = surround(put, box, text, g, shield, device, strap, tap_gap, tap_w)
+    reading = deck.read(cell, device)
+    if reading["terminals"] != list(terminals):
+        raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not {' '.join(terminals)}")
+    return layout, vias, mk, strap_box, reading
+
+
 def cell_record(path, name, g, vias, shield, strap_box, mk, reading, deck_note, centre_tap=None):
     """build/geom/CELL.json of a drawn spiral: the geometry record (model_record with the drawn vias,
     the centre tap when there is one, shield table, ports, marker) and the deck's reading."""

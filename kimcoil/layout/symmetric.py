@@ -6,10 +6,9 @@ inductor). The marker, pins, shield, tie and record are kimcoil.layout.cell's.
     python -m kimcoil.layout.spiral design/CELL.toml build
 """
 
-from .. import KimcoilError, design
+from .. import design
 from ..geometry import GeometryError, SymmetricSpiral
-from . import deck
-from .cell import cell_record, draw_vias, lengths_nm, new_cell, surround
+from .cell import cell_record, draw_cell, lengths_nm
 from .shield import Shield
 
 PORT_LEN = 2000  # nm, IND pin box height at the marker's bottom edge
@@ -41,16 +40,7 @@ def draw_symmetric(path, name, g, shield, strap, tap_gap, tap_w):
     centre tap, inductor2 (the kit deck's device inductor) without; the record's centre_tap only
     with the tap."""
     device, terminals = SYMMETRIC_DECK[g.tapped]
-    layout, cell, put, box, text = new_cell(name)
-    for layer, polys in g.polygons().items():
-        for poly in polys:
-            put(layer, poly)
-    vias = draw_vias(box, g, path)
-    mk, strap_box = surround(put, box, text, g, shield, device, strap, tap_gap, tap_w)
-
-    reading = deck.read(cell, device)
-    if reading["terminals"] != terminals:
-        raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not {' '.join(terminals)}")
+    layout, vias, mk, strap_box, reading = draw_cell(path, name, g, shield, device, terminals, strap, tap_gap, tap_w)
     if not g.tapped:
         record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,
                              "the kit LVS deck's w, s, d, nr_r of its device inductor (marker text inductor2), "

@@ -5,10 +5,9 @@ section 9). The marker, pins, shield, tie and record are kimcoil.layout.cell's.
     python -m kimcoil.layout.spiral design/CELL.toml build
 """
 
-from .. import KimcoilError, design
+from .. import design
 from ..geometry import GeometryError, OctagonalSpiral, SquareSpiral
-from . import deck
-from .cell import cell_record, draw_vias, lengths_nm, new_cell, surround
+from .cell import cell_record, draw_cell, lengths_nm
 from .shield import Shield, SquareShield
 
 # shape -> (centre lines, shield)
@@ -40,16 +39,8 @@ def build(path, d):
     except GeometryError as err:
         raise design.DesignError(f"{path}: [shield]: {err}") from None
 
-    layout, cell, put, box, text = new_cell(name)
-    for layer, polys in g.polygons().items():
-        for poly in polys:
-            put(layer, poly)
-    vias = draw_vias(box, g, path)
-    mk, strap_box = surround(put, box, text, g, shield, DECK_TEXT, strap, tap_gap, tap_w)
-
-    reading = deck.read(cell, DECK_TEXT)
-    if reading["terminals"] != ["LA", "LB"]:
-        raise KimcoilError(f"{name}: the deck orders the terminals {reading['terminals']}, not LA LB")
+    layout, vias, mk, strap_box, reading = draw_cell(path, name, g, shield, DECK_TEXT, ("LA", "LB"), strap, tap_gap,
+                                                     tap_w)
     record = cell_record(path, name, g, vias, shield, strap_box, mk, reading,
                          f"the kit LVS deck's w, s, d, nr_r of its device {DECK_DEVICE} (marker text {DECK_TEXT}), "
                          "read from the drawn cell by kimcoil.layout.deck")
