@@ -5,6 +5,28 @@ class KimcoilError(Exception):
     """A clear error about an input: the message names the file, field or line at fault."""
 
 
+class Joins:
+    """Union-find over nodes 0 .. n - 1 (conductor pieces, crossings): join(a, b) merges their groups
+    and says whether they were apart; find(k) is the label of k's group."""
+
+    def __init__(self, n: int):
+        self.parent = list(range(n))
+
+    def find(self, k: int) -> int:
+        p = self.parent
+        while p[k] != k:
+            p[k] = p[p[k]]
+            k = p[k]
+        return k
+
+    def join(self, a: int, b: int) -> bool:
+        a, b = self.find(a), self.find(b)
+        if a == b:
+            return False
+        self.parent[a] = b
+        return True
+
+
 def write_text(path, text: str):
     """Write text to path whole or not at all (temporary file in the same folder, os.replace)."""
     import os

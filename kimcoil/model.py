@@ -1043,19 +1043,15 @@ def cs_overlap(g: dict, stack, cap: str = "typ") -> dict:
 def _crossing_count(cross) -> int:
     """Crossings: overlapping pairs merged where a run's consecutive segments share one overlap
     (pairs (i, j) and (i, j + 1), or (i, j) and (i + 1, j))."""
-    parent = list(range(len(cross)))
+    from . import Joins
 
-    def root(k):
-        while parent[k] != k:
-            k = parent[k]
-        return k
-
+    joins = Joins(len(cross))
     for a in range(len(cross)):
         for b in range(a + 1, len(cross)):
             (i0, j0, _), (i1, j1, _) = cross[a], cross[b]
             if (i0 == i1 and abs(j0 - j1) == 1) or (j0 == j1 and abs(i0 - i1) == 1):
-                parent[root(b)] = root(a)
-    return len({root(k) for k in range(len(cross))})
+                joins.join(b, a)
+    return len({joins.find(k) for k in range(len(cross))})
 
 
 def _shunt_kimcoil(g: dict, stack, cap: str, sh: dict | None, direct: bool = False) -> dict:

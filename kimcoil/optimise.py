@@ -189,7 +189,7 @@ def spiral(shape: str, n: int, d_out_um: float, w_um: float, s_um: float, fixed:
         if lead_um < lead_min_um(fixed, w_um) - 1e-9:
             raise GeometryError(f"lead_um = {lead_um:g} um is below the layout's least lead "
                                 f"{lead_min_um(fixed, w_um):g} um at w = {w_um:g} um (kimcoil.layout.spiral)")
-        sp = SymmetricSpiral(n, d, w, s, lead, PORT_LEN_NM, stub, **({} if tap else {"tap": False}))
+        sp = SymmetricSpiral(n, d, w, s, lead, PORT_LEN_NM, stub, tap=bool(tap))
     else:
         sp = (SquareSpiral if shape == "square" else OctagonalSpiral)(n, d, w, s, lead, PORT_LEN_NM, stub)
     # the layout refuses a via landing that holds no cut both metals enclose (wide turns)

@@ -62,7 +62,7 @@ import subprocess
 import sys
 import tempfile
 
-from . import KimcoilError, write_text
+from . import Joins, KimcoilError, write_text
 from . import model as _model
 from . import netlist as _netlist
 from . import stack as _stack
@@ -560,14 +560,7 @@ def port_nets(layout, top, rec: dict, box) -> dict:
         li = layout.find_layer(*LAYERS[lname])
         region = db.Region() if li is None else db.Region(top.shapes(li)).merged()
         pieces += [(lname, db.Region(p)) for p in region.each()]
-    parent = list(range(len(pieces)))
-
-    def root(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-
+    joins = Joins(len(pieces))
     for via, (upper, lower) in VIA_JOINS.items():
         li = layout.find_layer(*LAYERS[via])
         if li is None:
@@ -581,7 +574,7 @@ def port_nets(layout, top, rec: dict, box) -> dict:
                 continue
             for j, (lb, rb) in enumerate(pieces):
                 if lb == lower and not (here & rb).is_empty():
-                    parent[root(j)] = root(i)
+                    joins.join(j, i)
     nets = {}
     for port in rec["geometry"].get("ports", []):
         x0, _, x1, _ = (round(float(v) * 1000) for v in port["box_um"])
@@ -589,7 +582,7 @@ def port_nets(layout, top, rec: dict, box) -> dict:
         hit = [k for k, (lname, r) in enumerate(pieces) if lname == port["layer"] and not (r & column).is_empty()]
         if len(hit) != 1:
             raise PexError(f"{rec['cell']}: port {port['name']}: {len(hit)} {port['layer']} pieces at its stub; one wanted")
-        nets[port["name"]] = root(hit[0])
+        nets[port["name"]] = joins.find(hit[0])
     return nets
 
 

@@ -44,7 +44,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import KimcoilError
+from .. import Joins, KimcoilError
 from ..layout.layers import LAYERS
 
 LIMIT_UM2 = 1.0   # um^2: a closed path enclosing more than this fails
@@ -377,17 +377,11 @@ def judge(inp):
         contacts += [(cut, c, t) for c, t in zip(members, touched)]
 
     # the spiral: joined to a TopMetal1 or TopMetal2 piece under an IND.pin
-    root = list(range(len(pieces)))
-
-    def find(x):
-        while root[x] != x:
-            root[x] = root[root[x]]
-            x = root[x]
-        return x
-
+    joins = Joins(len(pieces))
+    find = joins.find
     for _, _, t in contacts:
         for a, b in zip(t, t[1:]):
-            root[find(a)] = find(b)
+            joins.join(a, b)
     seeds = [i for layer in PORT_LAYERS for i in by_layer[layer] if not pieces[i].region.interacting(inp.pins).is_empty()]
     if not seeds:
         raise CheckInputError(f"{inp.cell}: no IND.pin (27/2) on TopMetal1 or TopMetal2 inside the IND marker: the "
@@ -495,22 +489,10 @@ def _n(k, what):
 
 def _cycle_basis(n, edges):
     """Fundamental cycles of the graph (n nodes, edges as node pairs), each a bit mask of edges."""
-    root = list(range(n))
-
-    def find(x):
-        while root[x] != x:
-            root[x] = root[root[x]]
-            x = root[x]
-        return x
-
+    joins = Joins(n)
     tree, extra = [], []
     for k, (u, v) in enumerate(edges):
-        a, b = find(u), find(v)
-        if a == b:
-            extra.append(k)
-        else:
-            root[a] = b
-            tree.append(k)
+        (tree if joins.join(u, v) else extra).append(k)
     adj = collections.defaultdict(list)
     for k in tree:
         u, v = edges[k]

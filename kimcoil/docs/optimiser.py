@@ -237,7 +237,7 @@ def _run_searches(get, tasks: dict, log) -> dict:
     return dict(zip(keys, pool_map(JOBS, _search_task, args)))
 
 
-def searches(get, lead_kept: float, probe: dict, log=print) -> dict:
+def searches(get, probe: dict, log=print) -> dict:
     """Every optimiser run of the report; the record (runs.json) holds what each found."""
     if tuple(W_BOUNDS) != (o.TM2_MIN_UM, o.w_max_um()):
         raise ReportError(f"W_BOUNDS {W_BOUNDS} um is not TM2.a to the kit's Slt.c ({o.TM2_MIN_UM:g} to "
@@ -508,7 +508,7 @@ def build_report(out_rst, searches_mode: str = "run", plots: bool = True, log=No
     probe = run_probe(assets / PROBE)
     runs_path = out_dir / RUNS
     if searches_mode == "run":
-        rec = searches(get, lead_kept, probe, log)
+        rec = searches(get, probe, log)
         out_dir.mkdir(parents=True, exist_ok=True)
         write_text(runs_path, json.dumps(rec, indent=1) + "\n")
     elif searches_mode == "record":
@@ -699,7 +699,7 @@ def _render(out_rst, rec, bench, probe, get, lead_kept, plots) -> str:
     L += checks + [""]
     L += ["Binding: the constraint or bound that holds each optimum (kimcoil.optimise: within 0.5 % of a limit, "
           "on a bound, or a next step refused).", ""]
-    L += _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx)
+    L += _tank_section(rec, get, probe, scan_rows, l_tank, fx)
     L += _bench_section(bench)
     L += _weak_section()
     text = "\n".join(L).rstrip("\n") + "\n"
@@ -708,7 +708,7 @@ def _render(out_rst, rec, bench, probe, get, lead_kept, plots) -> str:
     return write_report(out_rst, text, ReportError)
 
 
-def _tank_section(rec, get, probe, scan_rows, l_tank, lead_kept, fx) -> list:
+def _tank_section(rec, get, probe, scan_rows, l_tank, fx) -> list:
     L = ["6. The tank spiral", "------------------", ""]
     f = probe
     L += ["Band plan (architecture sec. 9): tt band "
