@@ -9,13 +9,18 @@ PY      := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 CELLS   := spiral_tank spiral_sym spiral_sym3 spiral_sq spiral_oct
+# MIM arrays (kimcoil.layout.mim; signoff/primitives.toml)
+ARRAYS  := capbank4_array
 SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py kimcoil/data/*.npz)
 
 GDS     := $(CELLS:%=build/gds/%.gds)
 GEOM    := $(CELLS:%=build/geom/%.json)
-NETS    := $(CELLS:%=build/cells/%.spice)
+ARRAY_GDS  := $(ARRAYS:%=build/gds/%.gds)
+ARRAY_GEOM := $(ARRAYS:%=build/geom/%.json)
+NETS    := $(CELLS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice)
 MODELS  := build/models/series_library.spice $(CELLS:%=build/models/%_pi.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+ARRAY_EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
 TMPL    := $(wildcard kimcoil/templates/*.j2)
 
 .PHONY: all venv gds netlists models extract docs tables test check-layout signoff pending check clean
@@ -31,10 +36,16 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e .
 	touch $@
 
-# layout and geometry record of each cell, from its design file (kimcoil.layout)
-gds: $(GDS) $(GEOM)
+# layout and geometry record of each cell, from its design file (kimcoil.layout): spirals by
+# kimcoil.layout.spiral, MIM arrays by kimcoil.layout.mim (an explicit rule each)
+gds: $(GDS) $(GEOM) $(ARRAY_GDS) $(ARRAY_GEOM)
 build/gds/%.gds build/geom/%.json: design/%.toml $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.layout.spiral $< build
+define ARRAY_RULE
+build/gds/$(1).gds build/geom/$(1).json &: design/$(1).toml $$(SRC) $$(VENV)/.done
+	$$(PY) -m kimcoil.layout.mim $$< build
+endef
+$(foreach a,$(ARRAYS),$(eval $(call ARRAY_RULE,$(a))))
 
 # schematic netlists (xschem, drawn apart from the layout); xschem wants ~/.xschem
 netlists: $(NETS)
@@ -52,9 +63,14 @@ $(MODELS) &: $(GEOM) $(SRC) $(TMPL)
 # own extraction of each spiral cell, signoff's pex `extracted` (kimcoil.pex, architecture sec. 8): the
 # pi's shunt C and R beside the kit device line, Magic's capacitance of the cell without its spiral from
 # `signoff extract` on the helper signoff/spirals_rest.toml; the series branch is build/models/series_library.spice
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(ARRAY_EXTRACTED)
 $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds build/geom/%.json build/cells/%.spice build/models/series_library.spice signoff/spirals_rest.toml $(SRC) $(TMPL)
 	$(PY) -m kimcoil.pex $*
+
+# the MIM arrays' extraction is Magic's, as signoff's pex and benches read it (`signoff extract`)
+$(ARRAY_EXTRACTED): build/extracted/%.spice: build/gds/%.gds build/cells/%.spice signoff/primitives.toml
+	signoff extract signoff/primitives.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@" >&2; exit 1; }
 
 # generated reports, committed (tests/test_formulas_report.py, tests/test_model_report.py hold them current)
 # the cross-section tables (kimcoil.tables: Rs; kimcoil.shunt_table: the shunt), committed: run again
@@ -72,6 +88,11 @@ doc/reports/model.rst: design/spiral_tank.toml $(SRC) $(TMPL) $(VENV)/.done
 docs: doc/reports/optimiser.rst
 doc/reports/optimiser.rst: design/spiral_tank.toml doc/reports/optimiser/tank_probe.spice doc/reports/optimiser/bench.json $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.docs.optimiser $@
+# characterisation of the MIM array (kimcoil.docs.capbank: signoff sim of benches/capbank4_array.sp at
+# tt, ss, ff on signoff's extraction; tests/test_capbank_report.py holds it current)
+docs: doc/reports/capbank4_array.rst
+doc/reports/capbank4_array.rst: build/gds/capbank4_array.gds build/cells/capbank4_array.spice benches/capbank4_array.sp signoff/primitives.toml $(SRC) $(VENV)/.done
+	$(PY) -m kimcoil.docs.capbank $@
 # silicon report (kimcoil.docs.silicon: the pi against the vendor's measured L3 2n0, architecture sec. 6a;
 # tests/test_silicon.py holds it current); plots in doc/reports/silicon/
 SILICON_FIX := $(addprefix tests/fixtures/ihp-inductor-l3-2n0/,two-port-die-x2y7.s2p two-port-die-x5y8.s2p differential-die-x2y7.s1p differential-die-x5y8.s1p)
@@ -92,9 +113,11 @@ pending:
 	@echo "== signoff/pending (open rows) =="
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-# signoff's verdict: PASS or OPEN (every failure on the pending list) exit 0, FAIL or ERROR fail
+# signoff's verdict on each configuration: PASS or OPEN (every failure on the pending list) exit 0,
+# FAIL or ERROR fail; both run, then the target fails if either did
+SIGNOFF := signoff/spirals.toml signoff/primitives.toml
 signoff: all
-	signoff run signoff/spirals.toml
+	@rc=0; for c in $(SIGNOFF); do echo "== signoff run $$c =="; signoff run $$c || rc=1; done; exit $$rc
 
 check: all test check-layout pending signoff
 

@@ -2,7 +2,7 @@ Design-review findings and what covers each
 ============================================
 
 Two reviews of the plan (architecture and the locked limits in signoff/\*.limits.toml):
-the design review, findings R1 to R14, and a second review, cases 1 to 4, read from the plan
+the design review, findings R1 to R19, and a second review, cases 1 to 4, read from the plan
 and the specification with nothing simulated. Each row names the test or run that covers it
 today, or the part not built yet and the signoff/pending row that holds it open. Figures in
 the "failing case" column are the reviews' hand estimates, or the probe of architecture
@@ -12,7 +12,9 @@ Cells: spiral_tank (the tank: symmetric, 2 turns, w 24.82 um, no centre tap, cho
 kimcoil's form), spiral_sym (symmetric, centre-tapped, 3 turns, w 16 um: the first tank, chosen on
 thesis eq. 2-12) and spiral_sym3 (3 turns, w 8 um), spiral_sq (square, 2 turns) and spiral_oct
 (octagonal, 3 turns) pass signoff's drc, lvs, pex on kimcoil's own extraction (R1) and spec (run
-below).
+below). capbank4_array, the bank's MIM array alone (4 bits, 15 units a half, dummies, two halves;
+doc/primitives.rst), passes drc, lvs and pex in signoff/primitives.toml, which stays open on the
+bank's DNL row until the switched bank exists.
 
 | Severity: **high**, a row passes that should fail, or a cell can't be signed off; **medium**, a figure is off but the verdict holds;
 | **low**, a trap for later work.
@@ -182,6 +184,60 @@ below).
      - high: row 6 (pushing <= 60 MHz/V) passes where it fails.
      - Largest slope over 50 mV steps (architecture sec. 2, 9).
      - Not built yet: the push post script and its knee test (``vco:spec:pushing``).
+   * - R15
+     - Push bench at tt, true pushing 30 MHz/V: each reading carries the tune bench's +-2 MHz,
+       so a 50 mV difference carries up to +-80 MHz/V and the largest of four steps reads high;
+       restarting the oscillator at each supply costs about 2500 periods a corner.
+     - high: row 6 reads high, or the push run overruns its budget.
+     - One transient a code with VDD a PWL staircase carrying the steady state, each level
+       settled, at least 100 periods measured, 0.15 MHz a reading shown by a half-step repeat
+       (architecture sec. 9 push; sec. 12 budget).
+     - Open, not built yet: the push post script's test on a known slope and the half-step
+       repeat come with the VCO (``vco:spec:pushing``).
+   * - R16
+     - Tune bench, code 7 to 8: bias resistors of about 8 kOhm on a 1.4 pF bit-3 node give tau
+       about 11 ns, and a switch toggle puts about 0.24 pC on the node (about -0.2 V): "a few
+       periods settled" measures an unsettled bank.
+     - high: monotonic passes or fails on a transient.
+     - capbank4's bias resistors sized for Q and settling, scaled with the bit's weight; tune
+       settled for five of the slowest time constants, two successive windows within 0.5 MHz
+       (architecture secs. 7, 9).
+     - Open, not built yet: the bias resistors come with the switched bank
+       (``brief:r2:switches``), the tune post script's unsettled-record test and the .ac short
+       form with the VCO (``vco:*``).
+   * - R17
+     - Band plan at ff, code 15: the 30 MHz margin assumed MIM at 70 % of the tank; with all
+       switches on MIM is about 90 %, so f_min(ff) is about 2.296 GHz (4 MHz margin) before the
+       model's L error and the switch-off capacitance are counted; sizing the array before the
+       switches exist fixes the wrong unit.
+     - high: row 1 misses at ff.
+     - The tiler is a generator that takes any unit from the design file (kimcoil.layout.mim);
+       capbank4_array's unit (12 x 12 um, 217.9 fF at typ) is the band plan's first figure
+       (doc/primitives.rst sec. 2), and the bank's final unit and fixed capacitance are sized
+       after the pairs and switches, from their extracted figures (architecture sec. 7 order).
+     - Open: the tiler's own tests (``tests/test_mim.py``) hold it to any unit between MIM.f
+       and MIM.g; the bank's C ratio at ss and ff comes with the switched bank's bench
+       (``brief:r2:switches``, ``primitives:spec:bank_dnl``), tune at all corners with the VCO.
+   * - R18
+     - Own LU.b script on every cell: "N+ = Activ with nSD" finds nothing, since the kit derives
+       N+ as Activ not pSD and not nSD.block and its transistors draw no nSD, so the script
+       passes every layout; the kit deck's LU.b passes an N+ area of which any portion is
+       within 20 um.
+     - high: a latch-up risk passes the own check.
+     - N+ as the kit derives it; every portion measured as the rule's words say; the
+       any-portion case listed as the one known difference (architecture sec. 7).
+     - Open, not built yet: the rule script and its tests on the drawn pair cell
+       (``brief:r2:own-rule-script``).
+   * - R19
+     - Guard-ring check, a 0.4 um gap in the ptap ring's pSD: Activ, Cont and Metal1 stay
+       closed, the gap is N+ in PWell, DRC and LVS are clean, and the ring is no longer a
+       continuous tie; the same for pSD over an ntap ring. A ring removed whole leaves nothing
+       for a ring-by-ring check to judge.
+     - high: a broken or missing guard ring passes.
+     - Judge the derived tap layers as the closed annulus with Metal1 and Cont along it;
+       anchor each ring on the guarded devices found in the drawing (architecture sec. 7).
+     - Open, not built yet: the check, its fail cases and the guard_ring_removed fault come
+       with the pairs (``brief:r2:guard-ring-check``, ``brief:fault:guard-ring-removed``).
    * - case 1
      - The push bench inherits the tune bench's 2 MHz error: two readings 2 MHz off in
        opposite senses move a 50 mV slope by 80 MHz/V, so a 100 MHz/V knee can read 20.
@@ -513,8 +569,13 @@ Runs cited
   read by the kit's KLayout deck; spiral_tank as ``inductor``), pex 5 of 5 on kimcoil's own
   extraction (wiring 1868, 1061, 932.2, 1077 and 895.1 fF for spiral_tank, spiral_sym,
   spiral_sym3, spiral_sq, spiral_oct), spec 4 of 4 (sym_srf 11.71, sq_srf 15.42, oct_srf 12.45
-  GHz worst, at ss), faults 2 of 2; stretch rows: sym_q met at every corner (17.33 tt, 12.07 ss,
+  GHz worst, at ss), faults 3 of 3; stretch rows: sym_q met at every corner (17.33 tt, 12.07 ss,
   27.61 ff), sq_q 6.03 and oct_q 7.76 missed at ss, printed and gating nothing.
+- ``signoff run signoff/primitives.toml`` (2026-12-25): SIGNOFF OPEN. drc, lvs (10 devices and
+  11 ports of capbank4_array), pex (Magic, 199.6 fF of wiring) and faults (bank_unit_short,
+  lvs) pass; spec fails on bank_dnl alone, pending (``primitives:spec:bank_dnl``).
+- ``python -m kimcoil.docs.capbank doc/reports/capbank4_array.rst`` (``signoff sim`` of
+  benches/capbank4_array.sp at tt, ss, ff), 2026-12-25: each bit within 0.04 % of 2^k units.
 - ``make`` (``python -m kimcoil.layout.spiral design/CELL.toml build``), 2026-12-25: deck
   reading of spiral_tank w 24.812 um, s 2.02 um, d 188.812 um, nr_r 2; of spiral_sym w 15.988
   um, s 2.0 um, d 65.716 um, nr_r 4; of spiral_sym3 w 7.99 um, s 2.0 um, d 124.08 um, nr_r 4

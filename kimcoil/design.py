@@ -45,7 +45,40 @@ SHAPES = ("symmetric", "square", "octagon")
 KIT = "ihp-sg13g2"  # the one kit kimcoil draws for
 
 
+# the MIM tiler's design file (kimcoil.layout.mim, doc/primitives.rst sec. 1). Lengths are um.
+MIM_SCHEMA = {
+    "cell": {"name": (str, True), "kit": (str, True)},
+    "unit": {"w_um": (float, True), "l_um": (float, True)},
+    "array": {"bits": (int, True), "rows": (int, True), "cols": (int, True), "halves": (int, True)},
+    "route": {
+        "gap_um": (float, True),
+        "stub_um": (float, True),
+        "track_um": (float, True),
+        "track_space_um": (float, True),
+        "trunk_um": (float, True),
+        "axis_um": (float, True),
+    },
+    "tap": {"width_um": (float, True), "gap_um": (float, True)},
+}
+
+
 def load(path):
+    """A spiral's design file (SCHEMA), every field checked, with the spiral's own checks."""
+    out = read(path, SCHEMA)
+    if out["spiral"]["shape"] not in SHAPES:
+        raise DesignError(f"{path}: field spiral.shape = {out['spiral']['shape']!r}; known shapes: {', '.join(SHAPES)}")
+    if out["spiral"]["shape"] == "symmetric":
+        out["spiral"].setdefault("centre_tap", True)
+    elif "centre_tap" in out["spiral"]:
+        raise DesignError(f"{path}: field spiral.centre_tap is for shape \"symmetric\" only, not "
+                          f"{out['spiral']['shape']!r} (a two-port spiral has no centre tap)")
+    return out
+
+
+def read(path, schema):
+    """Design file path read against schema (section -> field -> (type, required)): a missing file,
+    unreadable TOML, missing or unknown section or field, a value of the wrong type or not above
+    zero, or a kit other than KIT is a DesignError naming the file and the field."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: design file not found")
@@ -54,7 +87,7 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise DesignError(f"{path}: not a readable TOML file: {err}") from None
     out = {}
-    for section, fields in SCHEMA.items():
+    for section, fields in schema.items():
         table = data.get(section)
         if not isinstance(table, dict):
             raise DesignError(f"{path}: section [{section}] is missing")
@@ -77,17 +110,10 @@ def load(path):
             if kind in (int, float) and value <= 0:
                 raise DesignError(f"{path}: field {section}.{name} = {value!r} must be above zero")
             out[section][name] = value
-    unknown = sorted(set(data) - set(SCHEMA))
+    unknown = sorted(set(data) - set(schema))
     if unknown:
         raise DesignError(f"{path}: unknown section(s) {', '.join(unknown)}")
     if out["cell"]["kit"] != KIT:
         raise DesignError(f"{path}: field cell.kit = {out['cell']['kit']!r}; kimcoil draws for {KIT} only")
-    if out["spiral"]["shape"] not in SHAPES:
-        raise DesignError(f"{path}: field spiral.shape = {out['spiral']['shape']!r}; known shapes: {', '.join(SHAPES)}")
-    if out["spiral"]["shape"] == "symmetric":
-        out["spiral"].setdefault("centre_tap", True)
-    elif "centre_tap" in out["spiral"]:
-        raise DesignError(f"{path}: field spiral.centre_tap is for shape \"symmetric\" only, not "
-                          f"{out['spiral']['shape']!r} (a two-port spiral has no centre tap)")
     out["path"] = str(path)
     return out

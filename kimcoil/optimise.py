@@ -39,7 +39,6 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
-import json
 import math
 import os
 import pathlib
@@ -49,7 +48,7 @@ import sys
 import numpy as np
 from scipy import optimize as _opt
 
-from . import KimcoilError, design, formulas, model as _model, stack as _stack
+from . import KimcoilError, design, formulas, kit, model as _model, stack as _stack
 from .geometry import (MAX_TURNS, TM2_MIN, GeometryError, OctagonalSpiral, SquareSpiral, SymmetricSpiral,
                        model_record, to_nm, via_cuts)
 
@@ -64,7 +63,7 @@ SHAPES = ("square", "octagon", "symmetric")
 # "eq2-12" gives the thesis's form, in which the first searches of this project were run
 RS_FORM = "kimcoil"
 # the kit's rule file (KLayout DRC), read for the widest TopMetal2 line drawn without slits
-KIT_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+KIT_RULES = kit.KIT_RULES
 W_MAX_RULE = "Slt_c"  # Slt.c: max. metal width without requiring a slit (kimcoil draws no slits)
 OCTAGON_AREA = 2.0 * (math.sqrt(2.0) - 1.0)  # area / (across-flats)^2 of a regular octagon
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -147,24 +146,12 @@ def lead_um_for(fixed: Fixed, shape: str, n: int, w_um: float, s_um: float, tap:
 
 
 def kit_rule(key: str) -> float:
-    """A value of the kit's DRC rule file ($PDK_ROOT/KIT_RULES, table drc_rules), um or a ratio.
-    A missing file, table or key, or a value that is not a number above zero, is an OptimiseError."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise OptimiseError(f"PDK_ROOT is not set: kimcoil.optimise reads the kit's rule {key} from {KIT_RULES} under it")
-    path = pathlib.Path(root) / KIT_RULES
+    """A value of the kit's DRC rule file (kimcoil.kit.rule), um or a ratio; a missing file, table or
+    key, or a value that is not a number above zero, is an OptimiseError."""
     try:
-        rules = json.loads(path.read_text())["drc_rules"]
-        value = rules[key]
-    except FileNotFoundError:
-        raise OptimiseError(f"{path}: the kit's rule file is missing") from None
-    except json.JSONDecodeError as e:
-        raise OptimiseError(f"{path}: not JSON: {e}") from None
-    except (KeyError, TypeError):
-        raise OptimiseError(f"{path}: no rule {key} in its drc_rules table") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise OptimiseError(f"{path}: rule {key} = {value!r} is not a number above zero")
-    return float(value)
+        return kit.rule(key, "kimcoil.optimise")
+    except kit.KitError as e:
+        raise OptimiseError(str(e)) from None
 
 
 def w_max_um() -> float:

@@ -12,7 +12,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-KNOWN = {"spacing_cut.patch", "shield_loop.patch", "shield_via_loop.patch"}  # the [[fault]] patches of signoff/spirals.toml
+# the [[fault]] patches of signoff/spirals.toml and signoff/primitives.toml
+KNOWN = {"spacing_cut.patch", "shield_loop.patch", "shield_via_loop.patch", "bank_unit_short.patch"}
 
 
 def configured_patches():
@@ -58,6 +59,15 @@ def test_spacing_cut_plants_in_the_symmetric_drawing():
     text = (FAULTS / "spacing_cut.patch").read_text()
     assert "--- a/kimcoil/layout/symmetric.py\n+++ b/kimcoil/layout/symmetric.py\n" in text
     assert "w + 200, s - 200" in text
+
+
+def test_bank_unit_short_plants_in_the_tiler_on_bit_2():
+    text = (FAULTS / "bank_unit_short.patch").read_text()
+    assert "--- a/kimcoil/layout/mim.py\n+++ b/kimcoil/layout/mim.py\n" in text
+    assert "+            i, j = min(ij for ij, role in h.units.items() if role == 2)\n" in text
+    assert '+        if side == "P":\n' in text
+    conf = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert {"patch": "tests/faults/bank_unit_short.patch", "build": "make gds netlists", "fails": "lvs"} in conf["fault"]
 
 
 # the check itself: a stale, a garbled and a missing patch each fail, naming the patch

@@ -209,8 +209,11 @@ def test_figure_refuses_nan():
 
 
 def benches():
+    """The spiral benches: the decks of signoff/spirals.toml's [[bench]] entries, with their cell."""
+    import tomllib
+    conf = tomllib.loads((ROOT / "signoff" / "spirals.toml").read_text())
     out = []
-    for deck in sorted((ROOT / "benches").glob("*.sp")):
+    for deck in sorted(ROOT / b["deck"] for b in conf["bench"]):
         m = re.search(r"^Xdut\s+(.*)\s+(\w+)\s*$", deck.read_text(), re.M)
         assert m, f"{deck}: no Xdut line"
         out.append((deck.stem, m.group(2)))

@@ -14,9 +14,10 @@ taken from 2-D solves of cross-sections.
 
 | command | does |
 |---|---|
-| `make` | the main job: builds every layout (build/gds), geometry record (build/geom), schematic netlist (build/cells) and pi model (build/models: CELL_pi.spice and series_library.spice) from source, in a venv (.venv) it makes from PyPI |
+| `make` | the main job: builds every layout (build/gds: the spirals and the MIM arrays), geometry record (build/geom), schematic netlist (build/cells), pi model (build/models: CELL_pi.spice and series_library.spice) and extracted netlist (build/extracted) from source, in a venv (.venv) it makes from PyPI |
+| `python -m kimcoil.layout.mim design/CELL.toml build` | draws a binary-weighted cap_cmim array from its design file: unit, bits, rows and columns, one half or two mirrored, dummies and routing (doc/primitives.rst) |
 | `python -m kimcoil.optimise --shape symmetric --l-nh 1.75 --f-ghz 2.4 --shield design/CELL.toml` | writes the design file of the spiral of most Q at that frequency for that inductance (kimcoil's pi model; with or without the centre tap, the better by Q; doc/spirals.rst, section 11); `make` builds it once CELL is in the Makefile's CELLS with its schematic |
-| `make check` | every test: the build above (with each cell's own extraction, build/extracted), pytest, `make check-layout`, the open rows of signoff/pending, and `signoff run signoff/spirals.toml` whole; fails when signoff fails |
+| `make check` | every test: the build above (with each spiral cell's own extraction and the MIM arrays' Magic extraction, build/extracted), pytest, `make check-layout`, the open rows of signoff/pending, and `signoff run` whole on signoff/spirals.toml and signoff/primitives.toml; fails when either fails |
 
 `.ci/run` installs what these use and runs `make check`; it works with an empty HOME.
 `make tables` regenerates the committed cross-section tables (kimcoil/data: xsection.npz by
@@ -47,6 +48,15 @@ Figures from `signoff run signoff/spirals.toml` (build/signoff/spirals/spec/valu
 The ss corner takes the sheet resistance at the process specification's maximum (TopMetal2 +32 %).
 In the extracted netlists the pi's Cs, Cox and Csub stay at their typical values at ss and ff
 (signoff's pex reads only plain numbers; signoff/pending `brief:r1:cap-corner-extracted`).
+
+Release 2, the bank's parts, in signoff/primitives.toml: `make check` runs `signoff run
+signoff/primitives.toml`, which ends SIGNOFF OPEN (not signed off) until the switched bank and its
+DNL row exist (signoff/pending `primitives:spec:bank_dnl`); drc, lvs, pex and the planted fault
+pass on the cell built so far (clean clone, 2026-12-25).
+
+| cell | what | design file | figures (doc/reports/capbank4_array.rst, `signoff sim`, tt / ss / ff) |
+|---|---|---|---|
+| capbank4_array | the bank's MIM array alone, no switches: 4 binary bits, 15 active cap_cmim units of 12 x 12 um a half in a 3 x 5 common-centroid placement, a ring of 20 dummies a half, two halves mirrored, bottom plates routed to BP0..BP3 / BN0..BN3 and top plates to TP / TN (kimcoil.layout.mim) | design/capbank4_array.toml | bit 0 218.6 / 240.25 / 196.95 fF, each bit within 0.04 % of 2^k x bit 0; C to VSS 14.3 (BP0) to 28.3 fF (BP3) |
 
 `make check-layout` judges every cell's drawing inside the IND marker for a closed loop of
 conductor other than the spiral, on one layer or through cuts, enclosing more than 1 um^2
@@ -97,7 +107,8 @@ frequency with one command, which writes the design file (doc/spirals.rst, secti
                  Touchstone), xsection (2-D cross-section current solve, R-L ladders),
                  netlist (pi subcircuits, series library; templates/), extract (ngspice .ac/.sp, raw
                  reader, S to Y, thesis equations, sweep fit), docs/ (report generators),
-                 layout/ (spiral: the entry; cell: what every cell shares; symmetric; two_port; shield, deck reading, layers)
+                 layout/ (spiral: the entry; cell: what every cell shares; symmetric; two_port; shield, deck reading, layers;
+                 mim: the cap_cmim tiler), kit (the kit's rule file), measure/ (bench post scripts)
     cells/       xschem schematics and symbols
     signoff/     configurations, locked limits, pending
     tests/       pytest; tests/cases/ own inputs; tests/fixtures/ files from elsewhere (measured silicon)
@@ -107,6 +118,8 @@ frequency with one command, which writes the design file (doc/spirals.rst, secti
                  elements, Q and self-resonance, and the thesis equations' bias (generated);
                  reports/optimiser.rst: the thesis's s, w and N studies on the kit stack, the tank's
                  choice, speed (generated); reports/silicon.rst: the model against the kit vendor's
-                 measured inductor (generated); checks.rst: the shield-loop check
+                 measured inductor (generated); checks.rst: the shield-loop check; primitives.rst: the MIM
+                 tiler's user guide and capbank4_array; reports/capbank4_array.rst: the array at three
+                 corners (generated)
 
 Documents in doc/ are reStructuredText.
