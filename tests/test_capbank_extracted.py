@@ -8,7 +8,7 @@ capacitance between the two nets (about 0.7 fF, 0.3 %). A missing netlist fails;
 
 import pathlib
 
-from tests.test_measure_capbank import check_unit_on_extracted
+from test_measure_capbank import check_unit_on_extracted
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 

@@ -17,7 +17,7 @@ import tomllib
 
 import pytest
 
-from tests.test_schematic import spice_value
+from test_schematic import spice_value
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "capbank4_array"

@@ -11,6 +11,7 @@ from __future__ import annotations
 import math
 import os
 import pathlib
+import sys
 
 from .. import KimcoilError
 
@@ -37,3 +38,16 @@ def figure(name: str, value: float) -> str:
     if not math.isfinite(v):
         raise MeasureError(f"figure {name} = {value!r} is not finite")
     return f"{name} = {v:.6g}"
+
+
+def print_figures(who: str, measure) -> int:
+    """A post script's end: measure() -> {name: value}; every figure is formatted (figure) before
+    any is printed, so a MeasureError or other KimcoilError prints "who: reason" to stderr, no
+    number, and returns 1; else the figures, one a line, and 0."""
+    try:
+        lines = [figure(k, v) for k, v in measure().items()]
+    except KimcoilError as e:
+        print(f"{who}: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -32,9 +32,8 @@ import sys
 
 import numpy as np
 
-from .. import KimcoilError
 from .. import extract as _x
-from . import MeasureError, figure, run_dir
+from . import MeasureError, print_figures, run_dir
 
 CELL = "capbank4_array"
 # the cell's ports in the order of its .subckt line, VSS (the bench's node 0) left out
@@ -148,14 +147,7 @@ def main(argv=None, env=None) -> int:
         print(f"usage: python -m kimcoil.measure.capbank   (reads $SIGNOFF_DIR/{CELL}_<port>.raw, port "
               f"{' '.join(PORTS)}; takes no argument)", file=sys.stderr)
         return 2
-    try:
-        figs = measure(run_dir(env))
-        lines = [figure(k, v) for k, v in figs.items()]
-    except KimcoilError as e:
-        print(f"kimcoil.measure.capbank: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_figures("kimcoil.measure.capbank", lambda: measure(run_dir(env)))
 
 
 if __name__ == "__main__":

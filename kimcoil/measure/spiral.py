@@ -26,7 +26,7 @@ import numpy as np
 
 from .. import KimcoilError
 from .. import extract as _x
-from . import MeasureError, figure, run_dir
+from . import MeasureError, print_figures, run_dir
 
 F_Q_HZ = 2.4e9
 VECTOR = "y11"
@@ -115,14 +115,7 @@ def main(argv=None, env=None) -> int:
         print("usage: python -m kimcoil.measure.spiral BENCH   (reads $SIGNOFF_DIR/BENCH_sweep.raw, BENCH_2g4.raw)",
               file=sys.stderr)
         return 2
-    try:
-        figs = measure(run_dir(env), argv[0])
-        lines = [figure(k, v) for k, v in figs.items()]
-    except KimcoilError as e:
-        print(f"kimcoil.measure.spiral {argv[0]}: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_figures(f"kimcoil.measure.spiral {argv[0]}", lambda: measure(run_dir(env), argv[0]))
 
 
 if __name__ == "__main__":
