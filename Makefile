@@ -9,15 +9,18 @@ PY      := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 CELLS   := spiral_tank spiral_sym spiral_sym3 spiral_sq spiral_oct
-# MIM arrays (kimcoil.layout.mim; signoff/primitives.toml)
+# MIM arrays (kimcoil.layout.mim) and cross-coupled pairs (kimcoil.layout.ccpair); signoff/primitives.toml
 ARRAYS  := capbank4_array
+PAIRS   := ccpair_n ccpair_p
 SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py kimcoil/data/*.npz)
 
 GDS     := $(CELLS:%=build/gds/%.gds)
 GEOM    := $(CELLS:%=build/geom/%.json)
 ARRAY_GDS  := $(ARRAYS:%=build/gds/%.gds)
 ARRAY_GEOM := $(ARRAYS:%=build/geom/%.json)
-NETS    := $(CELLS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice)
+PAIR_GDS   := $(PAIRS:%=build/gds/%.gds)
+PAIR_GEOM  := $(PAIRS:%=build/geom/%.json)
+NETS    := $(CELLS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice) $(PAIRS:%=build/cells/%.spice)
 MODELS  := build/models/series_library.spice $(CELLS:%=build/models/%_pi.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 ARRAY_EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
@@ -38,7 +41,7 @@ $(VENV)/.done: pyproject.toml
 
 # layout and geometry record of each cell, from its design file (kimcoil.layout): spirals by
 # kimcoil.layout.spiral, MIM arrays by kimcoil.layout.mim (an explicit rule each)
-gds: $(GDS) $(GEOM) $(ARRAY_GDS) $(ARRAY_GEOM)
+gds: $(GDS) $(GEOM) $(ARRAY_GDS) $(ARRAY_GEOM) $(PAIR_GDS) $(PAIR_GEOM)
 build/gds/%.gds build/geom/%.json: design/%.toml $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.layout.spiral $< build
 define ARRAY_RULE
@@ -46,6 +49,11 @@ build/gds/$(1).gds build/geom/$(1).json &: design/$(1).toml $$(SRC) $$(VENV)/.do
 	$$(PY) -m kimcoil.layout.mim $$< build
 endef
 $(foreach a,$(ARRAYS),$(eval $(call ARRAY_RULE,$(a))))
+define PAIR_RULE
+build/gds/$(1).gds build/geom/$(1).json &: design/$(1).toml $$(SRC) $$(VENV)/.done
+	$$(PY) -m kimcoil.layout.ccpair $$< build
+endef
+$(foreach a,$(PAIRS),$(eval $(call PAIR_RULE,$(a))))
 
 # schematic netlists (xschem, drawn apart from the layout); xschem wants ~/.xschem
 netlists: $(NETS)
@@ -103,11 +111,16 @@ doc/reports/silicon.rst: $(SILICON_FIX) tests/cases/silicon/l3_2n0.toml tests/ca
 test: all
 	$(VENV)/bin/pytest -q
 
-# own layout checks on every built cell: shield loops (kimcoil.checks.shield_loop, architecture sec. 7);
-# each cell is judged, then the target fails if any did
-check-layout: $(GDS) $(GEOM)
+# own layout checks on every built cell (doc/checks.rst): shield loops inside the IND marker
+# (kimcoil.checks.shield_loop, the spirals), guard rings round the transistors found in the drawing
+# (kimcoil.checks.guard_ring, every cell), and each MOS device's fingers against its schematic
+# (kimcoil.checks.fingers, the pairs); each cell is judged, then the target fails if any did
+ALL_CELLS := $(CELLS) $(ARRAYS) $(PAIRS)
+check-layout: $(GDS) $(GEOM) $(ARRAY_GDS) $(PAIR_GDS) $(PAIRS:%=build/cells/%.spice)
 	@$(PY) -c 'import kimcoil; print("check-layout: kimcoil from", kimcoil.__path__[0])'
-	@rc=0; for c in $(CELLS); do $(PY) -m kimcoil.checks.shield_loop build/gds/$$c.gds build/geom/$$c.json || rc=1; done; exit $$rc
+	@rc=0; for c in $(CELLS); do $(PY) -m kimcoil.checks.shield_loop build/gds/$$c.gds build/geom/$$c.json || rc=1; done; \
+	for c in $(ALL_CELLS); do $(PY) -m kimcoil.checks.guard_ring build/gds/$$c.gds || rc=1; done; \
+	for c in $(PAIRS); do $(PY) -m kimcoil.checks.fingers build/gds/$$c.gds build/cells/$$c.spice || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending (open rows) =="

@@ -2,10 +2,27 @@ Own layout checks
 =================
 
 kimcoil's own checks of the drawn cells, apart from the kit's decks (architecture sec. 7).
-``make check-layout`` runs each on every cell of the Makefile's ``CELLS`` and fails if any cell
-fails; ``make check`` runs it. Today there is one, the shield-loop check; the guard-ring check
-and the rule script are not built yet (``brief:r2:guard-ring-check``,
-``brief:r2:own-rule-script`` in signoff/pending).
+``make check-layout`` runs them and fails if any cell fails; ``make check`` runs it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - check
+     - cells
+     - section
+   * - shield loop (kimcoil.checks.shield_loop)
+     - the spirals (Makefile ``CELLS``)
+     - 1 to 4
+   * - guard ring (kimcoil.checks.guard_ring)
+     - every built cell (``CELLS``, ``ARRAYS``, ``PAIRS``)
+     - 5
+   * - fingers against the schematic (kimcoil.checks.fingers)
+     - the pairs (``PAIRS``)
+     - 6
+
+The rule script (LU.b and the wide-line spaces) is not built yet (``brief:r2:own-rule-script``
+in signoff/pending).
 
 1. Shield loop
 --------------
@@ -278,3 +295,61 @@ signoff's).
    * - mutants of NEAR, TOUCH, the hull test and the hub clamp survived
      - the centre, the hub and those constants are gone with their cases; the new constants
        (1 um^2, 16 loops, the junction rule) each have a case on both sides
+
+5. Guard ring
+-------------
+
+::
+
+    python -m kimcoil.checks.guard_ring build/gds/CELL.gds
+
+Exit 0: each kind of transistor in the cell sits in one whole ring of its tap, or the cell has no
+transistor (said so: nothing to anchor a ring on). Exit 1: a line per fault, naming the cell, the
+ring (kind and place) and where it breaks, with the words "guard ring" (a pass line never holds
+them: the fault guard_ring_removed looks for them). Exit 2: can't judge (a missing, unreadable or
+empty GDS, two top cells none named as the file, a gate it can't tell NMOS from PMOS).
+
+What it reads (the top cell flattened, datatype 0): the devices are found in the drawing, each
+merged piece of GatPoly over Activ a gate; NMOS outside NWell and pSD, PMOS inside both. The tap
+layers as the kit derives its ties: ptap = (Activ - GatPoly) and pSD, not NWell; ntap =
+(Activ - GatPoly) and NWell, not pSD. A group (all NMOS, all PMOS) passes when one merged piece
+of its tap holds every gate of the group in its holes, a merged Metal1 piece touching it does the
+same, and its contacts leave no stretch longer than 0.68 um without a cut (2 x (Cnt.a + Cnt.b),
+read from the kit's rule file; the factor 2 is kimcoil's). A ring removed leaves devices with no
+ring: it fails by its absence. A 0.4 um notch in pSD leaves N+ in the ring (the derived ptap is
+broken) and fails though Activ, Cont and Metal1 are whole; the same for NWell under an ntap ring.
+Straps to the ring are part of the merged pieces and hold no gate.
+
+Cases (``tests/test_guard_ring.py``, 51): pass: an NMOS in a ptap ring, a PMOS in an ntap ring,
+both kinds each in its ring, straps, a cut array, no device, two concentric rings one broken (in
+both orders); fail, each just past its limit: a 0.01 um gap in Activ and in Metal1 (the abutted
+case passes), a 0.4 um notch in pSD and in NWell (a notch stopping short of the Activ passes), a
+contact stretch of 0.685 um (0.680 passes), the ring removed, a device outside the hole, an NMOS
+in an ntap ring. The ring generator (kimcoil.layout.guardring) draws every value from the kit's
+rule file; its rings passed the kit's DRC deck on ten test cells (a small box, a 40 x 0.5 um and a
+100 x 100 um box, ptap and ntap, a 5-row cut array, an annulus well, an NMOS and a PMOS each in its
+ring; signoff drc in a scratch configuration, 2026-12-25).
+
+Limits. All transistors of one kind in a cell must share one ring: a cell with two separate NMOS
+groups each in its own ring fails (the VCO core will need the check grouped by device cluster).
+A gate of neither kind (a MOS varactor: n-type gate in NWell) exits 2. A notch that stops short
+of the Activ passes the check and would be the kit's DRC's to refuse (Cnt.g2).
+
+6. Fingers against the schematic
+--------------------------------
+
+::
+
+    python -m kimcoil.checks.fingers build/gds/CELL.gds build/cells/CELL.spice
+
+signoff's lvs compares each MOS device's W and L but not its fingers (a schematic of ng=4
+against 8 drawn fingers passed; signoff/pending ``brief:r2:cc-pair:fingers-in-lvs``, a tool row).
+This check stands in: KLayout's MOS extractor on the kit's layers (gate = GatPoly over Activ, S/D =
+Activ not GatPoly, Cont, Metal1 to Metal3 and their vias, nets named by the Metal1 to Metal3
+texts) gives each finger's gate, drain and source nets, W and L; fingers with the same gate net and
+the same pair of source/drain nets make one device. Each schematic MOS line must be one drawn
+device with the same nets, ng fingers, W and L within 1 %; a drawn device the schematic lacks
+fails, except a dummy (every terminal on one net). Exit 0, 1 (a line per disagreement, with the
+word "fingers"), 2 (can't judge: a missing file, an unreadable GDS, no or an unread MOS line).
+Cases (``tests/test_ccpair.py``): the built pairs pass; 4 fingers in the schematic against 8
+drawn fails, and 8 against 4 drawn; W 2 % off fails, 0.5 % passes; each can't-judge input exits 2.

@@ -236,8 +236,12 @@ bank's DNL row until the switched bank exists.
      - high: a broken or missing guard ring passes.
      - Judge the derived tap layers as the closed annulus with Metal1 and Cont along it;
        anchor each ring on the guarded devices found in the drawing (architecture sec. 7).
-     - Open, not built yet: the check, its fail cases and the guard_ring_removed fault come
-       with the pairs (``brief:r2:guard-ring-check``, ``brief:fault:guard-ring-removed``).
+     - kimcoil.checks.guard_ring in ``make check-layout`` on every built cell (doc/checks.rst
+       sec. 5); ``tests/test_guard_ring.py``: ``test_psd_notch_fails_shallow_notch_passes``,
+       ``test_nwell_notch_fails_shallow_notch_passes``, ``test_ring_removed_fails``,
+       ``test_smallest_gap_fails_abutted_passes``, ``test_cont_stretch_limit``; the fault
+       tests/faults/guard_ring_removed.patch (ccpair_n without its ring) caught by
+       ``make check-layout`` in ``signoff run signoff/primitives.toml``.
    * - case 1
      - The push bench inherits the tune bench's 2 MHz error: two readings 2 MHz off in
        opposite senses move a 50 mV slope by 80 MHz/V, so a 100 MHz/V knee can read 20.
@@ -509,6 +513,51 @@ mutants that no test here wrote; the figures in the "failing case" column are th
        ``tests/test_faults.py`` (``git apply --check`` of every fault patch, no fuzz);
        ``signoff run signoff/spirals.toml --only drc`` on a patched copy fails TM2.b on spiral_tank,
        spiral_sym and spiral_sym3 (30, 63, 63 markers; 2026-12-25).
+
+Found while building Release 2's parts
+--------------------------------------
+
+Each row is a finding of this repository's runs while building the MIM tiler, the pairs and
+their rings; none is a finding of the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - signoff's lvs compares each MOS device's W and L but not its fingers: a schematic of
+       ng=4 against 8 drawn fingers passed.
+     - medium: a pair drawn with the wrong finger count passes lvs.
+     - kimcoil.checks.fingers in ``make check-layout`` stands in; signoff/pending
+       ``brief:r2:cc-pair:fingers-in-lvs`` (a tool row).
+     - ``tests/test_ccpair.py``: ``test_fingers_fail_both_orders``, ``test_fingers_w_off_fails``
+   * - The PMOS pair's first layout (Metal2 buses 0.6 um) lost 18 % of its gm to the source bus's
+       resistance in the extracted cell, against one kit device at the same bias.
+     - medium: the core would start and swing less than the sizing run says.
+     - Buses 2 um wide with Via1 and Via2 columns: the loss is under 5 % (doc/reports/pairs.rst
+       sec. 4).
+     - ``python -m kimcoil.docs.pairs``, 2026-12-25; ``tests/test_measure_ccpair.py`` (gm and Id
+       within 25 %, gm/Id within 5 % of the kit device)
+   * - Headroom at 1.1 V: the two pairs take 1.025 to 1.056 V at the bias point, so no current
+       source (NMOS tail or PMOS at the top) stays above its saturation voltage there.
+     - medium: at 1.1 V the tail is a resistor; pushing at the low end is the push bench's to show.
+     - NMOS tail kept: rows 2 to 4 hold with margin at every corner and supply; the resistor tail
+       misses row 3 at ss 1.1 V, no tail misses row 2 (doc/reports/core_sizing.rst sec. 6).
+     - ``python -m kimcoil.docs.core_sizing``, 2026-12-25; ``tests/test_core_sizing.py``
+   * - The guard-ring check's pass lines said "guard ring", the words the fault guard_ring_removed
+       looks for: signoff could not tell the fault from the tree.
+     - high: the planted fault could not be judged.
+     - Pass lines never say "guard ring".
+     - ``tests/test_guard_ring.py``: ``test_nmos_in_ptap_ring_passes`` and the no-device case
+       assert it; the fault caught in ``signoff run signoff/primitives.toml``
+   * - The guard-ring check wants every transistor of one kind in a cell inside one ring: a cell
+       with two NMOS groups each in its own ring (the VCO core's pair and switches) fails.
+     - low: a trap for the VCO core.
+     - None yet: no built cell has two groups; the core's check must group by device cluster.
+     - doc/checks.rst sec. 5, "Limits"
 
 ngspice behaviour found while building the model
 ------------------------------------------------

@@ -1,10 +1,11 @@
-Release 2 primitives: the MIM tiler
-===================================
+Release 2 primitives
+====================
 
-The VCO's switched capacitor bank is built in parts (architecture sec. 7 order): the MIM tiler
-and an array from it (this page), then the cross-coupled pairs in their guard rings, then the
-switches and the switched bank with its DNL row, then the own rule script. Only the tiler and
-the array capbank4_array exist today; the rest stand on signoff/pending (``brief:r2:*``,
+The VCO's primitives are built in parts (architecture sec. 7 order): the MIM tiler and an array
+from it (secs. 1 to 4), then the cross-coupled pairs in their guard rings, sized by a schematic
+run of the core (secs. 5 to 8), then the switches and the switched bank with its DNL row, then
+the own rule script. The switches, the switched bank and the rule script are not built yet
+(signoff/pending ``brief:r2:switches``, ``brief:r2:own-rule-script``,
 ``primitives:spec:bank_dnl``).
 
 1. The tiler
@@ -233,3 +234,146 @@ the kit's model, 217.92 fF, against the bench's C(TP, BP0) at tt, 218.60 fF (+0.
 wiring between the two nets); tests/test_capbank_extracted.py holds it within 1 % on the
 extracted array, and tests/test_measure_capbank.py within 1e-5 on one kit cap_cmim
 (217.919993 fF).
+
+5. The core sizing run
+----------------------
+
+The pairs are sized before their layout from a schematic run of the complementary core
+(architecture sec. 9, "Sizing order"; not a sign-off): spiral_tank's pi from kimcoil, an ideal
+differential capacitance at the band plan's two ends standing in for the bank, the kit's
+sg13_lv_nmos and sg13_lv_pmos, a tail mirrored from IREF; tt, ss, ff at 1.1, 1.2 and 1.3 V.
+doc/reports/core_sizing.rst holds every run (``python -m kimcoil.docs.core_sizing``,
+2026-12-25), the margins, the headroom at 1.1 V and the topologies compared; design/core_sizing.toml
+the chosen sizes. From that run, at every corner, supply and end of the band, with the margins
+the run set: core current at most 3.02 mA (row 2: 4.0 mA; margin 3.4), swing at least 1.26 V p-p
+(row 3: 0.8 V; margin 1.0), t90 at most 39.7 ns (row 4: 100 ns; margin 60). Headroom at 1.1 V
+cannot be had with a current source: the two pairs take 1.025 to 1.056 V of the 1.1 V at the
+bias point, so the NMOS tail runs up to 0.039 V below its saturation voltage there (a PMOS
+source at the top fares no better, -0.045 V); a resistor tail misses row 3 at ss 1.1 V (0.750 V
+p-p) and no tail misses row 2 (up to 6.3 mA). The NMOS tail is kept: it holds rows 2 to 4 with
+margin everywhere, acting as a resistor tail at 1.1 V and limiting the current where it
+saturates. The sizes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - device
+     - W, total (um)
+     - L (um)
+     - fingers
+     - W a finger (um)
+   * - NMOS pair, each device
+     - 80
+     - 0.13
+     - 16
+     - 5
+   * - PMOS pair, each device
+     - 160
+     - 0.13
+     - 32
+     - 5
+   * - tail (NMOS)
+     - 320
+     - 0.25
+     - 32
+     - 10
+   * - mirror (NMOS, diode)
+     - 32
+     - 0.25
+     - 4
+     - 8
+
+6. The pair generator
+---------------------
+
+::
+
+    python -m kimcoil.layout.ccpair design/CELL.toml build     # build/gds/CELL.gds, build/geom/CELL.json
+
+Drawn on the kit's device layers (Activ, GatPoly, Cont, Metal1; pSD and NWell for the PMOS), no
+PCell called. One diffusion strip: the outer diffusion, a dummy gate, then units of two fingers
+sharing their drain in the order (A B B A) repeated, a dummy gate, the outer diffusion; dummy
+gates and outer diffusions on the source net. Device A: drain OUTP, gate OUTN; device B: drain
+OUTN, gate OUTP. Each source and drain column carries a Metal1 strip down across three Metal2
+buses (source, OUTP, OUTN), each gate a Metal1 riser up across two (OUTN, OUTP), Via1 on its own
+bus only: every strip and riser has the same length and crossings whichever device it serves. A
+Metal3 strap at each end joins a net's two buses (OUTP left, OUTN right), so the two nets carry
+equal Metal1, Metal2 and Metal3 (tests/test_ccpair.py holds them within 0.5 %). The guard ring
+(sec. 7) goes round everything; the PMOS pair's source bus is strapped to its ntap ring (VDD).
+
+Design file (kimcoil.design.PAIR_SCHEMA): ``[mos] type`` (nmos, pmos), ``w_um`` (a finger;
+Act.a at least), ``l_um`` (Gat.a at least), ``fingers`` (a device, a multiple of 4);
+``[ring] width_um``, ``clearance_um``. A file that can't be drawn is refused with its field,
+nothing written.
+
+Cells (signoff/primitives.toml, 2026-12-25): drc, lvs (W and L compared; 3 devices each with the
+dummies, ports in order) and pex (Magic, ``parasitics = "rc"``) pass:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 14 15 15
+
+   * - cell
+     - what
+     - area (um^2)
+     - wiring C (fF)
+     - wiring R
+   * - ccpair_n
+     - NMOS pair, 2 x 16 fingers of 5 um, L 0.13 um, in a ptap ring (VSS); ports OUTP OUTN S VSS
+     - 782.0
+     - 82.7
+     - 227 resistors
+   * - ccpair_p
+     - PMOS pair, 2 x 32 fingers of 5 um, L 0.13 um, in an ntap ring in NWell (VDD); ports OUTP
+       OUTN VDD
+     - 1331
+     - 144.0
+     - 364 resistors
+
+signoff's lvs does not compare fingers; kimcoil.checks.fingers does, in ``make check-layout``
+(doc/checks.rst sec. 6; signoff/pending ``brief:r2:cc-pair:fingers-in-lvs``, a tool row).
+
+7. Guard rings
+--------------
+
+``kimcoil.layout.guardring.ring(box, kind, width_um, clearance_um=None)``: a closed rectangular
+annulus round box (nm), ``ptap`` (Activ in pSD, a substrate tie) or ``ntap`` (Activ in NWell, no
+pSD; the NWell fills the hole by default), Cont rows corner to corner on every side, Metal1 over
+the Activ. Every value from the kit's rule file; the default clearance is the largest the rules
+ask of the devices' Activ, GatPoly and pSD (0.33 um: pSD.c1 + pSD.j). The rings passed the kit's
+DRC on ten test cells (doc/checks.rst sec. 5). kimcoil.checks.guard_ring judges them on every
+built cell; tests/faults/guard_ring_removed.patch (ccpair_n without its ring) is caught by it in
+``signoff run signoff/primitives.toml``.
+
+8. The pairs characterised
+--------------------------
+
+benches/ccpair_n.sp and ccpair_p.sp on signoff's extraction (``signoff sim``), at the core's
+bias point from the sizing run (tt, 1.2 V, the dc point without oscillation: outputs at
+0.663 V, the NMOS sources at 0.110 V; ``python -m kimcoil.measure.ccpair bias``, the same at
+every corner); post script ``python -m kimcoil.measure.ccpair``. doc/reports/pairs.rst holds
+every figure (``python -m kimcoil.docs.pairs``, 2026-12-25). MA of each pair:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - ccpair_n, tt / ss / ff
+     - ccpair_p, tt / ss / ff
+     - from
+   * - gm, mS
+     - 12.334 / 9.5636 / 15.431
+     - 11.885 / 8.1591 / 16.611
+     - Re Y(OUTP, OUTN) at 1 MHz
+   * - offset sigma over 20 samples at tt, mV
+     - 1.475 (hand estimate 1.78)
+     - 0.601 (hand estimate 0.762)
+     - sample standard deviation; the hand estimate from the kit's mismatch parameters
+
+The first layout (Metal2 buses 0.6 um wide) lost 18 % of the PMOS pair's gm to the source bus's
+resistance in the extracted cell against one kit device at the same bias; with 2 um buses and
+Via1 columns the loss is under 5 % (doc/reports/pairs.rst sec. 4). Hand check: gm/Id of MA
+against one kit device's .op at the same terminal voltages, within 5 % (tests/test_measure_ccpair.py).
+

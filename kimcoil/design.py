@@ -61,6 +61,13 @@ MIM_SCHEMA = {
     "tap": {"width_um": (float, True), "gap_um": (float, True)},
 }
 
+# the cross-coupled pair's design file (kimcoil.layout.ccpair, doc/primitives.rst sec. 5). Lengths are um.
+PAIR_SCHEMA = {
+    "cell": {"name": (str, True), "kit": (str, True)},
+    "mos": {"type": (str, True), "w_um": (float, True), "l_um": (float, True), "fingers": (int, True)},
+    "ring": {"width_um": (float, True), "clearance_um": (float, True)},
+}
+
 
 def load(path):
     """A spiral's design file (SCHEMA), every field checked, with the spiral's own checks."""

@@ -13,7 +13,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 # the [[fault]] patches of signoff/spirals.toml and signoff/primitives.toml
-KNOWN = {"spacing_cut.patch", "shield_loop.patch", "shield_via_loop.patch", "bank_unit_short.patch"}
+KNOWN = {"spacing_cut.patch", "shield_loop.patch", "shield_via_loop.patch", "bank_unit_short.patch",
+         "guard_ring_removed.patch"}
 
 
 def configured_patches():
@@ -68,6 +69,15 @@ def test_bank_unit_short_plants_in_the_tiler_on_bit_2():
     assert '+        if side == "P":\n' in text
     conf = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert {"patch": "tests/faults/bank_unit_short.patch", "build": "make gds netlists", "fails": "lvs"} in conf["fault"]
+
+
+def test_guard_ring_removed_plants_in_the_pair_generator():
+    text = (FAULTS / "guard_ring_removed.patch").read_text()
+    assert "--- a/kimcoil/layout/ccpair.py\n+++ b/kimcoil/layout/ccpair.py\n" in text
+    assert '+        if kind == "nmos":\n+            continue\n' in text
+    conf = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert {"patch": "tests/faults/guard_ring_removed.patch", "build": "make gds", "command": "make check-layout",
+            "says": "guard ring"} in conf["fault"]
 
 
 # the check itself: a stale, a garbled and a missing patch each fail, naming the patch

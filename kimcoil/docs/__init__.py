@@ -20,3 +20,19 @@ def write_report(out_rst, text: str, error=None) -> str:
     except OSError as err:
         raise (error or KimcoilError)(f"{out_rst}: cannot write the report: {err}") from None
     return text
+
+
+def ngspice_version() -> str:
+    """'ngspice-NN' as `ngspice -v` prints it; a failed run or no version line is a KimcoilError."""
+    import subprocess
+
+    from .. import KimcoilError
+
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise KimcoilError(f"ngspice -v: {e}") from None
+    for line in out.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *").split(":")[0].strip()
+    raise KimcoilError(f"ngspice -v printed no version line: {out[:200]!r}")

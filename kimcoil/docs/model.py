@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -19,7 +18,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from .. import KimcoilError, extract, model, netlist, shunt as _shunt, stack as _stack
-from . import list_table, write_report
+from . import list_table, ngspice_version, write_report
 from ..layout import spiral
 
 F_SWEEP = ("dec", 100, 1e8, 4e10)  # .ac sweep: 100 points a decade, 0.1 to 40 GHz
@@ -33,17 +32,6 @@ CORNER_TEMP = {"tt": 27.0, "ss": 85.0, "ff": -40.0}  # signoff/spirals.limits.to
 COMMAND = "python -m kimcoil.docs.model"
 SPEC = "SG13G2 Process Specification (Rev. 1.2)"
 OLD = "eq. 2-14 to 2-16"  # the thesis's shunt, the label of the old figures
-
-
-def ngspice_version() -> str:
-    try:
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise KimcoilError(f"ngspice -v: {e}") from None
-    for line in out.splitlines():
-        if "ngspice-" in line:
-            return line.strip(" *").split(":")[0].strip()
-    raise KimcoilError(f"ngspice -v printed no version line: {out[:200]!r}")
 
 
 def _pins(pi):

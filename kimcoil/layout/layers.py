@@ -2,7 +2,9 @@
 
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Activ.nofill": (1, 23),
+    "NWell": (31, 0),
     "GatPoly.nofill": (5, 23),
     "Cont": (6, 0),
     "Metal1": (8, 0),
@@ -11,6 +13,8 @@ LAYERS = {
     "Metal1.nofill": (8, 23),
     "Via1": (19, 0),
     "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
     "Metal2.nofill": (10, 23),
     "Via2": (29, 0),
     "Metal3": (30, 0),

@@ -51,3 +51,30 @@ def print_figures(who: str, measure) -> int:
         return 1
     print("\n".join(lines))
     return 0
+
+
+V_TOL = 1e-9  # V: a port held by a voltage source is exact to round-off
+
+
+def ac_column(path, v: dict, ports, drive: str, f_hz: float, rtol: float = 1e-12) -> "list[complex]":
+    """Y(s, drive) for s in ports from vectors v of the one-point .ac file path of the run that
+    drives port `drive` (the benches' layout: y_<s>_<drive> = -i(V<s>) and v(<s>) for every port).
+    Refused (MeasureError naming the file): not one point at f_hz (within rtol), a vector that is
+    real, a port voltage other than 1 V at the driven port and 0 elsewhere."""
+    import numpy as np
+
+    ys = [f"y_{s}_{drive}" for s in ports]
+    vs = [f"v({s})" for s in ports]
+    f = np.asarray(v["frequency"], dtype=float)
+    if len(f) != 1 or not math.isclose(f[0], f_hz, rel_tol=rtol):
+        raise MeasureError(f"{path}: holds {len(f)} point(s) at {', '.join('%.12g Hz' % x for x in f[:4])}; "
+                           f"one at {f_hz:.12g} Hz wanted")
+    for n in (*ys, *vs):
+        if not np.iscomplexobj(v[n]):
+            raise MeasureError(f"{path}: {n} is real; an .ac result is complex")
+    for s, n in zip(ports, vs):
+        want = 1.0 if s == drive else 0.0
+        if not abs(v[n][0] - want) <= V_TOL:
+            raise MeasureError(f"{path}: {n} = {complex(v[n][0]):.6g} V; the run driving {drive.upper()} wants "
+                               f"{want:g} V at {s.upper()} (1 V ac at the driven port, ac ground elsewhere)")
+    return [complex(v[n][0]) for n in ys]

@@ -33,7 +33,7 @@ import sys
 import numpy as np
 
 from .. import extract as _x
-from . import MeasureError, print_figures, run_dir
+from . import MeasureError, ac_column, print_figures, run_dir
 
 CELL = "capbank4_array"
 # the cell's ports in the order of its .subckt line, VSS (the bench's node 0) left out
@@ -43,7 +43,6 @@ F_HZ = 2.4e9
 SYM_REL = 1e-3
 SYM_FLOOR = 1e-12  # of the largest |Y(k, k)|: double-precision round-off of the .ac solve is about 1e-15 of it
 ROUNDOFF = 1e-12  # of a row's sum |Im Y(i, j)|: C(i, VSS) below it reads 0 (see capacitances)
-V_TOL = 1e-9  # V: the drive is a voltage source, exact to round-off
 
 
 def raw_name(port: str) -> str:
@@ -64,19 +63,7 @@ def read_run(path, drive: str) -> np.ndarray:
     if extra:
         raise MeasureError(f"{path}: vector(s) {', '.join(extra)} of no port of {CELL} driven at {drive.upper()} "
                            f"(ports {' '.join(p.upper() for p in PORTS)}): another deck's or cell's file")
-    f = np.asarray(v["frequency"], dtype=float)
-    if len(f) != 1 or not np.isclose(f[0], F_HZ, rtol=1e-12, atol=0.0):
-        raise MeasureError(f"{path}: holds {len(f)} point(s) at {', '.join('%.12g Hz' % x for x in f[:4])}; "
-                           f"one at {F_HZ:.12g} Hz wanted")
-    for n in (*ys, *vs):
-        if not np.iscomplexobj(v[n]):
-            raise MeasureError(f"{path}: {n} is real; an .ac result is complex")
-    for s, n in zip(PORTS, vs):
-        want_v = 1.0 if s == drive else 0.0
-        if not abs(v[n][0] - want_v) <= V_TOL:
-            raise MeasureError(f"{path}: {n} = {complex(v[n][0]):.6g} V; the run driving {drive.upper()} wants "
-                               f"{want_v:g} V at {s.upper()} (1 V at the driven port, ac ground elsewhere)")
-    return np.array([v[n][0] for n in ys], dtype=complex)
+    return np.array(ac_column(path, v, PORTS, drive, F_HZ), dtype=complex)
 
 
 def y_matrix(folder) -> np.ndarray:
