@@ -28,21 +28,10 @@ import sys
 from .. import KimcoilError, design, kit
 from ..geometry import to_nm
 from . import cell as _cell, guardring
+from .mos import BUS, BUS_GAP, CONT, ENDCAP, HEAD_GAP, SD, STRIP, cuts as _cuts, ncont, strip
 
 MADE_BY = "python -m kimcoil.layout.ccpair"
-SD = 600          # nm, diffusion length between gates (Cont 0.16 um, 0.22 um to each gate: over Cnt.f 0.11)
-CONT, CONT_SPACE = 160, 200   # Cnt.a; Cnt.b1 (0.20 um, the rule for large arrays, used everywhere)
-CONT_ACT = 70     # Cnt.c: Activ enclosure of Cont
-STRIP = 260       # Metal1 strip over a contact column and each gate riser (Cont 0.16 + 0.05 each side)
-HEAD_GAP = 250    # Activ top to the gate contact (Cnt.e 0.14; 0.25 keeps the heads' Metal1 0.22 um off the strips)
-HEAD_ENC = 70     # GatPoly enclosure of the gate contact
-ENDCAP = 180      # Gat.c: GatPoly over Activ
-VIA1, VIA1_ENC = 190, 50
-BUS = 2000        # Metal2 bus width: the PMOS pair's 2 mA along a 0.6 um bus cost 18 % of its gm
-                  # in the extracted cell (doc/reports/pairs.rst, first run); 2 um, Via1 columns
-BUS_GAP = 500     # Activ edge to the first bus, and bus to bus
 STRAP = 2000      # Metal3 end strap width
-VIA_SPACE = 290   # Vn.b1 (arrays), Via1 and Via2
 
 
 class PairError(design.DesignError):
@@ -77,77 +66,27 @@ def build(path):
         raise PairError(f"{path}: field mos.l_um = {m['l_um']:g} um under Gat.a")
 
     layout, top, put, box, text = _cell.new_cell(name)
-    pitch = L + SD
-    # gate x positions: dummy, 2 a unit, dummy; diffusion columns between and outside
-    ngate = 2 * len(units) + 2
-    gates = [SD + i * pitch for i in range(ngate)]          # left edge of each gate
-    cols = [g - SD for g in gates] + [gates[-1] + L]         # left edge of each diffusion column
-    x1 = cols[-1] + SD
-    box("Activ", 0, 0, x1, W)
-    # nets of gates and columns
+    # nets of gates and columns: dummy, 2 gates a unit, dummy
     src = "S" if kind == "nmos" else "VDD"
     gnet = [src] + [("OUTN" if u == "A" else "OUTP") for u in units for _ in (0, 1)] + [src]
     cnet = [src, src]
     for u in units:
         cnet += ["OUTP" if u == "A" else "OUTN", src]
     cnet += [src]
-    assert len(cnet) == len(cols) and len(gnet) == len(gates)
-
-    # buses: below (S, OUTP, OUTN), above (OUTN, OUTP)
-    below = {src: -BUS_GAP - BUS, "OUTP": -2 * (BUS_GAP + BUS), "OUTN": -3 * (BUS_GAP + BUS)}
-    head_top = W + HEAD_GAP + CONT + HEAD_ENC
-    above = {"OUTN": head_top + BUS_GAP, "OUTP": head_top + 2 * BUS_GAP + BUS}
-    y_low, y_high = min(below.values()), max(above.values()) + BUS
-    xa, xb = -STRAP - 2 * BUS_GAP, x1 + 2 * BUS_GAP + STRAP
-    for y in list(below.values()) + list(above.values()):
-        box("Metal2", xa, y, xb, y + BUS)
+    if ncont(W) < 1:
+        raise PairError(f"{path}: field mos.w_um = {m['w_um']:g} um holds no contact row")
+    # buses: below (source, OUTP, OUTN), above (OUTN, OUTP); the dummies' gates get no riser
+    geo = strip(box, W, L, gnet, cnet, [src, "OUTP", "OUTN"], ["OUTN", "OUTP"], STRAP + 2 * BUS_GAP, no_riser={src})
+    x1, head_top, gates, cols, xa, xb = (geo[k] for k in ("x1", "head_top", "gates", "cols", "xa", "xb"))
+    below = {net: y for (side, net), y in geo["bus"].items() if side == "below"}
+    above = {net: y for (side, net), y in geo["bus"].items() if side == "above"}
 
     def cuts(layer, x0, x1_, y0, y1):
-        """The largest array of Via1/Via2 cuts (VIA_SPACE apart) inside the box by VIA1_ENC, centred."""
-        pitch = VIA1 + VIA_SPACE
-        nx = max(1, (x1_ - x0 - 2 * VIA1_ENC + VIA_SPACE) // pitch)
-        ny = max(1, (y1 - y0 - 2 * VIA1_ENC + VIA_SPACE) // pitch)
-        ox = (x0 + x1_ - (nx * pitch - VIA_SPACE)) // 2 // 5 * 5
-        oy = (y0 + y1 - (ny * pitch - VIA_SPACE)) // 2 // 5 * 5
-        for a in range(nx):
-            for b in range(ny):
-                box(layer, ox + a * pitch, oy + b * pitch, ox + a * pitch + VIA1, oy + b * pitch + VIA1)
+        _cuts(box, layer, x0, x1_, y0, y1)
 
-    def via1(x0, x1_, y):
-        cuts("Via1", x0, x1_, y, y + BUS)
-
-    # diffusion columns: contacts, Metal1 strip down to its bus
-    ncont = (W - 2 * CONT_ACT + CONT_SPACE) // (CONT + CONT_SPACE)
-    if ncont < 1:
-        raise PairError(f"{path}: field mos.w_um = {m['w_um']:g} um holds no contact row")
-    span = ncont * (CONT + CONT_SPACE) - CONT_SPACE
-    cy0 = (W - span) // 2 // 5 * 5
-    for c, net in zip(cols, cnet):
-        cx = c + (SD - CONT) // 2
-        for k in range(ncont):
-            y = cy0 + k * (CONT + CONT_SPACE)
-            box("Cont", cx, y, cx + CONT, y + CONT)
-        sx0, sx1 = cx + CONT // 2 - STRIP // 2, cx + CONT // 2 + STRIP // 2
-        # every strip crosses all three buses (the same wiring for every column), Via1 on its own
-        box("Metal1", sx0, y_low, sx1, cy0 + span + 50)
-        via1(sx0, sx1, below[net])
-    # gates: poly, head contact, Metal1 riser up to its bus
-    for g, net in zip(gates, gnet):
-        box("GatPoly", g, -ENDCAP, g + L, W + HEAD_GAP)
-        hx = g + L // 2
-        hw = max(L, CONT + 2 * HEAD_ENC)
-        box("GatPoly", hx - hw // 2, W + HEAD_GAP - HEAD_ENC, hx - hw // 2 + hw, head_top)
-        box("Cont", hx - CONT // 2, W + HEAD_GAP, hx - CONT // 2 + CONT, W + HEAD_GAP + CONT)
-        rx0, rx1 = hx - STRIP // 2, hx - STRIP // 2 + STRIP
-        if net == src:
-            # a dummy: its riser turns to the outer diffusion's strip, which runs up to meet it
-            continue
-        # every riser crosses both buses above, Via1 on its own
-        box("Metal1", rx0, W + HEAD_GAP - 50, rx1, y_high)
-        via1(rx0, rx1, above[net])
     # dummies: gate head to the outer diffusion's strip (extended up)
-    for g, c in ((gates[0], cols[0]), (gates[-1], cols[-1])):
-        hx = g + L // 2
+    for gx, c in ((gates[0], cols[0]), (gates[-1], cols[-1])):
+        hx = gx + L // 2
         cx = c + (SD - CONT) // 2 + CONT // 2
         xl, xr = sorted((hx, cx))
         box("Metal1", cx - STRIP // 2, 0, cx + STRIP // 2, W + HEAD_GAP + CONT + 50)
