@@ -113,13 +113,15 @@ test: all
 
 # own layout checks on every built cell (doc/checks.rst): shield loops inside the IND marker
 # (kimcoil.checks.shield_loop, the spirals), guard rings round the transistors found in the drawing
-# (kimcoil.checks.guard_ring, every cell), and each MOS device's fingers against its schematic
+# (kimcoil.checks.guard_ring, every cell), the kit's LU.b and wide-line spaces measured apart from
+# its deck (kimcoil.checks.rules, every cell), and each MOS device's fingers against its schematic
 # (kimcoil.checks.fingers, the pairs); each cell is judged, then the target fails if any did
 ALL_CELLS := $(CELLS) $(ARRAYS) $(PAIRS)
 check-layout: $(GDS) $(GEOM) $(ARRAY_GDS) $(PAIR_GDS) $(PAIRS:%=build/cells/%.spice)
 	@$(PY) -c 'import kimcoil; print("check-layout: kimcoil from", kimcoil.__path__[0])'
 	@rc=0; for c in $(CELLS); do $(PY) -m kimcoil.checks.shield_loop build/gds/$$c.gds build/geom/$$c.json || rc=1; done; \
 	for c in $(ALL_CELLS); do $(PY) -m kimcoil.checks.guard_ring build/gds/$$c.gds || rc=1; done; \
+	for c in $(ALL_CELLS); do $(PY) -m kimcoil.checks.rules build/gds/$$c.gds || rc=1; done; \
 	for c in $(PAIRS); do $(PY) -m kimcoil.checks.fingers build/gds/$$c.gds build/cells/$$c.spice || rc=1; done; exit $$rc
 
 pending:

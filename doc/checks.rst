@@ -20,9 +20,9 @@ kimcoil's own checks of the drawn cells, apart from the kit's decks (architectur
    * - fingers against the schematic (kimcoil.checks.fingers)
      - the pairs (``PAIRS``)
      - 6
-
-The rule script (LU.b and the wide-line spaces) is not built yet (``brief:r2:own-rule-script``
-in signoff/pending).
+   * - the kit's LU.b and wide-line spaces, apart from its deck (kimcoil.checks.rules)
+     - every built cell
+     - 7
 
 1. Shield loop
 --------------
@@ -353,3 +353,222 @@ fails, except a dummy (every terminal on one net). Exit 0, 1 (a line per disagre
 word "fingers"), 2 (can't judge: a missing file, an unreadable GDS, no or an unread MOS line).
 Cases (``tests/test_ccpair.py``): the built pairs pass; 4 fingers in the schematic against 8
 drawn fails, and 8 against 4 drawn; W 2 % off fails, 0.5 % passes; each can't-judge input exits 2.
+
+7. Kit rules: LU.b and the wide-line spaces
+-------------------------------------------
+
+::
+
+    python -m kimcoil.checks.rules build/gds/CELL.gds
+
+Two of the kit's rules measured on every built cell with KLayout region operations, apart from
+the kit's deck (architecture sec. 7, "Own rule script"; design review R18). Exit 0: every rule
+passes; a line per rule says what was judged (LU.b: the N+ areas and the farthest portion's
+distance and place, or "no N+ ... nothing to judge"; each space rule: the wide pieces found, or
+none). Exit 1: a line per violation naming the cell, the rule, the figure reached against the
+limit and the place; past 20 lines the rest are counted. Both end with the line
+"note: TM2.bR: judged outside the IND marker only (the kit deck's scope for this recommended
+rule) ...". Exit 2: can't judge: a missing, unreadable or truncated GDS, no top cell or several
+none named as the file, a rule missing from the kit's rule file (the key named), a figure off
+the file's grid.
+
+What it reads: the top cell flattened, datatype 0 (the deck's drawing layers); a layer the cell
+lacks is empty. Every figure comes from the kit's rule file (kimcoil.kit.rule), none typed in.
+
+.. list-table:: The rules, their keys and values (the kit's rule file, table drc_rules)
+   :header-rows: 1
+   :widths: 12 14 30 10 10 10
+
+   * - rule
+     - layer
+     - keys
+     - space / distance, um
+     - wide above, um
+     - run above, um
+   * - LU.b
+     - N+ to tie
+     - LU_b
+     - 20 (max)
+     - --
+     - --
+   * - M1.e
+     - Metal1
+     - M1_e, M1_e_w, M1_e_cr
+     - 0.22
+     - 0.3
+     - 1
+   * - M1.f
+     - Metal1
+     - M1_f, M1_f_w, M1_f_cr
+     - 0.6
+     - 10
+     - 10
+   * - M2.e .. M5.e
+     - Metal2 .. Metal5
+     - Mn_e, Mn_e_w, Mn_e_cr
+     - 0.24
+     - 0.39
+     - 1
+   * - M2.f .. M5.f
+     - Metal2 .. Metal5
+     - Mn_f, Mn_f_w, Mn_f_cr
+     - 0.6
+     - 10
+     - 10
+   * - TM2.bR (recommended)
+     - TopMetal2, wide line outside IND
+     - TM2_bR, TM2_bR_w, TM2_bR_cr
+     - 5
+     - 5
+     - 50
+
+LU.b, as the rule's words say ("any portion of N+ ... within 20 um of a tie", held for every
+portion):
+
+1. PWell as the kit deck derives it: not NWell, not PWell.block, not the 1 nm DigiSub edge.
+2. N+ = Activ not pSD, not nSD.block, in PWell, the gate's Activ included (the deck's nact_fet).
+   The kit's transistors draw no nSD: a script looking for nSD would find nothing and pass all.
+3. Tie = Activ in pSD in PWell (the deck's ptap), a merged piece holding a whole Cont.
+4. Each merged N+ area passes when N+ less the ties grown by 20 um is empty. The growth is a
+   Minkowski sum with a 256-gon inscribed in the 20 um circle: Euclidean, short by at most
+   1.5 nm between its vertices, so it errs toward a fail.
+5. A failing area is named by its box, with the distance reached (bisection on the grown
+   distance to 1 nm) and the place of its farthest portion. A pass names the farthest portion
+   of all N+.
+
+Wide-line space, measured as the kit deck measures it (its Metal1, Metaln and TopMetal2 rule
+decks), one change (item 4):
+
+1. Wide: the layer opened by half the rule's width (shrunk w/2, grown back w/2): the parts wider
+   than w across. A line exactly w wide is not wide.
+2. Space: an edge of the layer facing an edge of the wide part closer than the space, Euclidean
+   (the deck's default metric). A space equal to the limit passes.
+3. Run: the two edges' projections on each other overlap by more than the run figure (the deck's
+   projection_limits(run + 0.001 um)). A run equal to the threshold passes.
+4. No shielding. The deck's separation check shields by default: a wide line's own edge hides it
+   from another wide line beside it, so two wide lines closer than the space pass the deck. The
+   rule asks "at least one line wider", so the script fails them.
+5. TM2.bR: the kit deck runs it as a recommended rule, its wide lines taken from TopMetal2 outside
+   the IND marker, the neighbour any TopMetal2. The script takes the same scope and says so in
+   every report. Inside the marker the spiral's own 2 um turn space is held by TM2.b alone; the
+   tank wiring outside it is held to 5 um.
+
+Known differences from the kit deck: in each the deck passes and the script fails. They are not
+misses of the script; the agreement test lists each with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - case
+     - why
+   * - lu_far_20.1, lu_any_portion, pair_one_side
+     - the deck's LU.b keeps N+ pieces not interacting the grown tie, so an area passes when any
+       portion lies within 20 um; the rule's words ask it of every portion. On the drawn NMOS
+       pair with its ring's Activ cut back to the left side: the strip's left end is 4 um from
+       the tie, its right end 29.4 um
+   * - lu_uncontacted
+     - the deck counts a ptap without Cont as a tie; the script counts contacted ties only
+   * - lu_octagon
+     - the deck grows the tie in forty 0.5 um octagonal steps: off the axes and diagonals its
+       reach exceeds 20 um (up to 20 / cos 22.5 deg = 21.6 um). The probe, 10 nm N+ at 20.5 um
+       at 22.5 deg, passes the deck
+   * - M1.e_wide_beside_wide, M3.e_wide_beside_wide
+     - two lines 0.31 um (0.40 um) wide, 0.21 um (0.23 um) apart: the deck's shielding (item 4
+       above)
+
+Cases (``tests/test_rules.py``, 112 tests, 2026-12-25, 112 passed in 6.0 s):
+
+- LU.b, 1 um N+ squares and a 1 um contacted tie: far edge at 19.9 and 20.0 um passes, 20.1
+  fails; near edge at 20.1 um fails; at 45 deg, far corner at 19.9 um passes, near corner at
+  20.1 um fails; N+ under nSD.block, NWell or PWell.block is not judged; no tie, and no pSD
+  layer (all Activ is N+), fail. Two N+ areas (20.1, 20.5 um) in both orders: each is reported
+  with its own distance. Ties 30 um and 19.9 (20.1) um off on either side, in both orders:
+  judged on the nearer.
+- Space, for each of M1.e, M1.f, M2.e .. M5.f, TM2.bR: the space 0.01 um under the limit fails,
+  at the limit and 0.01 um over pass. A run exactly the threshold passes, 0.01 um over fails.
+  A wide line exactly w wide passes. TM2.bR: the wide line inside IND passes, the neighbour
+  inside IND fails. Narrow neighbours at 0.21 and 0.23 um on either side of a Metal1 line, in
+  both orders: one violation, on the 0.21 um side.
+- Exit 2: missing file, garbled bytes, a GDS cut in half, an empty layout, two top cells,
+  a kit rule file without LU_b, M1_e_cr, Mn_f_w or TM2_bR (under a PDK_ROOT of the test's).
+- Missing layers: no Activ (LU.b: nothing to judge, said so), no pSD (fails), no Cont (fails;
+  the ptap without Cont is named).
+- The drawn NMOS pair (design/ccpair_n.toml built by kimcoil.layout.ccpair into the test's
+  directory): as built passes. Its tie is moved 20.1 um off the strip's end (the ring's Activ
+  removed): fails. Its tie 19.9 um off also fails (the strip's far end is 25 um further).
+  Its ring cut back to the left side fails (a known difference).
+
+Figures against a second computation (same tests):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - figure
+     - script
+     - hand
+   * - ccpair_n as built, farthest N+ from the ring
+     - 9.989 um
+     - (11.48 + 8.50) / 2 = 9.990 um, midway between the ring's inner Activ edges
+   * - 1 um N+ square, near edge 19.1 um off
+     - 20.100 um, at x 21.100
+     - 21.1 - 1.0 = 20.1 um, its far edge
+   * - N+ square at 45 deg, near corner 20.1 um
+     - within 3 nm of hand
+     - hypot of the far corner's offsets
+   * - pair_one_side, farthest N+
+     - 29.419 um
+     - 25.42 - (-5.0 + 1.0) = 29.42 um: strip's right edge less the ring's left inner edge
+   * - pair, tie moved 20.1 um off the strip's left end
+     - 45.698 um
+     - hypot(25.42 + 20.1, 5.0 - 1.0) = 45.695 um, within the 7.5e-5 bound
+   * - M1.e, 0.21 um gap, 3 um lines
+     - space 0.210 um, run 3.000 um, at (0.415, 1.500) um
+     - drawn: 0.52 - 0.31; the lines' length; the gap's middle
+   * - M4.f, run 10.01 um
+     - space 0.590 um, run 10.010 um
+     - drawn
+
+Agreement with the kit's deck: the 86 cases above and the pair's three, 300 um apart in one
+layout, run through ihp-sg13g2.drc by KLayout 0.30.8 (``klayout -b -r``, tables latchup,
+metal1, metaln and topmetal2, the kit's default rule file, one thread, deep mode; LU.b and
+TM2.bR both run, the log says so). The deck's verdict on each case is the listed one. Where it
+differs from the script's, the case is a known difference above. Run 2026-12-25: 89 cases,
+82 alike, 7 known differences, no other.
+
+Runs on the built cells (``make gds`` in a copy of the tree, then the script on each
+build/gds/*.gds, 2026-12-25; the deck's four tables on the same files):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 50 20
+
+   * - cell
+     - exit
+     - LU.b
+     - kit deck (LU.b, M1-M5 .e/.f, TM2.bR)
+   * - capbank4_array
+     - 0
+     - no N+ in PWell
+     - 0 markers
+   * - ccpair_n
+     - 0
+     - 1 N+ area, farthest 9.989 um at (12.710, 1.490) um
+     - 0 markers
+   * - ccpair_p
+     - 0
+     - no N+ in PWell (the cell lies in NWell)
+     - 0 markers
+   * - spiral_oct, spiral_sq, spiral_sym, spiral_sym3, spiral_tank
+     - 0
+     - no N+ in PWell
+     - 0 markers
+
+Every space rule passed on every cell. TM2.bR found a wide piece outside IND in spiral_sym and
+spiral_sym3 (the leads below the marker) and nothing closer than 5 um.
+
+Limits. The distance is Euclidean to 7.5e-5 of itself (the inscribed 256-gon: 1.5 nm at 20 um),
+and a reported distance may overstate by as much. The script judges the top
+cell flattened; it does not group by net (a tie on another net counts). The deck's TM2.bR
+scope is taken as the deck has it: a wide line inside IND is not judged.

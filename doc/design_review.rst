@@ -226,8 +226,13 @@ bank's DNL row until the switched bank exists.
      - high: a latch-up risk passes the own check.
      - N+ as the kit derives it; every portion measured as the rule's words say; the
        any-portion case listed as the one known difference (architecture sec. 7).
-     - Open, not built yet: the rule script and its tests on the drawn pair cell
-       (``brief:r2:own-rule-script``).
+     - kimcoil.checks.rules in ``make check-layout`` on every built cell (doc/checks.rst sec. 7):
+       N+ = Activ not pSD, not nSD.block, in PWell; every portion within LU.b of a contacted tie;
+       ``tests/test_rules.py``: 19.9 / 20.0 um pass and 20.1 um fails, no pSD fails, the drawn
+       ccpair_n passes and fails with its tie 20.1 um off. Against the kit deck on 89 cases: 82
+       alike; the deck passes and the script fails on 7, four kinds listed as known differences:
+       any portion against every portion (the one the plan names), an uncontacted tie, the
+       deck's octagonal 20 um reach off the axes, and the deck's shielding of two wide lines.
    * - R19
      - Guard-ring check, a 0.4 um gap in the ptap ring's pSD: Activ, Cont and Metal1 stay
        closed, the gap is N+ in PWell, DRC and LVS are clean, and the ring is no longer a

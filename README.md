@@ -64,8 +64,9 @@ pass on the cells built so far (doc/primitives.rst).
 `make check-layout` judges every spiral's drawing inside the IND marker for a closed loop of
 conductor other than the spiral, on one layer or through cuts, enclosing more than 1 um^2
 (kimcoil.checks.shield_loop), every cell's transistors for a whole guard ring of their tap
-(kimcoil.checks.guard_ring), and each pair's fingers, W and L against its schematic
-(kimcoil.checks.fingers); doc/checks.rst.
+(kimcoil.checks.guard_ring), every cell against the kit's LU.b and wide-line space rules measured
+apart from the kit's deck (kimcoil.checks.rules), and each pair's fingers, W and L against its
+schematic (kimcoil.checks.fingers); doc/checks.rst.
 
 ## Model
 
@@ -114,7 +115,7 @@ frequency with one command, which writes the design file (doc/spirals.rst, secti
                  reader, S to Y, thesis equations, sweep fit), docs/ (report generators),
                  layout/ (spiral: the entry; cell: what every cell shares; symmetric; two_port; shield, deck reading, layers;
                  mim: the cap_cmim tiler; ccpair: the cross-coupled pairs; guardring), checks/ (shield_loop,
-                 guard_ring, fingers), kit (the kit's rule file), measure/ (bench post scripts)
+                 guard_ring, fingers, rules), kit (the kit's rule file), measure/ (bench post scripts)
     cells/       xschem schematics and symbols
     signoff/     configurations, locked limits, pending
     tests/       pytest; tests/cases/ own inputs; tests/fixtures/ files from elsewhere (measured silicon)
