@@ -12,6 +12,9 @@ CELLS   := spiral_tank spiral_sym spiral_sym3 spiral_sq spiral_oct
 # MIM arrays (kimcoil.layout.mim) and cross-coupled pairs (kimcoil.layout.ccpair); signoff/primitives.toml
 ARRAYS  := capbank4_array
 PAIRS   := ccpair_n ccpair_p
+# the bank's switches alone (kimcoil.layout.switch) and the switched bank (kimcoil.layout.bank)
+SWITCHES := swbank4
+BANKS   := capbank4
 SRC     := $(wildcard kimcoil/*.py kimcoil/*/*.py kimcoil/data/*.npz)
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -20,10 +23,13 @@ ARRAY_GDS  := $(ARRAYS:%=build/gds/%.gds)
 ARRAY_GEOM := $(ARRAYS:%=build/geom/%.json)
 PAIR_GDS   := $(PAIRS:%=build/gds/%.gds)
 PAIR_GEOM  := $(PAIRS:%=build/geom/%.json)
-NETS    := $(CELLS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice) $(PAIRS:%=build/cells/%.spice)
+MOS_CELLS  := $(PAIRS) $(SWITCHES) $(BANKS)
+MOS_GDS    := $(MOS_CELLS:%=build/gds/%.gds)
+MOS_GEOM   := $(MOS_CELLS:%=build/geom/%.json)
+NETS    := $(CELLS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice) $(MOS_CELLS:%=build/cells/%.spice)
 MODELS  := build/models/series_library.spice $(CELLS:%=build/models/%_pi.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-ARRAY_EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
+ARRAY_EXTRACTED := $(ARRAYS:%=build/extracted/%.spice) $(BANKS:%=build/extracted/%.spice)
 TMPL    := $(wildcard kimcoil/templates/*.j2)
 
 .PHONY: all venv gds netlists models extract docs tables test check-layout signoff pending check clean
@@ -41,7 +47,7 @@ $(VENV)/.done: pyproject.toml
 
 # layout and geometry record of each cell, from its design file (kimcoil.layout): spirals by
 # kimcoil.layout.spiral, MIM arrays by kimcoil.layout.mim (an explicit rule each)
-gds: $(GDS) $(GEOM) $(ARRAY_GDS) $(ARRAY_GEOM) $(PAIR_GDS) $(PAIR_GEOM)
+gds: $(GDS) $(GEOM) $(ARRAY_GDS) $(ARRAY_GEOM) $(MOS_GDS) $(MOS_GEOM)
 build/gds/%.gds build/geom/%.json: design/%.toml $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.layout.spiral $< build
 define ARRAY_RULE
@@ -54,6 +60,16 @@ build/gds/$(1).gds build/geom/$(1).json &: design/$(1).toml $$(SRC) $$(VENV)/.do
 	$$(PY) -m kimcoil.layout.ccpair $$< build
 endef
 $(foreach a,$(PAIRS),$(eval $(call PAIR_RULE,$(a))))
+define SWITCH_RULE
+build/gds/$(1).gds build/geom/$(1).json &: design/$(1).toml $$(SRC) $$(VENV)/.done
+	$$(PY) -m kimcoil.layout.switch $$< build
+endef
+$(foreach a,$(SWITCHES),$(eval $(call SWITCH_RULE,$(a))))
+define BANK_RULE
+build/gds/$(1).gds build/geom/$(1).json &: design/$(1).toml $$(SRC) $$(VENV)/.done
+	$$(PY) -m kimcoil.layout.bank $$< build
+endef
+$(foreach a,$(BANKS),$(eval $(call BANK_RULE,$(a))))
 
 # schematic netlists (xschem, drawn apart from the layout); xschem wants ~/.xschem
 netlists: $(NETS)
@@ -75,7 +91,7 @@ extract: $(EXTRACTED) $(ARRAY_EXTRACTED)
 $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds build/geom/%.json build/cells/%.spice build/models/series_library.spice signoff/spirals_rest.toml $(SRC) $(TMPL)
 	$(PY) -m kimcoil.pex $*
 
-# the MIM arrays' extraction is Magic's, as signoff's pex and benches read it (`signoff extract`)
+# the MIM arrays' and the switched bank's extraction is Magic's, as signoff's pex and benches read it (`signoff extract`)
 $(ARRAY_EXTRACTED): build/extracted/%.spice: build/gds/%.gds build/cells/%.spice signoff/primitives.toml
 	signoff extract signoff/primitives.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@" >&2; exit 1; }
@@ -101,6 +117,17 @@ doc/reports/optimiser.rst: design/spiral_tank.toml doc/reports/optimiser/tank_pr
 docs: doc/reports/capbank4_array.rst
 doc/reports/capbank4_array.rst: build/gds/capbank4_array.gds build/cells/capbank4_array.spice benches/capbank4_array.sp signoff/primitives.toml $(SRC) $(VENV)/.done
 	$(PY) -m kimcoil.docs.capbank $@
+# Release 2's studies and characterisations (each generator has a --record mode that renders its
+# committed runs.json; tests/test_*_report.py and test_core_sizing.py, test_bank_sizing.py hold them current)
+docs: doc/reports/core_sizing.rst doc/reports/pairs.rst doc/reports/bank_sizing.rst doc/reports/bank.rst
+doc/reports/core_sizing.rst: design/core_sizing.toml design/spiral_tank.toml $(SRC) $(TMPL) $(VENV)/.done
+	$(PY) -m kimcoil.docs.core_sizing $@
+doc/reports/pairs.rst: $(PAIRS:%=build/gds/%.gds) $(PAIRS:%=build/cells/%.spice) signoff/primitives.toml $(SRC) $(VENV)/.done
+	$(PY) -m kimcoil.docs.pairs $@
+doc/reports/bank_sizing.rst: design/capbank4.toml $(SRC) $(TMPL) $(VENV)/.done
+	$(PY) -m kimcoil.docs.bank_sizing $@
+doc/reports/bank.rst: build/gds/capbank4.gds build/cells/capbank4.spice benches/bank.sp signoff/primitives.toml $(SRC) $(VENV)/.done
+	$(PY) -m kimcoil.docs.bank $@
 # silicon report (kimcoil.docs.silicon: the pi against the vendor's measured L3 2n0, architecture sec. 6a;
 # tests/test_silicon.py holds it current); plots in doc/reports/silicon/
 SILICON_FIX := $(addprefix tests/fixtures/ihp-inductor-l3-2n0/,two-port-die-x2y7.s2p two-port-die-x5y8.s2p differential-die-x2y7.s1p differential-die-x5y8.s1p)
@@ -115,14 +142,14 @@ test: all
 # (kimcoil.checks.shield_loop, the spirals), guard rings round the transistors found in the drawing
 # (kimcoil.checks.guard_ring, every cell), the kit's LU.b and wide-line spaces measured apart from
 # its deck (kimcoil.checks.rules, every cell), and each MOS device's fingers against its schematic
-# (kimcoil.checks.fingers, the pairs); each cell is judged, then the target fails if any did
-ALL_CELLS := $(CELLS) $(ARRAYS) $(PAIRS)
-check-layout: $(GDS) $(GEOM) $(ARRAY_GDS) $(PAIR_GDS) $(PAIRS:%=build/cells/%.spice)
+# (kimcoil.checks.fingers, every cell with MOS); each cell is judged, then the target fails if any did
+ALL_CELLS := $(CELLS) $(ARRAYS) $(MOS_CELLS)
+check-layout: $(GDS) $(GEOM) $(ARRAY_GDS) $(MOS_GDS) $(MOS_CELLS:%=build/cells/%.spice)
 	@$(PY) -c 'import kimcoil; print("check-layout: kimcoil from", kimcoil.__path__[0])'
 	@rc=0; for c in $(CELLS); do $(PY) -m kimcoil.checks.shield_loop build/gds/$$c.gds build/geom/$$c.json || rc=1; done; \
 	for c in $(ALL_CELLS); do $(PY) -m kimcoil.checks.guard_ring build/gds/$$c.gds || rc=1; done; \
 	for c in $(ALL_CELLS); do $(PY) -m kimcoil.checks.rules build/gds/$$c.gds || rc=1; done; \
-	for c in $(PAIRS); do $(PY) -m kimcoil.checks.fingers build/gds/$$c.gds build/cells/$$c.spice || rc=1; done; exit $$rc
+	for c in $(MOS_CELLS); do $(PY) -m kimcoil.checks.fingers build/gds/$$c.gds build/cells/$$c.spice || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending (open rows) =="

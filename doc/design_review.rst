@@ -202,9 +202,10 @@ bank's DNL row until the switched bank exists.
      - capbank4's bias resistors sized for Q and settling, scaled with the bit's weight; tune
        settled for five of the slowest time constants, two successive windows within 0.5 MHz
        (architecture secs. 7, 9).
-     - Open, not built yet: the bias resistors come with the switched bank
-       (``brief:r2:switches``), the tune post script's unsettled-record test and the .ac short
-       form with the VCO (``vco:*``).
+     - Bias resistors R_k = R_0 / 2^k in capbank4: tau 22.3 to 23.2 ns for every bit at tt
+       (doc/reports/bank_sizing.rst; ``tests/test_bank_sizing.py``), so five tau is about 270
+       periods, twice the review's figure. Open: the tune post script's unsettled-record test and
+       the .ac short form come with the VCO (``vco:*``).
    * - R17
      - Band plan at ff, code 15: the 30 MHz margin assumed MIM at 70 % of the tank; with all
        switches on MIM is about 90 %, so f_min(ff) is about 2.296 GHz (4 MHz margin) before the
@@ -215,9 +216,12 @@ bank's DNL row until the switched bank exists.
        capbank4_array's unit (12 x 12 um, 217.9 fF at typ) is the band plan's first figure
        (doc/primitives.rst sec. 2), and the bank's final unit and fixed capacitance are sized
        after the pairs and switches, from their extracted figures (architecture sec. 7 order).
-     - Open: the tiler's own tests (``tests/test_mim.py``) hold it to any unit between MIM.f
-       and MIM.g; the bank's C ratio at ss and ff comes with the switched bank's bench
-       (``brief:r2:switches``, ``primitives:spec:bank_dnl``), tune at all corners with the VCO.
+     - The tiler's tests (``tests/test_mim.py``) hold it to any unit between MIM.f and MIM.g;
+       the bank was sized after the pairs (doc/reports/bank_sizing.rst: unit 12.26 um, switch
+       off C counted, 16 % of the swing; row 1 at ss and ff with 31 and 16 MHz margin) and the
+       switched bank's bench reads its C ratio at tt, ss, ff (doc/reports/bank.rst). Open: the
+       fixed capacitance is not drawn and the study runs again on the bank's extracted figures
+       (``brief:r2:switches:fixed-cap``); tune at all corners with the VCO.
    * - R18
      - Own LU.b script on every cell: "N+ = Activ with nSD" finds nothing, since the kit derives
        N+ as Activ not pSD and not nSD.block and its transistors draw no nSD, so the script
@@ -558,6 +562,23 @@ their rings; none is a finding of the reviews.
      - Pass lines never say "guard ring".
      - ``tests/test_guard_ring.py``: ``test_nmos_in_ptap_ring_passes`` and the no-device case
        assert it; the fault caught in ``signoff run signoff/primitives.toml``
+   * - The MIM array's no-fill boxes (datatype 23 over Activ, GatPoly and the metals), copied over
+       the switches in the first assembly of capbank4, made Magic's extraction split every switch
+       finger into a device of its own and find no rppd: lvs failed.
+     - medium: a cell with MOS or resistors under no-fill boxes can't pass lvs.
+     - kimcoil.layout.bank does not copy them; no cell with MOS draws them.
+     - ``signoff run signoff/primitives.toml``: lvs passes on capbank4 (22 devices)
+   * - Magic's extraction under the no-fill boxes (datatype 23 of every layer over the cell) read
+       capbank4_array's bottom nets 14 to 28 fF to VSS; without them 139 to 174 fF. The sizing
+       study took the low figures.
+     - high: a bank sized on them misses its DNL row (the switched bank read 1.09 LSB with the
+       array's full-width tracks).
+     - The tiler draws no no-fill boxes; the bank's tracks are trimmed (bottom nets 19 to 78 fF,
+       DNL 0.187 LSB); the study is to run again on the bank's extracted figures
+       (``brief:r2:switches:fixed-cap``). The spiral cells draw the same boxes over their IND
+       marker: whether Magic's part of their extraction (kimcoil.pex) is low for the same reason is
+       not measured yet.
+     - doc/reports/capbank4_array.rst (regenerated), doc/reports/bank.rst
    * - The guard-ring check wants every transistor of one kind in a cell inside one ring: a cell
        with two NMOS groups each in its own ring (the VCO core's pair and switches) fails.
      - low: a trap for the VCO core.
@@ -625,11 +646,16 @@ Runs cited
   spiral_sym3, spiral_sq, spiral_oct), spec 4 of 4 (sym_srf 11.71, sq_srf 15.42, oct_srf 12.45
   GHz worst, at ss), faults 3 of 3; stretch rows: sym_q met at every corner (17.33 tt, 12.07 ss,
   27.61 ff), sq_q 6.03 and oct_q 7.76 missed at ss, printed and gating nothing.
-- ``signoff run signoff/primitives.toml`` (2026-12-25): SIGNOFF OPEN. drc, lvs (10 devices and
-  11 ports of capbank4_array), pex (Magic, 199.6 fF of wiring) and faults (bank_unit_short,
-  lvs) pass; spec fails on bank_dnl alone, pending (``primitives:spec:bank_dnl``).
+- ``signoff run signoff/primitives.toml`` (2026-12-25): SIGNOFF PASS. drc, lvs and pex on
+  capbank4_array, ccpair_n, ccpair_p, swbank4 and capbank4; spec: bank_dnl worst 0.187 LSB over
+  20 mismatch samples (at most 0.5); faults 3 of 3 (bank_unit_short by lvs and by bank_dnl,
+  guard_ring_removed by ``make check-layout``).
 - ``python -m kimcoil.docs.capbank doc/reports/capbank4_array.rst`` (``signoff sim`` of
   benches/capbank4_array.sp at tt, ss, ff), 2026-12-25: each bit within 0.04 % of 2^k units.
+- ``python -m kimcoil.docs.bank doc/reports/bank.rst``, 2026-12-25: every code's C and Q at tt,
+  ss, ff and the DNL of 20 mismatch samples.
+- ``python -m kimcoil.docs.core_sizing``, ``kimcoil.docs.pairs``, ``kimcoil.docs.bank_sizing``,
+  2026-12-25: the core's schematic sizing run, the pairs characterised, the bank sized on figures.
 - ``make`` (``python -m kimcoil.layout.spiral design/CELL.toml build``), 2026-12-25: deck
   reading of spiral_tank w 24.812 um, s 2.02 um, d 188.812 um, nr_r 2; of spiral_sym w 15.988
   um, s 2.0 um, d 65.716 um, nr_r 4; of spiral_sym3 w 7.99 um, s 2.0 um, d 124.08 um, nr_r 4

@@ -4,9 +4,7 @@ Release 2 primitives
 The VCO's primitives are built in parts (architecture sec. 7 order): the MIM tiler and an array
 from it (secs. 1 to 4), then the cross-coupled pairs in their guard rings, sized by a schematic
 run of the core (secs. 5 to 8), then the switches and the switched bank with its DNL row, then
-the own rule script. The switches, the switched bank and the rule script are not built yet
-(signoff/pending ``brief:r2:switches``, ``brief:r2:own-rule-script``,
-``primitives:spec:bank_dnl``).
+the own rule script (doc/checks.rst sec. 7). The switches and the switched bank are secs. 9 to 11.
 
 1. The tiler
 ------------
@@ -165,9 +163,8 @@ Placement of one half, top row first, the trunk side on the left (record of ``ma
 
 Sign-off (``signoff run signoff/primitives.toml``, 2026-12-25): drc PASS (the kit's deck, no
 violation), lvs PASS (10 devices and 11 ports match: four bits and the dummies a half, w and l
-compared), pex PASS on Magic's extraction (wiring 199.6 fF), the fault bank_unit_short caught by
-lvs; the run ends SIGNOFF OPEN, the one failure being the bank's DNL row, which needs the
-switched bank (``primitives:spec:bank_dnl``).
+compared), pex PASS on Magic's extraction, the fault bank_unit_short caught by lvs. The whole
+configuration, with the pairs and the switched bank, ends SIGNOFF PASS (sec. 11).
 
 3. The fault that guards it
 ---------------------------
@@ -211,11 +208,11 @@ kimcoil.docs.capbank``; tests/test_capbank_report.py holds it current). From tha
      - -0.04 %
      - -0.04 %
    * - C to VSS, BP0 / BP3, fF
-     - 14.317 / 28.305
+     - 139.43 / 173.74
      - the same
      - the same
    * - C to VSS, TP, fF
-     - 1.427
+     - 29.172
      - the same
      - the same
    * - LSB, differential, ideal switch, fF
@@ -224,15 +221,22 @@ kimcoil.docs.capbank``; tests/test_capbank_report.py holds it current). From tha
      - 98.47
 
 Magic extracts capacitance only here (no wiring resistance), so no Q is printed; the bank's Q
-comes with its switches. A bottom port's C to VSS is about 12.3 fF of tracks and trunk, the same
-for every bit, plus about 2 fF a unit: the fixed part does not scale with the bit; it is part
-of what the switched bank's DNL row measures once that bank and its bench are built. Magic's capacitances are plain numbers, so they do not
-move with the corner.
+is in sec. 11. A bottom port's C to VSS is about 134 fF of tracks and trunk, the same for every
+bit (each bit's tracks run every channel's full width between VSS shield tracks), plus about
+5 fF a unit: the fixed part does not scale with the bit. In the switched bank that part alone
+put the DNL at 1.09 LSB; the bank's array therefore draws its tracks trimmed (sec. 10). Magic's
+capacitances are plain numbers, so they do not move with the corner.
+
+The first extraction of this array read 14.3 to 28.3 fF to VSS: the array then carried the
+no-fill boxes (datatype 23 of every layer over the cell), and Magic's extraction under them
+dropped about 125 fF a net. The tiler draws no such boxes now; the figures above are without
+them.
 
 Hand check (the project's rule for figures signoff does not re-simulate): one 12 x 12 um unit by
-the kit's model, 217.92 fF, against the bench's C(TP, BP0) at tt, 218.60 fF (+0.31 %, Magic's
-wiring between the two nets); tests/test_capbank_extracted.py holds it within 1 % on the
-extracted array, and tests/test_measure_capbank.py within 1e-5 on one kit cap_cmim
+the kit's model, 217.92 fF, against the bench's C(TP, BP0) at tt, 220.46 fF (+1.17 %: Magic's
+wiring C between the two nets, 2.54 fF in the extracted netlist's C lines);
+tests/test_capbank_extracted.py holds the bench less those lines within 0.1 % of the hand figure
+on the extracted array, and tests/test_measure_capbank.py within 1e-5 on one kit cap_cmim
 (217.919993 fF).
 
 5. The core sizing run
@@ -376,4 +380,131 @@ The first layout (Metal2 buses 0.6 um wide) lost 18 % of the PMOS pair's gm to t
 resistance in the extracted cell against one kit device at the same bias; with 2 um buses and
 Via1 columns the loss is under 5 % (doc/reports/pairs.rst sec. 4). Hand check: gm/Id of MA
 against one kit device's .op at the same terminal voltages, within 5 % (tests/test_measure_ccpair.py).
+
+9. The bank sized on figures
+----------------------------
+
+A schematic study with the kit's models (doc/reports/bank_sizing.rst, ``python -m
+kimcoil.docs.bank_sizing``, 2026-12-25; not a sign-off): each bit a slice TP -[2^k units]- BPk
+-[switch]- BNk -[2^k units]- TN with its rppd to VSS, the pairs' extracted C, the tank spiral's
+model, the array's extracted bottom-plate C; design/capbank4.toml [sizing] holds the choice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - item
+     - size
+     - figure (tt unless said)
+   * - unit MIM, a half
+     - 12.26 x 12.26 um
+     - 227.4 fF by the kit's model
+   * - unit switch (bit 0), sg13_lv_nmos
+     - 9 fingers x 5 um, L 0.13 um; bit k 2^k units
+     - Ron 13.81 ohm, switch Q 41.9 (ss 32.7, ff 51.9); off C 16.0 % of the bank's swing
+   * - bias resistors, rppd to VSS
+     - R_0 80.5 kohm (w 0.5 um, leff 158.18 um), R_k = R_0 / 2^k
+     - loss at most 4.96 % of the tank's (ff, all off); tau 22.3 to 23.2 ns every bit
+   * - fixed capacitance
+     - 14 unit pairs, 1.59 pF differential
+     - sized here; not drawn in capbank4 (signoff/pending ``brief:r2:switches:fixed-cap``)
+   * - band, row 1
+     - f_min 2.1423 / 2.0497 / 2.2474 GHz, f_max 2.7182 / 2.6218 / 2.8236 GHz (tt / ss / ff)
+     - margins: f_min +16.1 MHz at ff, f_max +31.3 MHz at ss, with the 3 % L error and the bench's
+       2 MHz counted; steps 26 to 52 MHz
+
+The bottom plates sit at VSS through the resistors: an on switch sees Vgs = VDD with no level
+shift; the off nodes sit at 0 V, where the junctions' C is largest (counted). The study took the
+array's bottom-plate C to VSS from capbank4_array's first extraction (14 to 28 fF, read under the
+no-fill boxes, sec. 4); the switched bank's own extraction reads 19 to 78 fF (sec. 11). The study
+is to be run again on the bank's extracted figures with the fixed capacitance
+(``brief:r2:switches:fixed-cap``).
+
+10. The switches and the switched bank
+--------------------------------------
+
+::
+
+    python -m kimcoil.layout.switch design/swbank4.toml build     # the switches alone
+    python -m kimcoil.layout.bank design/capbank4.toml build      # the switched bank
+
+swbank4 (kimcoil.layout.switch): bit k one row of 2^k x 9 fingers (kimcoil.layout.mos), columns
+alternating BPk and BNk, gates on Bk; buses BPk, BNk under each row, Bk over it; rows centred on
+one line, bit 0 at the bottom; one ptap ring round all, with a ptap strip between each two rows:
+without the strips the middle of a wide row lay 24.98 um from a tie (kimcoil.checks.rules, LU.b
+20 um); with them the farthest N+ is 7.99 um.
+
+capbank4 (kimcoil.layout.bank): the tiler's array with its trunks at the axis (``[route] trunks``
+= axis) and its tracks trimmed (``[route] tracks = "trimmed"``: a bit's track only in the channels
+under rows holding its units, only as far as its farthest unit, its trunk only as high as its
+highest track, no VSS shield tracks), the switches under it, the bias resistors (kimcoil.layout.rppd: the kit's rppd layers,
+PolyRes body, GatPoly heads, SalBlock, EXTBlock, pSD; straight, one a bit and side, l = l0 / 2^k)
+in columns beside the switches' ring, BPk left and BNk right, hanging to a Metal1 VSS bar joined to
+the ring; the ring joined to the array's ptap strip. Each bit trunk runs on from its foot down to
+its own bus (Via2 there only). Ports TP TN B0 B1 B2 B3 VSS. A first assembly copied the array's
+no-fill boxes over the switches: Magic's extraction then made every finger a device of its own
+and found no rppd (lvs failed). No cell draws them now.
+
+Cells in signoff/primitives.toml, 2026-12-25: drc, lvs and pex pass on swbank4 (4 devices, 13
+ports) and capbank4 (22 devices: 8 cap_cmim groups, 2 dummy groups, 4 switches, 8 rppd; 7 ports);
+``make check-layout``: the guard ring, the rule script and the finger check pass on both.
+
+11. The switched bank characterised, and the DNL row
+----------------------------------------------------
+
+benches/bank.sp on signoff's extraction of capbank4: the gates by dc sources, each of the 16 codes
+an .op and two one-point .ac runs at 2.4 GHz (TP driven, then TN), Y_d of the bank across TP-TN
+as the tank drives it, C = Im(Y_d) / omega, Q = Im(Y_d) / Re(Y_d); post script ``python -m
+kimcoil.measure.bank``. doc/reports/bank.rst holds every code at tt, ss, ff and the 20 mismatch
+samples (``python -m kimcoil.docs.bank``, 2026-12-25; Magic's extraction, capacitance only, so Q
+holds the switches' channel and the unit's model R, not the wiring's):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - C code 0 / code 15, fF
+     - 403.84 / 1729.9
+     - 418.58 / 1898.4
+     - 389.54 / 1561
+   * - Q code 0 / code 15
+     - 108.7 / 42.0
+     - 120.9 / 32.75
+     - 97.84 / 52.04
+   * - C(15) / C(0), the bank alone
+     - 4.284
+     - 4.535
+     - 4.007
+   * - smallest step / LSB, fF
+     - 79.81 / 88.4
+     - 89.67 / 98.66
+     - 69.96 / 78.1
+   * - DNL, LSB (no mismatch)
+     - 0.180
+     - 0.169
+     - 0.193
+
+The row bank_dnl (primitives.limits.toml, at most 0.5 LSB in every one of 20 mismatch samples):
+worst 0.187 LSB, sample 18, at the step from code 7 to 8; ``signoff run
+signoff/primitives.toml``: spec PASS. With every bit's tracks at full width (capbank4_array's
+wiring) the same bench read 1.09 LSB: a fixed ~130 fF on each bottom node shrinks the small bits'
+steps against the large ones (to first order DNL = 2 C_fixed / C_unit at the step from 7 to 8);
+with the tracks trimmed the bottom nodes read 18.7, 26.0, 38.8 and 77.6 fF to VSS (bits 0 to 3),
+about 10 fF fixed and 8.4 fF a unit. The C ratio with the fixed capacitance and the rest of the
+tank counted, against the band, is the sizing study's (sec. 9) until the study runs again on these
+figures.
+
+Hand check: code 15's C from the extracted netlist's elements (the kit's cap_cmim model and one
+switch finger's on-resistance from its .op) against the bench, -0.02 % in C and -1.25 % in Q
+(doc/reports/bank.rst sec. 5; tests/test_measure_bank.py, 2 % and 5 % bounds). The bench's own
+error: C and DNL unchanged at reltol 1e-6 against 1e-3; the two single-ended drives agree to
+1e-12 fF.
+
+The fault bank_unit_short (one unit of bit 2 with TP tied to BP2) is caught twice in
+``signoff run signoff/primitives.toml``: by lvs on capbank4_array and capbank4, and by the
+bank_dnl row on capbank4.
 

@@ -57,6 +57,8 @@ MIM_SCHEMA = {
         "track_space_um": (float, True),
         "trunk_um": (float, True),
         "axis_um": (float, True),
+        "trunks": (str, False),  # "outer" (default) or "axis": the side of each half its trunks run on
+        "tracks": (str, False),  # "full" (default: every bit's wiring alike) or "trimmed" (grows with its units)
     },
     "tap": {"width_um": (float, True), "gap_um": (float, True)},
 }
@@ -66,6 +68,23 @@ PAIR_SCHEMA = {
     "cell": {"name": (str, True), "kit": (str, True)},
     "mos": {"type": (str, True), "w_um": (float, True), "l_um": (float, True), "fingers": (int, True)},
     "ring": {"width_um": (float, True), "clearance_um": (float, True)},
+}
+
+# the bank's switches (kimcoil.layout.switch, doc/primitives.rst sec. 9). Lengths are um.
+SWITCH_SCHEMA = {
+    "cell": {"name": (str, True), "kit": (str, True)},
+    "mos": {"w_um": (float, True), "l_um": (float, True), "fingers": (int, True)},
+    "bank": {"bits": (int, True)},
+    "ring": {"width_um": (float, True), "clearance_um": (float, True)},
+}
+
+# the switched bank (kimcoil.layout.bank, doc/primitives.rst sec. 9): the array's sections, the
+# switches' unit, the bias resistors' width and bit 0's length, the switches' ring. Lengths are um.
+BANK_SCHEMA = {k: v for k, v in MIM_SCHEMA.items()} | {
+    "switch": {"w_um": (float, True), "l_um": (float, True), "fingers": (int, True)},
+    "bias": {"w_um": (float, True), "l0_um": (float, True)},
+    "ring": {"width_um": (float, True), "clearance_um": (float, True)},
+    "sizing": None,  # the sizing study's record (kimcoil.docs.bank_sizing): kept as written, not drawn from
 }
 
 
@@ -83,7 +102,8 @@ def load(path):
 
 
 def read(path, schema):
-    """Design file path read against schema (section -> field -> (type, required)): a missing file,
+    """Design file path read against schema (section -> field -> (type, required), or None for a
+    table kept as written): a missing file,
     unreadable TOML, missing or unknown section or field, a value of the wrong type or not above
     zero, or a kit other than KIT is a DesignError naming the file and the field."""
     path = Path(path)
@@ -98,6 +118,9 @@ def read(path, schema):
         table = data.get(section)
         if not isinstance(table, dict):
             raise DesignError(f"{path}: section [{section}] is missing")
+        if fields is None:  # a table the schema keeps as written
+            out[section] = table
+            continue
         unknown = sorted(set(table) - set(fields))
         if unknown:
             raise DesignError(f"{path}: [{section}] has unknown field(s) {', '.join(unknown)}")

@@ -68,7 +68,9 @@ def test_bank_unit_short_plants_in_the_tiler_on_bit_2():
     assert "+            i, j = min(ij for ij, role in h.units.items() if role == 2)\n" in text
     assert '+        if side == "P":\n' in text
     conf = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    assert {"patch": "tests/faults/bank_unit_short.patch", "build": "make gds netlists", "fails": "lvs"} in conf["fault"]
+    entries = [{k: v for k, v in f.items() if k != "name"} for f in conf["fault"]]
+    for fails in ("lvs", "spec:bank_dnl"):
+        assert {"patch": "tests/faults/bank_unit_short.patch", "build": "make gds netlists", "fails": fails} in entries
 
 
 def test_guard_ring_removed_plants_in_the_pair_generator():

@@ -527,10 +527,11 @@ def test_unit_by_hand_against_the_bench(tmp_path, capsys):
 # ---------------------------------------------------------------- the same on the extracted array (not collected)
 
 
-def check_unit_on_extracted(extracted, run: pathlib.Path, includes=(), rel=1e-2) -> tuple[float, float]:
+def check_unit_on_extracted(extracted, run: pathlib.Path, includes=(), rel=1e-2, wiring_ff=0.0) -> tuple[float, float]:
     """The hand check on signoff's extracted array: benches/capbank4_array.sp on `extracted`
     (build/extracted/capbank4_array.spice) with the kit's cap_typ section and `includes`, at 27 C, in
-    the folder run; c_unit_ff against one unit by hand, within rel. Returns (hand, bench) in fF. A
+    the folder run; c_unit_ff less wiring_ff (the extraction's own C between TP and BP0, when the
+    caller reads it) against one unit by hand, within rel. Returns (hand, bench) in fF. A
     missing netlist, a failed run or post script, or a figure off by more than rel is an AssertionError
     naming it; it never skips. Not a test (pytest does not collect it): a test of the array's flow calls
     it, e.g. check_unit_on_extracted(ROOT / "build/extracted/capbank4_array.spice", tmp_path)."""
@@ -544,6 +545,7 @@ def check_unit_on_extracted(extracted, run: pathlib.Path, includes=(), rel=1e-2)
         v = capbank.measure(run)["c_unit_ff"]
     except KimcoilError as e:
         raise AssertionError(f"kimcoil.measure.capbank on the run of {extracted}: {e}") from None
-    assert abs(v / hand_ff - 1) <= rel, (f"{extracted}: c_unit_ff {v:.6g} fF, by hand {hand_ff:.6g} fF "
-                                          f"(unit {w} x {l} um from {src}), {v / hand_ff - 1:+.3%} apart, bound {rel:.0%}")
+    d = (v - wiring_ff) / hand_ff - 1
+    assert abs(d) <= rel, (f"{extracted}: c_unit_ff {v:.6g} fF less {wiring_ff:.6g} fF of wiring, by hand {hand_ff:.6g} fF "
+                           f"(unit {w} x {l} um from {src}), {d:+.3%} apart, bound {rel:.1%}")
     return hand_ff, float(v)

@@ -113,8 +113,8 @@ def build_report(out_rst, figs=None, root=".") -> str:
             "cap_typ): cap_carea 1.5 fF/um^2 x w x l + CJSW 0.04 fF/um x 2 (w + l) (the kit names no "
             f"cap_cperi; its perimeter term is the model's CJSW) = {hand:.2f} fF. The bench's C(TP, BP0) at tt "
             f"(bit 0 holds one unit): {t['c_unit_ff']:.5g} fF, {(t['c_unit_ff'] / hand - 1) * 100:+.2f} %; the "
-            "difference is Magic's wiring capacitance between the two nets. tests/test_capbank_extracted.py "
-            "holds the same within 1 %.", "",
+            "difference is Magic's wiring capacitance between the two nets (its C lines between TP and BP0); "
+            "tests/test_capbank_extracted.py holds the bench less those lines within 0.1 % of the hand figure.", "",
             "4. The differential LSB", "-----------------------", "",
             "With an ideal switch between BPk and BNk the bit is its two halves in series: C_k,diff = "
             "C_k,P C_k,N / (C_k,P + C_k,N). Bit 0's, the LSB, and the 15-LSB full scale, fF:", ""]

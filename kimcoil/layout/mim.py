@@ -45,7 +45,6 @@ import sys
 from .. import KimcoilError, design, kit
 from ..geometry import to_nm
 from . import cell as _cell
-from .layers import NOFILL
 
 MADE_BY = "python -m kimcoil.layout.mim"
 VMIM_PITCH = 1260   # nm, Vmim cut pitch: TV1.a 0.42 um cuts 0.84 um apart, as the kit's cmim PCell draws them
@@ -180,10 +179,13 @@ class Half:
         a, u, rt = d["array"], d["unit"], d["route"]
         self.path, self.rk = path, rk
         self.bits, self.rows, self.cols = a["bits"], a["rows"], a["cols"]
-        um = {f"{s}.{k}": v for s in ("unit", "route") for k, v in d[s].items()}
+        um = {f"{s}.{k}": v for s in ("unit", "route") for k, v in d[s].items() if k.endswith("_um")}
         nm = {k: to_nm(v, step=10, what=f"{path}: field {k}") for k, v in um.items()}
         self.w, self.l = nm["unit.w_um"], nm["unit.l_um"]
         self.gap, self.stub, self.track = nm["route.gap_um"], nm["route.stub_um"], nm["route.track_um"]
+        self.trimmed = rt.get("tracks", "full") == "trimmed"
+        if rt.get("tracks", "full") not in ("full", "trimmed"):
+            raise TilerError(f"{path}: field route.tracks = {rt['tracks']!r}: full or trimmed")
         self.tspace, self.trunk_w = nm["route.track_space_um"], nm["route.trunk_um"]
         enc = rk["Mim_c"]
         # Vmim cuts in the MIM (the kit PCell's count and centring)
@@ -285,23 +287,41 @@ class Half:
                 box("Via4", *c)
             if role == "dummy":
                 self._tie(box, x, y, sx0, sx1)
-        # tracks: every channel, the half's full width, out to the last trunk
+        # tracks: every channel, the half's full width, out to the last trunk ("full"); or ("trimmed")
+        # a bit's track only in the channels under rows that hold its units, only as far as its
+        # farthest unit there, its trunk only as high as its highest track, and no VSS track but the
+        # dummies' (t = 0): the wiring then grows with the bit's units, not a fixed part each bit
         x_out = self.trunk_x(self.ntrack - 1)[0]
         x_in = self.mx(self.C - 1) + self.w + enc
         trunk_lo = self.track_y(0, self.ntrack - 1)[0] - PIN - TAP_CLEAR
         trunk_hi = self.track_y(self.R - 1, 0)[1]
+        self.vss_tracks = []
         for t in range(self.ntrack):
             net = self.track_net(t)
             tx0, tx1 = self.trunk_x(t)
-            box("Metal3", tx0, trunk_lo, tx1, trunk_hi)
-            wire["trunk_um"][str(net) if net == "VSS" else net] = (trunk_hi - trunk_lo) / 1000
+            spans = []   # (row, x end) of each track drawn
             for i in range(self.R):
+                if not self.trimmed or (net == "VSS" and t == 0):
+                    spans.append((i, x_in))
+                elif net != "VSS":
+                    js = [j for (r, j), role in self.units.items() if r == i and role == net]
+                    if js:
+                        spans.append((i, self.stub_x(max(js))[1] + VIA_ENC))
+            if not spans:
+                continue
+            top_y = max(self.track_y(i, t)[1] for i, _ in spans)
+            hi = trunk_hi if not self.trimmed else top_y
+            box("Metal3", tx0, trunk_lo, tx1, hi)
+            if net == "VSS":
+                self.vss_tracks.append(t)
+            wire["trunk_um"][str(net) if net == "VSS" else net] = (hi - trunk_lo) / 1000
+            for i, xe in spans:
                 ty0, ty1 = self.track_y(i, t)
-                box("Metal4", x_out, ty0, x_in, ty1)
+                box("Metal4", x_out, ty0, xe, ty1)
                 for c in _cuts(tx0, ty0, tx1, ty1, VIA, VIA_SPACE, VIA_ENC):
                     box("Via3", *c)
             if net != "VSS":
-                wire["track_um"][net] = self.R * (x_in - x_out) / 1000
+                wire["track_um"][net] = sum(xe - x_out for _, xe in spans) / 1000
         self.trunk_lo, self.trunk_hi, self.x_out, self.x_in = trunk_lo, trunk_hi, x_out, x_in
         self._top(box)
         return wire
@@ -336,9 +356,10 @@ class Half:
         box("TopMetal2", t0, self.top_y[0], t1, self.top_y[1])
 
 
-def build(path):
-    """(klayout Layout, record) of the MIM array of design file path."""
-    d = design.read(path, design.MIM_SCHEMA)
+def build(path, d=None):
+    """(klayout Layout, record) of the MIM array of design file path (d: the file already read, by a
+    caller whose design file holds the array's sections among its own)."""
+    d = design.read(path, design.MIM_SCHEMA) if d is None else d
     name, a, u = d["cell"]["name"], d["array"], d["unit"]
     rk = rules()
     area = u["w_um"] * u["l_um"]
@@ -368,14 +389,22 @@ def build(path):
     axis = to_nm(d["route"]["axis_um"], step=10, what=f"{path}: field route.axis_um")
     boxes = []
     wire = h.draw(lambda layer, *b: boxes.append((layer, b)))
-    # the P half's frame shifted so its inner edge is axis / 2 left of x = 0; N is P mirrored about x = 0
-    shift = -axis // 2 - h.x_in
-    if a["halves"] == 2:
+    # the P half's frame shifted so its inner edge is axis / 2 left of x = 0 (trunks outer), or
+    # mirrored so its trunks' outer edge is (trunks axis); N is P mirrored about x = 0
+    trunks = d["route"].get("trunks", "outer")
+    if trunks not in ("outer", "axis"):
+        raise TilerError(f"{path}: field route.trunks = {trunks!r}: outer or axis")
+    if a["halves"] == 2 and trunks == "outer":
+        shift = -axis // 2 - h.x_in
         halves = [("P", lambda x: x + shift), ("N", lambda x: -(x + shift))]
+    elif a["halves"] == 2:
+        halves = [("P", lambda x: -axis // 2 - (x - h.x_out)), ("N", lambda x: axis // 2 + (x - h.x_out))]
     else:
         mid = (h.x_in + h.x_out) // 2
         halves = [("", lambda x: x - mid)]
     ports = []
+    trunk_boxes = {}
+    top_pins = {}
 
     def placed(f, layer, x0, y0, x1, y1):
         xa, xb = sorted((f(x0), f(x1)))
@@ -388,6 +417,7 @@ def build(path):
         # pins: the top plate at its TopMetal2 trunk's top, each bit at its Metal3 trunk's foot
         xa, xb = placed(f, "TopMetal2.pin", h.top_x[0], h.top_y[1] - PIN, h.top_x[1], h.top_y[1])
         text("TopMetal2.text", f"T{side}", (xa + xb) // 2, h.top_y[1] - PIN // 2)
+        top_pins[f"T{side}"] = [xa / 1000, (h.top_y[1] - PIN) / 1000, xb / 1000, h.top_y[1] / 1000]
         ports.append(f"T{side}")
         for k in range(h.bits):
             t = next(t for t in range(h.ntrack) if h.track_net(t) == k)
@@ -395,6 +425,7 @@ def build(path):
             xa, xb = placed(f, "Metal3.pin", *h.trunk_x(t)[:1], y0, h.trunk_x(t)[1], y0 + PIN)
             text("Metal3.text", f"B{side}{k}", (xa + xb) // 2, y0 + PIN // 2)
             ports.append(f"B{side}{k}")
+            trunk_boxes[f"B{side}{k}"] = [xa / 1000, h.trunk_lo / 1000, xb / 1000, h.trunk_hi / 1000]
     ports = [p for p in ports if p.startswith("T")] + [p for p in ports if p.startswith("B")]
     # the ptap strip under the trunks' feet, across the cell; each VSS trunk down to it (Via2, Metal2, Via1)
     tap = to_nm(d["tap"]["width_um"], step=10, what=f"{path}: field tap.width_um")
@@ -407,9 +438,7 @@ def build(path):
         for b in shapes:
             box(layer, *b)
     for side, f in halves:
-        for t in range(h.ntrack):
-            if h.track_net(t) != "VSS":
-                continue
+        for t in h.vss_tracks:
             x0, x1 = h.trunk_x(t)
             yb0, yb1 = y_tap0 + 200, y_tap0 + TAP_CLEAR - 100
             xa, xb = placed(f, "Metal2", x0, yb0, x1, yb1)
@@ -419,8 +448,6 @@ def build(path):
     box("Metal1.pin", bb.left, y_tap0, bb.right, y_tap1)
     text("Metal1.text", "VSS", (bb.left + bb.right) // 2, (y_tap0 + y_tap1) // 2)
     bb = top.bbox()
-    for layer in NOFILL:
-        box(layer, bb.left, bb.bottom, bb.right, bb.top)
 
     um = 1e-3
     c_unit = unit_c_ff(u["w_um"], u["l_um"])
@@ -447,6 +474,11 @@ def build(path):
         "stub_um": sorted(set(wire["stub_um"])),
         "ports": ports + ["VSS"],
         "size_um": [bb.width() * um, bb.height() * um],
+        "trunks": trunks,
+        "bit_trunks_um": trunk_boxes,
+        "top_pins_um": top_pins,
+        "tap_um": [v * um for v in (bb.left, y_tap0, bb.right, y_tap1)],
+        "bbox_um": [v * um for v in (bb.left, bb.bottom, bb.right, bb.top)],
     }
     return layout, record
 

@@ -16,6 +16,7 @@ taken from 2-D solves of cross-sections.
 |---|---|
 | `make` | the main job: builds every layout (build/gds: the spirals and the MIM arrays), geometry record (build/geom), schematic netlist (build/cells), pi model (build/models: CELL_pi.spice and series_library.spice) and extracted netlist (build/extracted) from source, in a venv (.venv) it makes from PyPI |
 | `python -m kimcoil.layout.ccpair design/CELL.toml build` | draws a cross-coupled MOS pair (common centroid, dummies, in its guard ring) from its design file (doc/primitives.rst sec. 6) |
+| `python -m kimcoil.layout.bank design/CELL.toml build` | draws the switched bank: a tiler array, its switches and bias resistors (doc/primitives.rst sec. 10); `python -m kimcoil.layout.switch` the switches alone |
 | `python -m kimcoil.layout.mim design/CELL.toml build` | draws a binary-weighted cap_cmim array from its design file: unit, bits, rows and columns, one half or two mirrored, dummies and routing (doc/primitives.rst) |
 | `python -m kimcoil.optimise --shape symmetric --l-nh 1.75 --f-ghz 2.4 --shield design/CELL.toml` | writes the design file of the spiral of most Q at that frequency for that inductance (kimcoil's pi model; with or without the centre tap, the better by Q; doc/spirals.rst, section 11); `make` builds it once CELL is in the Makefile's CELLS with its schematic |
 | `make check` | every test: the build above (with each spiral cell's own extraction and the MIM arrays' Magic extraction, build/extracted), pytest, `make check-layout`, the open rows of signoff/pending, and `signoff run` whole on signoff/spirals.toml and signoff/primitives.toml; fails when either fails |
@@ -51,15 +52,16 @@ In the extracted netlists the pi's Cs, Cox and Csub stay at their typical values
 (signoff's pex reads only plain numbers; signoff/pending `brief:r1:cap-corner-extracted`).
 
 Release 2, the VCO's primitives, in signoff/primitives.toml: `make check` runs `signoff run
-signoff/primitives.toml`, which ends SIGNOFF OPEN (not signed off) until the switched bank and its
-DNL row exist (signoff/pending `primitives:spec:bank_dnl`); drc, lvs, pex and the planted faults
-pass on the cells built so far (doc/primitives.rst).
+signoff/primitives.toml`: SIGNOFF PASS (drc, lvs, pex on the five cells, the bank's DNL row over
+20 mismatch samples, the faults bank_unit_short and guard_ring_removed; doc/primitives.rst).
 
 | cell | what | design file | figures (doc/reports/capbank4_array.rst, `signoff sim`, tt / ss / ff) |
 |---|---|---|---|
-| capbank4_array | the bank's MIM array alone, no switches: 4 binary bits, 15 active cap_cmim units of 12 x 12 um a half in a 3 x 5 common-centroid placement, a ring of 20 dummies a half, two halves mirrored, bottom plates routed to BP0..BP3 / BN0..BN3 and top plates to TP / TN (kimcoil.layout.mim) | design/capbank4_array.toml | bit 0 218.6 / 240.25 / 196.95 fF, each bit within 0.04 % of 2^k x bit 0; C to VSS 14.3 (BP0) to 28.3 fF (BP3) |
+| capbank4_array | the bank's MIM array alone, no switches: 4 binary bits, 15 active cap_cmim units of 12 x 12 um a half in a 3 x 5 common-centroid placement, a ring of 20 dummies a half, two halves mirrored, bottom plates routed to BP0..BP3 / BN0..BN3 and top plates to TP / TN (kimcoil.layout.mim) | design/capbank4_array.toml | bit 0 218.6 / 240.25 / 196.95 fF, each bit within 0.04 % of 2^k x bit 0; C to VSS 139.4 (BP0) to 173.7 fF (BP3) |
 | ccpair_n | the VCO's NMOS cross-coupled pair: 2 devices of 16 fingers x 5 um, L 0.13 um, common centroid (A B B A) with dummy fingers at both ends, gates and drains cross-wired alike, in a ptap guard ring (kimcoil.layout.ccpair, kimcoil.layout.guardring) | design/ccpair_n.toml (sizes from the core sizing run, doc/reports/core_sizing.rst) | gm of one device 12.3 / 9.56 / 15.4 mS at the core's bias; offset sigma 1.48 mV over 20 mismatch samples at tt (doc/reports/pairs.rst) |
 | ccpair_p | the PMOS pair: 2 devices of 32 fingers x 5 um, L 0.13 um, in an ntap guard ring in NWell, sources on VDD | design/ccpair_p.toml | gm 11.9 / 8.16 / 16.6 mS; offset sigma 0.60 mV (doc/reports/pairs.rst) |
+| swbank4 | the bank's switches alone: bit k one sg13_lv_nmos of 2^k unit switches (9 fingers x 5 um, L 0.13 um), in a ptap ring with tie strips between the rows (kimcoil.layout.switch) | design/swbank4.toml | - |
+| capbank4 | the switched bank: capbank4's array (unit 12.26 um, trunks at the axis, tracks trimmed), the switches, rppd bias resistors to VSS (R_k = R_0 / 2^k, R_0 80.5 kohm), ports TP TN B0..B3 VSS (kimcoil.layout.bank) | design/capbank4.toml (sizes from doc/reports/bank_sizing.rst) | C code 0 / 15 403.8 / 1729.9 fF, Q 108.7 / 42.0 at tt; DNL worst 0.187 LSB over 20 mismatch samples (row bank_dnl, at most 0.5: met; doc/reports/bank.rst) |
 
 `make check-layout` judges every spiral's drawing inside the IND marker for a closed loop of
 conductor other than the spiral, on one layer or through cuts, enclosing more than 1 um^2
@@ -114,7 +116,8 @@ frequency with one command, which writes the design file (doc/spirals.rst, secti
                  netlist (pi subcircuits, series library; templates/), extract (ngspice .ac/.sp, raw
                  reader, S to Y, thesis equations, sweep fit), docs/ (report generators),
                  layout/ (spiral: the entry; cell: what every cell shares; symmetric; two_port; shield, deck reading, layers;
-                 mim: the cap_cmim tiler; ccpair: the cross-coupled pairs; guardring), checks/ (shield_loop,
+                 mim: the cap_cmim tiler; ccpair: the cross-coupled pairs; guardring; mos: a row of
+                 MOS fingers; switch; rppd; bank: the switched bank), checks/ (shield_loop,
                  guard_ring, fingers, rules), kit (the kit's rule file), measure/ (bench post scripts)
     cells/       xschem schematics and symbols
     signoff/     configurations, locked limits, pending
@@ -128,6 +131,7 @@ frequency with one command, which writes the design file (doc/spirals.rst, secti
                  measured inductor (generated); checks.rst: the shield-loop check; primitives.rst: the MIM
                  tiler's, the pairs' and the rings' user guide; reports/capbank4_array.rst: the array at
                  three corners; reports/core_sizing.rst: the core's schematic sizing run;
-                 reports/pairs.rst: the pairs characterised (generated)
+                 reports/pairs.rst: the pairs characterised; reports/bank_sizing.rst: the bank
+                 sized on figures; reports/bank.rst: the switched bank and its DNL (generated)
 
 Documents in doc/ are reStructuredText.
