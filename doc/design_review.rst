@@ -12,9 +12,10 @@ Cells: spiral_tank (the tank: symmetric, 2 turns, w 24.82 um, no centre tap, cho
 kimcoil's form), spiral_sym (symmetric, centre-tapped, 3 turns, w 16 um: the first tank, chosen on
 thesis eq. 2-12) and spiral_sym3 (3 turns, w 8 um), spiral_sq (square, 2 turns) and spiral_oct
 (octagonal, 3 turns) pass signoff's drc, lvs, pex on kimcoil's own extraction (R1) and spec (run
-below). capbank4_array, the bank's MIM array alone (4 bits, 15 units a half, dummies, two halves;
-doc/primitives.rst), passes drc, lvs and pex in signoff/primitives.toml, which stays open on the
-bank's DNL row until the switched bank exists.
+below). Release 2's cells (doc/primitives.rst): capbank4_array (the bank's MIM array alone),
+ccpair_n and ccpair_p (the pairs in their guard rings), swbank4 (the switches alone) and capbank4
+(the switched bank) pass drc, lvs, pex, the bank's DNL row and the faults in
+signoff/primitives.toml (SIGNOFF PASS).
 
 | Severity: **high**, a row passes that should fail, or a cell can't be signed off; **medium**, a figure is off but the verdict holds;
 | **low**, a trap for later work.

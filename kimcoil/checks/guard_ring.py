@@ -35,13 +35,13 @@ lacks is read as empty (judged as absent).
 
 import dataclasses
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import KimcoilError
 from ..kit import rule
 from ..layout.layers import LAYERS
+from . import top_cell
 
 READ = {name: LAYERS[name] for name in ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1")}
 # The stretch figure: 2 x the kit's Cont pitch (Cnt.a + Cnt.b), read from the kit's rule file; the
@@ -72,24 +72,7 @@ class Drawing:
 
 def read(gds):
     """The top cell's layers; CheckInputError if the file can't be judged."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckInputError(f"{gds}: file not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise CheckInputError(f"{gds}: not a readable GDS: {str(err).splitlines()[0]}") from None
-    tops = list(layout.top_cells())
-    if not tops:
-        raise CheckInputError(f"{gds}: no top cell")
-    if len(tops) > 1:
-        named = [c for c in tops if c.name == gds.stem]
-        if not named:
-            raise CheckInputError(f"{gds}: {len(tops)} top cells ({', '.join(sorted(c.name for c in tops))}), none "
-                                  f"named {gds.stem}: can't tell which cell to judge")
-        tops = named
-    cell = tops[0]
+    layout, cell = top_cell(gds, CheckInputError)
     layers = {}
     for name, ld in READ.items():
         index = layout.find_layer(*ld)

@@ -36,3 +36,29 @@ def ngspice_version() -> str:
         if "ngspice-" in line:
             return line.strip(" *").split(":")[0].strip()
     raise KimcoilError(f"ngspice -v printed no version line: {out[:200]!r}")
+
+
+def post_figures(path, names, error):
+    """{figure: value} of a post script's output file path (lines "name = number"), the figures
+    `names`, each finite; an unreadable file, an unread line, a missing or non-finite figure is
+    error(message) naming the file."""
+    import math
+    import re
+
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise error(f"{path}: the post script's output: {e}") from None
+    figs = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"(\w+) = ([-+0-9.eE]+|nan|inf)", line.strip())
+        if not m:
+            raise error(f"{path}: cannot read {line!r}")
+        figs[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in figs]
+    if missing:
+        raise error(f"{path}: no figure {', '.join(missing)}")
+    bad = [n for n in names if not math.isfinite(figs[n])]
+    if bad:
+        raise error(f"{path}: figure {', '.join(bad)} is not a number")
+    return {n: figs[n] for n in names}

@@ -35,7 +35,7 @@ from pathlib import Path
 
 from .. import KimcoilError, write_text
 from ..measure import bank as post
-from . import list_table, write_report
+from . import list_table, post_figures as _post, write_report
 
 COMMAND = "python -m kimcoil.docs.bank doc/reports/bank.rst"
 CONFIG = "signoff/primitives.toml"
@@ -271,23 +271,7 @@ def hand_of_netlist(path: Path, vdd: float = 1.2, temp: float = 27.0) -> dict:
 
 def post_figures(path: Path) -> dict:
     """{figure: value} of a post.log, every figure of kimcoil.measure.bank, finite."""
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise ReportError(f"{path}: the post script's output: {e}") from None
-    figs = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r"(\w+) = ([-+0-9.eE]+|nan|inf)", line.strip())
-        if not m:
-            raise ReportError(f"{path}: cannot read {line!r}")
-        figs[m.group(1)] = float(m.group(2))
-    missing = [n for n in FIGURES if n not in figs]
-    if missing:
-        raise ReportError(f"{path}: no figure {', '.join(missing)}")
-    bad = [n for n in FIGURES if not math.isfinite(figs[n])]
-    if bad:
-        raise ReportError(f"{path}: figure {', '.join(bad)} is not a number")
-    return {n: figs[n] for n in FIGURES}
+    return _post(path, FIGURES, ReportError)
 
 
 def summary(stdout: str, label: str) -> dict:

@@ -55,8 +55,11 @@ CAP_PERI_FF_UM = 0.04
 RSH_RPPD = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 RPPD_KAPPA, RPPD_PS_UM, RPPD_XW_UM, RPPD_DW_UM, RPPD_RZSPEC = 1.85, 0.18, 0.006, 0.006, 35e-6
 RPPD_W_MIN_UM = 0.5  # Rppd.a, the kit's rule file
-# capbank4_array's extracted bottom-plate wiring to VSS, BPk (fF), every corner (*capbank4_array: the MIM
-# array alone, characterised*, sec. 2)
+# capbank4_array's extracted bottom-plate wiring to VSS, BPk (fF), every corner, as its first extraction
+# read it, under the no-fill boxes the tiler then drew (*capbank4_array: the MIM array alone,
+# characterised*, sec. 2, first run): Magic read them about 125 fF low; the switched bank's trimmed
+# tracks read 18.7, 26.0, 38.8, 77.6 fF (*capbank4: the switched bank*, the extraction of
+# 2026-12-25). This study is to run again on those (signoff/pending brief:r2:switches:fixed-cap).
 C_WIRE_FF = (14.317, 16.315, 20.312, 28.305)
 # the tank's other parts
 C_LOAD_FF = 5.0          # each output 10 fF to VSS: 5 fF differential (core sizing bench)
@@ -611,7 +614,9 @@ def render(rec: dict) -> str:
          "junction's forward bias follow the swing (not run here, sec. 8)"],
         ["4", "array wiring", "capbank4_array's extracted bottom-plate C to VSS on BPk and BNk: "
          + ", ".join(f"{x:g}" for x in C_WIRE_FF) + " fF, bits 0 to 3 (*capbank4_array: the MIM array alone, "
-         "characterised*, sec. 2), at every corner"],
+         "characterised*, sec. 2, its first run, under no-fill boxes that Magic's extraction read about 125 fF "
+         "low; the switched bank's own extraction reads 18.7, 26.0, 38.8, 77.6 fF: this study is to run again "
+         "on those), at every corner"],
         ["5", "fixed capacitance", f"{sz['fixed_pairs']} unit pairs, TP -[unit]- X -[unit]- TN, X joined across the "
          "halves and held at VSS by one rppd R_0 (a virtual ground: no switch, no loss from the resistor)"],
         ["6", "analysis", f".op, then .ac at one point, {F_HZ / 1e9:g} GHz; each slice's own TP, TN at +-0.5 V ac, "

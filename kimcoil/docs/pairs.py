@@ -34,7 +34,7 @@ from pathlib import Path
 
 from .. import KimcoilError, design, write_text
 from ..measure import ccpair
-from . import list_table, write_report
+from . import list_table, post_figures as _post, write_report
 
 COMMAND = "python -m kimcoil.docs.pairs doc/reports/pairs.rst"
 CONFIG = "signoff/primitives.toml"
@@ -219,23 +219,7 @@ def cap_misses(ext: dict, sch: dict, bench: str = "") -> list[str]:
 # --- the runs -------------------------------------------------------------------------------------
 
 def _post_figures(path: Path) -> dict:
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise ReportError(f"{path}: the post script's output: {e}") from None
-    figs = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r"(\w+) = ([-+0-9.eE]+|nan|inf)", line.strip())
-        if not m:
-            raise ReportError(f"{path}: cannot read {line!r}")
-        figs[m.group(1)] = float(m.group(2))
-    missing = [n for n in FIGURES if n not in figs]
-    if missing:
-        raise ReportError(f"{path}: no figure {', '.join(missing)}")
-    bad = [n for n in FIGURES if not math.isfinite(figs[n])]
-    if bad:
-        raise ReportError(f"{path}: figure {', '.join(bad)} is not a number")
-    return {n: figs[n] for n in FIGURES}
+    return _post(path, FIGURES, ReportError)
 
 
 def _seed(folder: Path) -> int:
