@@ -21,6 +21,8 @@ import subprocess
 import numpy as np
 import pytest
 
+import benchtools
+
 from kimcoil import extract as x
 from kimcoil import netlist as n
 from kimcoil import pex
@@ -52,22 +54,13 @@ def write_raws(run, circuit, sweep, f_point=F_Q, bench="t"):
             f"ac lin 1 {f_point!r} {f_point!r}\nlet y11 = -i(vla)\nsettype admittance y11\nwrite {bench}_2g4.raw y11\n"
             ".endc\n.end\n")
     (run / "deck.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
-                       env={**os.environ, "HOME": str(run), "OMP_NUM_THREADS": "1"})
-    assert p.returncode == 0 and not re.search(r"\berror\b", p.stdout + p.stderr, re.I), p.stdout + p.stderr
-    return run
+    return benchtools.ngspice(run, "deck.sp")
 
 
 def post(run, capsys, bench="t"):
     """(exit code, {figure: value}, stderr) of the post script on run."""
-    code = spiral.main([bench], env={"SIGNOFF_DIR": str(run)})
-    out = capsys.readouterr()
-    figs = {}
-    for line in out.out.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert m, f"unparsed output line {line!r}"
-        figs[m.group(1)] = float(m.group(2))
-    return code, figs, out.err
+    code, figs, err, _ = benchtools.post(spiral.main, [bench], {"SIGNOFF_DIR": str(run)}, capsys)
+    return code, figs, err
 
 
 def fails(run, capsys, msg, bench="t"):

@@ -29,11 +29,12 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import tomllib
 
 import numpy as np
 import pytest
+
+import benchtools
 
 from kimcoil import extract as x
 from kimcoil.docs import bank as report
@@ -168,21 +169,12 @@ def run_bench(run: pathlib.Path, cell: str, kit: bool = False) -> pathlib.Path:
     body = BENCH.read_text().split("\n", 1)[1]
     (run / "run.sp").write_text(f"* bank bench at 27 C (tests/test_measure_bank.py)\n.temp 27\n.param vdd={VDD}\n"
                                 f"{cell}\n{body}")
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, env=env)
-    assert p.returncode == 0 and not re.search(r"\berror\b", p.stdout + p.stderr, re.I), p.stdout + p.stderr
-    return run
+    return benchtools.ngspice(run, env=env)
 
 
 def post(run, capsys, argv=()):
     """(exit code, {figure: value} in printed order, stderr, stdout) of the post script on run."""
-    code = bank.main(list(argv), env={"SIGNOFF_DIR": str(run)})
-    out = capsys.readouterr()
-    figs = {}
-    for line in out.out.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert m, f"unparsed output line {line!r}"
-        figs[m.group(1)] = float(m.group(2))
-    return code, figs, out.err, out.out
+    return benchtools.post(bank.main, argv, {"SIGNOFF_DIR": str(run)}, capsys)
 
 
 def fails(run, capsys, msg):

@@ -27,11 +27,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import tomllib
 
 import numpy as np
 import pytest
+
+import benchtools
 
 from kimcoil import KimcoilError
 from kimcoil import extract as x
@@ -71,22 +72,12 @@ def run_bench(run: pathlib.Path, cell: str, deck: str | None = None) -> pathlib.
     (run / ".spiceinit").write_text("set num_threads=1\n")
     body = (BENCH.read_text() if deck is None else deck).split("\n", 1)[1]
     (run / "run.sp").write_text(f"* capbank4_array bench at 27 C (tests/test_measure_capbank.py)\n.temp 27\n{cell}\n{body}")
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
-                       env={**os.environ, "HOME": str(run), "OMP_NUM_THREADS": "1"})
-    assert p.returncode == 0 and not re.search(r"\berror\b", p.stdout + p.stderr, re.I), p.stdout + p.stderr
-    return run
+    return benchtools.ngspice(run)
 
 
 def post(run, capsys, argv=()):
     """(exit code, {figure: value} in printed order, stderr, stdout) of the post script on run."""
-    code = capbank.main(list(argv), env={"SIGNOFF_DIR": str(run)})
-    out = capsys.readouterr()
-    figs = {}
-    for line in out.out.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert m, f"unparsed output line {line!r}"
-        figs[m.group(1)] = float(m.group(2))
-    return code, figs, out.err, out.out
+    return benchtools.post(capbank.main, argv, {"SIGNOFF_DIR": str(run)}, capsys)
 
 
 def fails(run, capsys, msg):
@@ -101,22 +92,10 @@ def fails(run, capsys, msg):
 
 def write_raw(path, vectors: dict, kinds: dict | None = None, complex_=True):
     """An ngspice binary raw file of one .ac plot: vectors {name: array}, the first the scale."""
-    names = list(vectors)
-    npts = len(vectors[names[0]])
     kinds = kinds or {}
-    head = ["Title: written by tests/test_measure_capbank.py", "Date: -", "Plotname: AC Analysis",
-            f"Flags: {'complex' if complex_ else 'real'}", f"No. Variables: {len(names)}", f"No. Points: {npts}",
-            "Variables:"]
-    for k, n in enumerate(names):
-        kind = kinds.get(n, "frequency" if k == 0 else ("voltage" if n.startswith("v(") else "admittance"))
-        head.append(f"\t{k}\t{n}\t{kind}")
-    head.append("Binary:")
-    cols = [np.asarray(vectors[n], dtype=complex if complex_ else float) for n in names]
-    if complex_:
-        data = np.stack([np.stack([c.real, c.imag], axis=-1) for c in cols], axis=1)
-    else:
-        data = np.stack(cols, axis=1)
-    pathlib.Path(path).write_bytes(("\n".join(head) + "\n").encode("ascii") + data.astype("<f8").tobytes())
+    benchtools.write_raw(path, vectors, complex_, by="tests/test_measure_capbank.py",
+                         kind=lambda k, n: kinds.get(n, "frequency" if k == 0 else ("voltage" if n.startswith("v(")
+                                                                                     else "admittance")))
 
 
 def runs(src):

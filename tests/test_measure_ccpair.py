@@ -30,14 +30,14 @@ tests/cases/ccpair/ (VCCS, resistors, capacitors of known value; no kit model, n
 """
 
 import math
-import os
 import pathlib
 import re
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
+
+import benchtools
 
 from kimcoil.measure import ccpair
 
@@ -86,23 +86,13 @@ def run_bench(run: pathlib.Path, kind: str, standin: str, cell: str | None = Non
     cell = (CASES / standin).read_text() if cell is None else cell
     (run / "run.sp").write_text(f"* {ccpair.CELLS[kind]} bench at 27 C (tests/test_measure_ccpair.py)\n.temp 27\n"
                                 f".param vdd={VDD}\n{cell}\n{body}")
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
-                       env={**os.environ, "HOME": str(run), "OMP_NUM_THREADS": "1"})
-    assert p.returncode == 0 and not re.search(r"\berror\b", p.stdout + p.stderr, re.I), p.stdout + p.stderr
-    return run
+    return benchtools.ngspice(run)
 
 
 def post(run, kind, capsys, env_extra=None):
     env = {"SIGNOFF_DIR": str(run), "SIGNOFF_VDD": str(VDD), **(env_extra or {})}
     env = {k: v for k, v in env.items() if v is not None}
-    code = ccpair.main([kind], env=env)
-    out = capsys.readouterr()
-    figs = {}
-    for line in out.out.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert m, f"unparsed output line {line!r}"
-        figs[m.group(1)] = float(m.group(2))
-    return code, figs, out.err, out.out
+    return benchtools.post(ccpair.main, [kind], env, capsys)
 
 
 def fails(run, kind, capsys, msg, env_extra=None):
@@ -187,21 +177,7 @@ def test_drive_files_exchanged_refused(runs, tmp_path, capsys, band):
 
 
 def write_raw(path, vectors: dict, complex_=True, plotname="AC Analysis"):
-    names = list(vectors)
-    npts = len(vectors[names[0]])
-    head = ["Title: written by tests/test_measure_ccpair.py", "Date: -", f"Plotname: {plotname}",
-            f"Flags: {'complex' if complex_ else 'real'}", f"No. Variables: {len(names)}", f"No. Points: {npts}",
-            "Variables:"]
-    for k, n in enumerate(names):
-        kind = "frequency" if (k == 0 and complex_) else ("voltage" if n.startswith("v(") else "notype")
-        head.append(f"\t{k}\t{n}\t{kind}")
-    head.append("Binary:")
-    cols = [np.asarray(vectors[n], dtype=complex if complex_ else float) for n in names]
-    if complex_:
-        data = np.stack([np.stack([c.real, c.imag], axis=-1) for c in cols], axis=1)
-    else:
-        data = np.stack(cols, axis=1)
-    pathlib.Path(path).write_bytes(("\n".join(head) + "\n").encode("ascii") + data.astype("<f8").tobytes())
+    benchtools.write_raw(path, vectors, complex_, plotname, by="tests/test_measure_ccpair.py")
 
 
 def read_vectors(path):

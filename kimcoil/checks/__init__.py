@@ -26,3 +26,29 @@ def top_cell(gds, error):
                         f"named {gds.stem}: can't tell which cell to judge")
         tops = named
     return layout, tops[0]
+
+
+SHOW = 20  # findings a check prints in full; past them it counts the rest
+
+
+def failed(who, cell, findings, what):
+    """The lines of a failed check: a head line counting the findings (what: the singular noun),
+    then each of the first SHOW, then a count of the rest."""
+    lines = [f"{who}: {cell}: FAIL: {len(findings)} {what}{'s' if len(findings) != 1 else ''}"]
+    lines += [f"{who}: {cell}: {f}" for f in findings[:SHOW]]
+    if len(findings) > SHOW:
+        lines.append(f"{who}: {cell}: ... and {len(findings) - SHOW} more {what}s")
+    return lines
+
+
+def gds_main(argv, module, check):
+    """The command line CELL.gds of a check: check(gds) -> (exit code, lines); the lines go to stderr
+    when the check can't judge (2), else to stdout."""
+    import sys
+
+    if len(argv) != 1:
+        print(f"usage: python -m {module} build/gds/CELL.gds", file=sys.stderr)
+        return 2
+    code, lines = check(argv[0])
+    print("\n".join(lines), file=sys.stdout if code != 2 else sys.stderr)
+    return code

@@ -41,7 +41,7 @@ import klayout.db as db
 from .. import KimcoilError
 from ..kit import rule
 from ..layout.layers import LAYERS
-from . import top_cell
+from . import SHOW, failed, gds_main, top_cell
 
 READ = {name: LAYERS[name] for name in ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1")}
 # The stretch figure: 2 x the kit's Cont pitch (Cnt.a + Cnt.b), read from the kit's rule file; the
@@ -49,7 +49,6 @@ READ = {name: LAYERS[name] for name in ("Activ", "GatPoly", "pSD", "NWell", "Con
 # centre to centre, so its widest stretch is 2 pitches less Cnt.a).
 STRETCH_PITCHES = 2
 BRIDGE_MAX_UM = 20.0  # um: how wide an opening the check looks for to say where a ring is open
-SHOW = 20             # findings printed in full
 
 
 class CheckInputError(KimcoilError):
@@ -306,16 +305,10 @@ def check(gds):
     try:
         d = read(gds)
         findings, notes = judge(d)
-    except CheckInputError as err:
-        return 2, [f"guard_ring: can't judge: {err}"]
-    except KimcoilError as err:
+    except KimcoilError as err:   # CheckInputError among them
         return 2, [f"guard_ring: can't judge: {err}"]
     if findings:
-        lines = [f"guard_ring: {d.cell}: FAIL: {len(findings)} guard ring fault{'s' if len(findings) != 1 else ''}"]
-        lines += [f"guard_ring: {d.cell}: {f}" for f in findings[:SHOW]]
-        if len(findings) > SHOW:
-            lines.append(f"guard_ring: {d.cell}: ... and {len(findings) - SHOW} more guard ring faults")
-        return 1, lines
+        return 1, failed("guard_ring", d.cell, findings, "guard ring fault")
     if not notes:
         return 0, [f"guard_ring: {d.cell}: pass: no transistor (GatPoly over Activ) in the cell: no ring "
                    "to anchor, nothing judged"]
@@ -323,13 +316,7 @@ def check(gds):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m kimcoil.checks.guard_ring build/gds/CELL.gds", file=sys.stderr)
-        return 2
-    code, lines = check(argv[0])
-    print("\n".join(lines), file=sys.stdout if code != 2 else sys.stderr)
-    return code
+    return gds_main(sys.argv[1:] if argv is None else argv, "kimcoil.checks.guard_ring", check)
 
 
 if __name__ == "__main__":

@@ -55,13 +55,12 @@ import klayout.db as db
 from .. import KimcoilError
 from ..kit import rule
 from ..layout.layers import LAYERS
-from . import top_cell
+from . import failed, gds_main, top_cell
 
 WHO = "kimcoil.checks.rules"
 READ = ["Activ", "pSD", "nSD.block", "NWell", "PWell.block", "DigiSub", "Cont",
         "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2", "IND"]
 CIRCLE_POINTS = 256   # the LU.b reach: a 256-gon inscribed in the circle (short by R (1 - cos(pi/256)))
-SHOW = 20             # violations printed in full
 TM2_SCOPE = ("note: TM2.bR: judged outside the IND marker only (the kit deck's scope for this recommended "
              "rule): wide TopMetal2 outside IND, its neighbour any TopMetal2")
 
@@ -309,23 +308,12 @@ def check(gds):
     except KimcoilError as err:
         return 2, [f"rules: can't judge: {err}"]
     if findings:
-        lines = [f"rules: {d.cell}: FAIL: {len(findings)} violation{'s' if len(findings) != 1 else ''}"]
-        lines += [f"rules: {d.cell}: {f}" for f in findings[:SHOW]]
-        if len(findings) > SHOW:
-            lines.append(f"rules: {d.cell}: ... and {len(findings) - SHOW} more violations")
-        lines.append(f"rules: {d.cell}: {TM2_SCOPE}")
-        return 1, lines
+        return 1, failed("rules", d.cell, findings, "violation") + [f"rules: {d.cell}: {TM2_SCOPE}"]
     return 0, [f"rules: {d.cell}: pass: {n}" for n in notes] + [f"rules: {d.cell}: {TM2_SCOPE}"]
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print(f"usage: python -m {WHO} build/gds/CELL.gds", file=sys.stderr)
-        return 2
-    code, lines = check(argv[0])
-    print("\n".join(lines), file=sys.stdout if code != 2 else sys.stderr)
-    return code
+    return gds_main(sys.argv[1:] if argv is None else argv, WHO, check)
 
 
 if __name__ == "__main__":

@@ -22,7 +22,6 @@ unread line, a missing figure or a record lacking a key is a ReportError naming 
 from __future__ import annotations
 
 import datetime
-import json
 import math
 import os
 import re
@@ -33,9 +32,9 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from .. import KimcoilError, write_text
+from .. import KimcoilError
 from ..measure import bank as post
-from . import list_table, post_figures as _post, write_report
+from . import list_table, post_figures as _post, read_record, recorded_report, report_main, sim_line
 
 COMMAND = "python -m kimcoil.docs.bank doc/reports/bank.rst"
 CONFIG = "signoff/primitives.toml"
@@ -45,7 +44,6 @@ CELL = "capbank4"
 CORNERS = ("tt", "ss", "ff")
 SAMPLES = 20
 ROW = "bank_dnl"
-RECORD = "runs.json"
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = post.FIGURES
 CODES = post.CODES
@@ -275,18 +273,8 @@ def post_figures(path: Path) -> dict:
 
 
 def summary(stdout: str, label: str) -> dict:
-    """{figure: text} of signoff's line 'bank LABEL: a=1, b=2, ... and N more'."""
-    lines = [l for l in stdout.splitlines() if l.startswith(f"{BENCH} {label}: ")]
-    if len(lines) != 1:
-        raise ReportError(f"signoff sim: expected one line '{BENCH} {label}: ...', found {len(lines)}")
-    body = re.sub(r" and \d+ more$", "", lines[0].split(": ", 1)[1])
-    out = {}
-    for pair in body.split(", "):
-        m = re.fullmatch(r"([a-z0-9_]+)=(.+)", pair.strip())
-        if not m:
-            raise ReportError(f"signoff sim, {BENCH} {label}: cannot read {pair!r} (a failed run?): {lines[0][:300]}")
-        out[m.group(1)] = m.group(2)
-    return out
+    """{figure: text} of signoff's line 'bank LABEL: a=1, b=2, ... and N more' (kimcoil.docs.sim_line)."""
+    return sim_line(stdout, BENCH, label, ReportError)
 
 
 def _seed(folder: Path) -> int:
@@ -592,54 +580,18 @@ def render(rec: dict) -> str:
 
 
 def load_record(path) -> dict:
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path}: the bank's record is missing: run {COMMAND}") from None
-    except (OSError, json.JSONDecodeError) as e:
-        raise ReportError(f"{path}: not JSON: {e}") from None
-
-
-def _render_checked(rec, rec_path) -> str:
-    try:
-        return render(rec)
-    except (KeyError, TypeError, IndexError, ValueError) as e:
-        raise ReportError(f"{rec_path}: the record lacks {e}: regenerate with {COMMAND}") from None
+    return read_record(path, "the bank's record", COMMAND, ReportError)
 
 
 def build_report(out_rst, mode: str = "run", root=ROOT, log=print) -> str:
     """mode "run": simulate, write the record beside the report (OUT_STEM/runs.json) and the report;
-    "record": render the report from that record alone."""
-    out_rst = Path(out_rst)
-    rec_path = out_rst.parent / out_rst.stem / RECORD
-    if mode == "run":
-        rec = make_record(root, log)
-        text = _render_checked(rec, rec_path)
-        write_text(rec_path, json.dumps(rec, indent=1) + "\n")
-    elif mode == "record":
-        rec = load_record(rec_path)
-        text = _render_checked(rec, rec_path)
-    else:
-        raise ReportError(f"mode {mode!r} is neither 'run' nor 'record'")
-    return write_report(out_rst, text, ReportError)
+    "record": render the report from that record alone (kimcoil.docs.recorded_report)."""
+    return recorded_report(out_rst, mode, lambda: make_record(root, log), load_record, render, ReportError,
+                           COMMAND)
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
-    mode = "run"
-    if "--record" in argv:
-        argv.remove("--record")
-        mode = "record"
-    if len(argv) != 1:
-        print(f"usage: {COMMAND} [--record]", file=sys.stderr)
-        return 2
-    try:
-        build_report(argv[0], mode, log=lambda m: print(m, file=sys.stderr))
-    except KimcoilError as e:
-        print(f"kimcoil.docs.bank: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return report_main(sys.argv[1:] if argv is None else argv, "kimcoil.docs.bank", build_report)
 
 
 if __name__ == "__main__":

@@ -22,9 +22,6 @@ from __future__ import annotations
 import datetime
 import json
 import math
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -33,7 +30,7 @@ from pathlib import Path
 import jinja2
 
 from .. import KimcoilError
-from . import list_table, ngspice_version, write_report
+from . import list_table, ngspice_version, run_kit_deck, read_record as _read_record, recorded_report, report_main
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "design" / "capbank4.toml"
@@ -192,16 +189,6 @@ def deck(corner: str, sz: dict) -> str:
 
 # --- running ngspice -----------------------------------------------------------------------------
 
-def _spiceinit() -> str:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ReportError("PDK_ROOT is not set: the bank runs the kit's models (ihp-sg13g2)")
-    init = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise ReportError(f"{init}: the kit's .spiceinit (OSDI PSP, r3_cmc) is missing")
-    return init.read_text() + "\n* kimcoil.docs.bank_sizing: one thread a run\nset num_threads=1\n"
-
-
 def parse_prints(out: str) -> dict:
     vals = {}
     for ln in out.splitlines():
@@ -247,22 +234,7 @@ def read_corner(out: str, sz: dict, where: str = "deck") -> dict:
 
 def run_corner(corner: str, sz: dict, work: Path) -> dict:
     d = Path(work) / corner
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    (d / ".spiceinit").write_text(_spiceinit())
-    (d / "deck.sp").write_text(deck(corner, sz))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True,
-                           errors="replace", timeout=600, stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise ReportError(f"{d}/deck.sp: ngspice: {e}") from None
-    out = p.stdout + p.stderr
-    (d / "ngspice.log").write_text(out)
-    bad = [ln for ln in out.splitlines() if ln.lower().lstrip().startswith(("error", "fatal")) or "singular" in ln.lower()]
-    if p.returncode != 0 or bad:
-        raise ReportError(f"{d}/deck.sp: ngspice failed (exit {p.returncode}): {' | '.join(bad)[:400] or out[-400:]}")
+    out = run_kit_deck(d, {"deck.sp": deck(corner, sz)}, "kimcoil.docs.bank_sizing", ReportError, timeout=600)
     return read_corner(out, sz, f"{d}/deck.sp")
 
 
@@ -527,13 +499,7 @@ def simulate(sz: dict, work: Path, corners=tuple(CORNERS)) -> dict:
 
 
 def read_record(path) -> dict:
-    path = Path(path)
-    try:
-        rec = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path}: the record of the runs is missing: run {COMMAND}") from None
-    except json.JSONDecodeError as e:
-        raise ReportError(f"{path}: not JSON: {e}") from None
+    rec = _read_record(path, "the record of the runs", COMMAND, ReportError)
     for k in ("generator", "date", "ngspice", "design", "tank", "corners"):
         if k not in rec:
             raise ReportError(f"{path}: the record has no {k}")
@@ -542,28 +508,21 @@ def read_record(path) -> dict:
 
 def build_report(out_rst, mode: str = "run", design=DESIGN, log=None) -> str:
     """mode "run": simulate the three corners, write runs.json beside the report, render; "record": render
-    the committed runs.json. The record's sizes must be design/capbank4.toml's."""
-    log = log or (lambda *a: None)
-    out_rst = Path(out_rst)
-    runs_path = out_rst.parent / out_rst.stem / RUNS
+    the committed runs.json. The record's sizes must be design/capbank4.toml's (kimcoil.docs.recorded_report)."""
     sz = load_design(design)
-    if mode == "run":
+
+    def make():
         with tempfile.TemporaryDirectory(prefix="kimcoil-bank-sizing-") as tmp:
             corners = simulate(sz, Path(tmp))
         now = datetime.datetime.now(datetime.timezone.utc)
-        rec = {"generator": COMMAND, "date": now.strftime("%Y-%m-%d %H:%M UTC"), "ngspice": ngspice_version(),
-               "design": sz, "tank": tank_inputs(), "corners": corners}
-        text = render(rec)  # rendered before anything is written
-        from .. import write_text
-        write_text(runs_path, json.dumps(rec, indent=1) + "\n")
-    elif mode == "record":
-        rec = read_record(runs_path)
+        return {"generator": COMMAND, "date": now.strftime("%Y-%m-%d %H:%M UTC"), "ngspice": ngspice_version(),
+                "design": sz, "tank": tank_inputs(), "corners": corners}
+
+    def same_sizes(rec, path):
         if rec["design"] != sz:
-            raise ReportError(f"{runs_path}: the record's sizes are not {Path(design).name}'s: run {COMMAND}")
-        text = render(rec)
-    else:
-        raise ReportError(f"mode {mode!r} is neither 'run' nor 'record'")
-    return write_report(out_rst, text, ReportError)
+            raise ReportError(f"{path}: the record's sizes are not {Path(design).name}'s: run {COMMAND}")
+
+    return recorded_report(out_rst, mode, make, read_record, render, ReportError, COMMAND, same_sizes)
 
 
 # --- rendering -----------------------------------------------------------------------------------
@@ -806,19 +765,7 @@ def render(rec: dict) -> str:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    mode = "run"
-    if argv and argv[0] == "--record":
-        mode, argv = "record", argv[1:]
-    if len(argv) != 1 or argv[0].startswith("-"):
-        print("usage: python -m kimcoil.docs.bank_sizing [--record] doc/reports/bank_sizing.rst", file=sys.stderr)
-        return 2
-    try:
-        build_report(argv[0], mode, log=lambda *a: print("kimcoil.docs.bank_sizing:", *a, file=sys.stderr))
-    except KimcoilError as e:
-        print(f"kimcoil.docs.bank_sizing: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return report_main(sys.argv[1:] if argv is None else argv, "kimcoil.docs.bank_sizing", build_report)
 
 
 if __name__ == "__main__":

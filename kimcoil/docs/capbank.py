@@ -11,7 +11,6 @@ naming it, and nothing is written.
 
 from __future__ import annotations
 
-import re
 import subprocess
 import sys
 import tomllib
@@ -19,7 +18,7 @@ from pathlib import Path
 
 from .. import KimcoilError
 from ..layout.mim import unit_c_ff
-from . import list_table, write_report
+from . import list_table, sim_line, write_report
 
 COMMAND = "python -m kimcoil.docs.capbank"
 CONFIG = "signoff/primitives.toml"
@@ -37,15 +36,12 @@ class ReportError(KimcoilError):
 def figures_of(text: str, corner: str) -> dict[str, float]:
     """The figures of one `signoff sim` print: the line 'capbank4_array CORNER: a=1, b=2, ...'.
     No such line, a pair that is not name=number, or a missing figure is a ReportError."""
-    lines = [l for l in text.splitlines() if l.startswith(f"{BENCH} {corner}: ")]
-    if len(lines) != 1:
-        raise ReportError(f"signoff sim at {corner}: expected one line '{BENCH} {corner}: ...', found {len(lines)}")
     out = {}
-    for pair in lines[0].split(": ", 1)[1].split(", "):
-        m = re.fullmatch(r"([a-z0-9_]+)=([-+0-9.eE]+)", pair.strip())
-        if not m:
-            raise ReportError(f"signoff sim at {corner}: cannot read {pair!r}")
-        out[m.group(1)] = float(m.group(2))
+    for name, value in sim_line(text, BENCH, corner, ReportError).items():
+        try:
+            out[name] = float(value)
+        except ValueError:
+            raise ReportError(f"signoff sim at {corner}: cannot read '{name}={value}'") from None
     need = [f"c_bit{k}_{s}_ff" for k in range(BITS) for s in "pn"] + [f"c_vss_{p}_ff" for p in PORTS] + ["c_unit_ff"]
     missing = [n for n in need if n not in out]
     if missing:

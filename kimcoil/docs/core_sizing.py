@@ -29,9 +29,6 @@ import concurrent.futures as cf
 import datetime
 import json
 import math
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -40,9 +37,9 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from .. import KimcoilError, write_text
+from .. import KimcoilError
 from ..measure import MeasureError, osc
-from . import list_table, ngspice_version, write_report
+from . import list_table, ngspice_version, run_kit_deck, read_record as _read_record, recorded_report, report_main
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "design" / "core_sizing.toml"
@@ -204,35 +201,10 @@ def spiral_c_diff(pi, f_hz: float, temp_c: float) -> float:
 
 # --- running ngspice -----------------------------------------------------------------------------
 
-def _spiceinit() -> str:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ReportError("PDK_ROOT is not set: the core runs the kit's MOS models (ihp-sg13g2)")
-    init = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise ReportError(f"{init}: the kit's .spiceinit (OSDI PSP) is missing")
-    return init.read_text() + "\n* kimcoil.docs.core_sizing: one thread a run\nset num_threads=1\n"
-
-
 def run_deck(text: str, pi_text: str, raw: str, run_dir: Path) -> tuple[Path, str]:
     """Run one deck with `ngspice -b` in run_dir (made fresh); returns (raw file path, output)."""
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / ".spiceinit").write_text(_spiceinit())
-    (run_dir / "deck.sp").write_text(text)
-    (run_dir / "spiral_tank_pi.spice").write_text(pi_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env, capture_output=True, text=True,
-                           errors="replace", timeout=1800, stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise ReportError(f"{run_dir}/deck.sp: ngspice: {e}") from None
-    out = p.stdout + p.stderr
-    (run_dir / "ngspice.log").write_text(out)
-    bad = [ln for ln in out.splitlines() if ln.lower().lstrip().startswith(("error", "fatal")) or "singular" in ln.lower()]
-    if p.returncode != 0 or bad:
-        raise ReportError(f"{run_dir}/deck.sp: ngspice failed (exit {p.returncode}): {' | '.join(bad)[:400] or out[-400:]}")
+    out = run_kit_deck(run_dir, {"deck.sp": text, "spiral_tank_pi.spice": pi_text}, "kimcoil.docs.core_sizing",
+                       ReportError)
     rp = run_dir / raw
     if not rp.is_file():
         raise ReportError(f"{run_dir}/deck.sp: ngspice wrote no {raw}")
@@ -465,34 +437,21 @@ def _clean(x):
 
 
 def read_record(path) -> dict:
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path}: the record of the runs is missing: run {COMMAND}") from None
-    except json.JSONDecodeError as e:
-        raise ReportError(f"{path}: not JSON: {e}") from None
+    return _read_record(path, "the record of the runs", COMMAND, ReportError)
 
 
 def build_report(out_rst, mode: str = "run", jobs: int = JOBS, log=None, design=DESIGN) -> str:
     """Write the report. mode "run": simulate every run and write runs.json beside the report, then
     render; "record": render from the committed runs.json without simulating. Either way the record's
-    sizes must be design/core_sizing.toml's."""
-    out_rst = Path(out_rst)
-    runs_path = out_rst.parent / out_rst.stem / RUNS
+    sizes must be design/core_sizing.toml's (kimcoil.docs.recorded_report)."""
     sz = load_design(design)
-    if mode == "run":
-        rec = _clean(run_all(sz, jobs, log))
-        text = render(rec)  # rendered before anything is written: a record it can't render is not kept
-        write_text(runs_path, json.dumps(rec, indent=1) + "\n")
-    elif mode == "record":
-        rec = read_record(runs_path)
+
+    def same_sizes(rec, path):
         if rec.get("design") != sz:
-            raise ReportError(f"{runs_path}: the record's sizes are not {Path(design).name}'s: run {COMMAND}")
-        text = render(rec)
-    else:
-        raise ReportError(f"mode {mode!r} is neither 'run' nor 'record'")
-    return write_report(out_rst, text, ReportError)
+            raise ReportError(f"{path}: the record's sizes are not {Path(design).name}'s: run {COMMAND}")
+
+    return recorded_report(out_rst, mode, lambda: _clean(run_all(sz, jobs, log)), read_record, render, ReportError,
+                           COMMAND, same_sizes)
 
 
 # --- rendering -----------------------------------------------------------------------------------
@@ -947,7 +906,6 @@ def _render(rec: dict) -> str:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    mode = "run"
     if argv == ["--size-res-tail"]:
         try:
             with tempfile.TemporaryDirectory(prefix="kimcoil-core-sizing-") as tmp:
@@ -958,17 +916,7 @@ def main(argv=None) -> int:
             return 1
         print(f"r_ohm = {got['r_ohm']:.1f}  # {got['got_ma']:.4f} mA against nmos_tail's tail {got['target_ma']:.4f} mA")
         return 0
-    if argv and argv[0] == "--record":
-        mode, argv = "record", argv[1:]
-    if len(argv) != 1 or argv[0].startswith("-"):
-        print("usage: python -m kimcoil.docs.core_sizing [--record] doc/reports/core_sizing.rst", file=sys.stderr)
-        return 2
-    try:
-        build_report(argv[0], mode, log=lambda *a: print("kimcoil.docs.core_sizing:", *a, file=sys.stderr))
-    except KimcoilError as e:
-        print(f"kimcoil.docs.core_sizing: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return report_main(argv, "kimcoil.docs.core_sizing", build_report)
 
 
 if __name__ == "__main__":

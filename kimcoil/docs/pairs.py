@@ -20,7 +20,6 @@ lacking a key is a ReportError naming it, and nothing is written.
 from __future__ import annotations
 
 import datetime
-import json
 import math
 import os
 import re
@@ -32,9 +31,9 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from .. import KimcoilError, design, write_text
+from .. import KimcoilError, design
 from ..measure import ccpair
-from . import list_table, post_figures as _post, write_report
+from . import list_table, post_figures as _post, read_record, recorded_report, report_main, sim_line
 
 COMMAND = "python -m kimcoil.docs.pairs doc/reports/pairs.rst"
 CONFIG = "signoff/primitives.toml"
@@ -44,7 +43,6 @@ KIND = {"ccpair_n": "n", "ccpair_p": "p"}
 DEVICE = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 CORNERS = ("tt", "ss", "ff")
 SAMPLES = 20
-RECORD = "runs.json"
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ccpair.FIGURES
 # the figures' units and words for the tables
@@ -233,16 +231,7 @@ def _seed(folder: Path) -> int:
 
 
 def _summary(stdout: str, bench: str, label: str) -> dict:
-    lines = [l for l in stdout.splitlines() if l.startswith(f"{bench} {label}: ")]
-    if len(lines) != 1:
-        raise ReportError(f"signoff sim: expected one line '{bench} {label}: ...', found {len(lines)}")
-    out = {}
-    for pair in lines[0].split(": ", 1)[1].split(", "):
-        m = re.fullmatch(r"([a-z0-9_]+)=(.+)", pair.strip())
-        if not m:
-            raise ReportError(f"signoff sim, {bench} {label}: cannot read {pair!r} (a failed run?): {lines[0][:400]}")
-        out[m.group(1)] = m.group(2)
-    return out
+    return sim_line(stdout, bench, label, ReportError)
 
 
 def run_signoff(corner: str, samples: int = 0, root=ROOT, schematic: bool = False) -> dict:
@@ -542,54 +531,18 @@ def _seeds(seeds):
 
 
 def load_record(path) -> dict:
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path}: the pairs' record is missing: run {COMMAND}") from None
-    except (OSError, json.JSONDecodeError) as e:
-        raise ReportError(f"{path}: not JSON: {e}") from None
+    return read_record(path, "the pairs' record", COMMAND, ReportError)
 
 
 def build_report(out_rst, mode: str = "run", root=ROOT, log=print) -> str:
     """mode "run": simulate, write the record beside the report (OUT_STEM/runs.json) and the report;
-    "record": render the report from that record alone."""
-    out_rst = Path(out_rst)
-    rec_path = out_rst.parent / out_rst.stem / RECORD
-    if mode == "run":
-        rec = make_record(root, log)
-        text = _render_checked(rec, rec_path)
-        write_text(rec_path, json.dumps(rec, indent=1) + "\n")
-    elif mode == "record":
-        rec = load_record(rec_path)
-        text = _render_checked(rec, rec_path)
-    else:
-        raise ReportError(f"mode {mode!r} is neither 'run' nor 'record'")
-    return write_report(out_rst, text, ReportError)
-
-
-def _render_checked(rec, rec_path) -> str:
-    try:
-        return render(rec)
-    except (KeyError, TypeError, IndexError) as e:
-        raise ReportError(f"{rec_path}: the record lacks {e}: regenerate with {COMMAND}") from None
+    "record": render the report from that record alone (kimcoil.docs.recorded_report)."""
+    return recorded_report(out_rst, mode, lambda: make_record(root, log), load_record, render, ReportError,
+                           COMMAND)
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
-    mode = "run"
-    if "--record" in argv:
-        argv.remove("--record")
-        mode = "record"
-    if len(argv) != 1:
-        print(f"usage: {COMMAND} [--record]", file=sys.stderr)
-        return 2
-    try:
-        build_report(argv[0], mode, log=lambda m: print(m, file=sys.stderr))
-    except KimcoilError as e:
-        print(f"kimcoil.docs.pairs: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return report_main(sys.argv[1:] if argv is None else argv, "kimcoil.docs.pairs", build_report)
 
 
 if __name__ == "__main__":

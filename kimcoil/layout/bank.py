@@ -151,17 +151,7 @@ def build(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print(f"usage: {MADE_BY} DESIGN.toml OUT_DIR", file=sys.stderr)
-        return 2
-    try:
-        gds, geom = _cell.write(*build(argv[0]), argv[1])
-    except KimcoilError as err:
-        print(f"kimcoil: {err}", file=sys.stderr)
-        return 1
-    print(f"{gds}: switched bank")
-    return 0
+    return _cell.cli(sys.argv[1:] if argv is None else argv, MADE_BY, build, "switched bank")
 
 
 if __name__ == "__main__":

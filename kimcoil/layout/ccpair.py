@@ -141,19 +141,14 @@ def build(path):
     return layout, top, box, text, record, d
 
 
+def layout_record(path):
+    """(layout, record) of the pair cell of design file path, as kimcoil.layout.cell.write takes them."""
+    layout, _, _, _, record, _ = build(path)
+    return layout, record
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print(f"usage: {MADE_BY} DESIGN.toml OUT_DIR", file=sys.stderr)
-        return 2
-    try:
-        layout, top, box, text, record, d = build(argv[0])
-        gds, geom = _cell.write(layout, record, argv[1])
-    except KimcoilError as err:
-        print(f"kimcoil: {err}", file=sys.stderr)
-        return 1
-    print(f"{gds}: cross-coupled pair")
-    return 0
+    return _cell.cli(sys.argv[1:] if argv is None else argv, MADE_BY, layout_record, "cross-coupled pair")
 
 
 if __name__ == "__main__":

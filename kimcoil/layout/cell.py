@@ -208,16 +208,26 @@ def write(layout, record, out_dir):
 
 
 def main(argv, build):
-    """The command line DESIGN.toml OUT_DIR: build(DESIGN.toml) -> (layout, record), written by
-    write; a KimcoilError is printed and exits 1, a wrong argument count exits 2."""
+    """The spirals' command line DESIGN.toml OUT_DIR (cli), saying the kit deck's reading of the cell."""
+    def deck(geom):
+        rec = json.loads(Path(geom).read_text())
+        return f"deck w={rec['deck_w']} s={rec['deck_s']} d={rec['deck_d']} nr_r={rec['deck_nr_r']}"
+
+    return cli(argv, MADE_BY, build, deck)
+
+
+def cli(argv, made_by, build, what):
+    """The command line DESIGN.toml OUT_DIR of a cell generator: build(DESIGN.toml) -> (layout,
+    record), written by write; a KimcoilError is printed and exits 1, a wrong argument count exits 2;
+    else "GDS: what" (what: a string, or a function of the record's path) and 0."""
     if len(argv) != 2:
-        print(f"usage: {MADE_BY} DESIGN.toml OUT_DIR", file=sys.stderr)
+        print(f"usage: {made_by} DESIGN.toml OUT_DIR", file=sys.stderr)
         return 2
     try:
         gds, geom = write(*build(argv[0]), argv[1])
     except KimcoilError as err:
         print(f"kimcoil: {err}", file=sys.stderr)
         return 1
-    rec = json.loads(Path(geom).read_text())
-    print(f"{gds}: deck w={rec['deck_w']} s={rec['deck_s']} d={rec['deck_d']} nr_r={rec['deck_nr_r']}")
+    print(f"{gds}: {what(geom) if callable(what) else what}")
     return 0
+

@@ -488,17 +488,7 @@ def write(path, out_dir):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print(f"usage: {MADE_BY} DESIGN.toml OUT_DIR", file=sys.stderr)
-        return 2
-    try:
-        gds, geom = write(argv[0], argv[1])
-    except KimcoilError as err:
-        print(f"kimcoil: {err}", file=sys.stderr)
-        return 1
-    print(f"{gds}: MIM array")
-    return 0
+    return _cell.cli(sys.argv[1:] if argv is None else argv, MADE_BY, build, "MIM array")
 
 
 if __name__ == "__main__":
