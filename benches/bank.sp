@@ -13,7 +13,7 @@
 *   vdc_sup                 the supply {vdd} (a source of its own), V
 * Prints no figure: `python -m kimcoil.measure.bank` reads the 32 files, forms the differential admittance
 * Y_d = (Y(tp,tp) - Y(tp,tn) - Y(tn,tp) + Y(tn,tn)) / 4 of each code (the bank across TP-TN driven in
-* antiphase, as the tank drives it) and prints C = Im(Y_d)/w, Q = Im(Y_d)/Re(Y_d) and the DNL.
+* antiphase, for a small differential signal) and prints C = Im(Y_d)/w, Q = Im(Y_d)/Re(Y_d) and the DNL.
 * signoff supplies the models, the temperature, the mismatch sample, {vdd} and the extracted cell.
 Xdut tp tn b0 b1 b2 b3 0 capbank4
 Vtp tp 0 dc 0 ac 0

@@ -14,8 +14,8 @@ thesis eq. 2-12) and spiral_sym3 (3 turns, w 8 um), spiral_sq (square, 2 turns) 
 (octagonal, 3 turns) pass signoff's drc, lvs, pex on kimcoil's own extraction (R1) and spec (run
 below). Release 2's cells (doc/primitives.rst): capbank4_array (the bank's MIM array alone),
 ccpair_n and ccpair_p (the pairs in their guard rings), swbank4 (the switches alone) and capbank4
-(the switched bank) pass drc, lvs, pex, the bank's DNL row and the faults in
-signoff/primitives.toml (SIGNOFF PASS).
+(the switched bank) pass drc, lvs, pex, the bank's DNL row (on an extraction without the wiring's
+resistance) and the faults in signoff/primitives.toml (SIGNOFF PASS).
 
 | Severity: **high**, a row passes that should fail, or a cell can't be signed off; **medium**, a figure is off but the verdict holds;
 | **low**, a trap for later work.
@@ -580,6 +580,11 @@ their rings; none is a finding of the reviews.
        marker: whether Magic's part of their extraction (kimcoil.pex) is low for the same reason is
        not measured yet.
      - doc/reports/capbank4_array.rst (regenerated), doc/reports/bank.rst
+   * - capbank4's bench extracts no wiring R, which exceeds its switches' on R; off switches
+       conduct at the tank's swing.
+     - high: with it, bank_dnl reads 0.506 LSB.
+     - Conditions stated; redraw pending (``brief:r2:switches:wiring-r``, ``off-swing``).
+     - ``signoff sim`` bank, capbank4 rc, 2026-12-26
    * - The guard-ring check wants every transistor of one kind in a cell inside one ring: a cell
        with two NMOS groups each in its own ring (the VCO core's pair and switches) fails.
      - low: a trap for the VCO core.
@@ -649,10 +654,13 @@ Runs cited
   27.61 ff), sq_q 6.03 and oct_q 7.76 missed at ss, printed and gating nothing.
 - ``signoff run signoff/primitives.toml`` (2026-12-25): SIGNOFF PASS. drc, lvs and pex on
   capbank4_array, ccpair_n, ccpair_p, swbank4 and capbank4; spec: bank_dnl worst 0.187 LSB over
-  20 mismatch samples (at most 0.5); faults 3 of 3 (bank_unit_short by lvs and by bank_dnl,
-  guard_ring_removed by ``make check-layout``).
+  20 mismatch samples (at most 0.5), capacitance-only extraction; faults 3 of 3 (bank_unit_short
+  by lvs and by bank_dnl, guard_ring_removed by ``make check-layout``).
+- ``signoff sim signoff/primitives.toml bank --corner C`` with ``[[cell]] capbank4`` at
+  ``parasitics = "rc"`` (a copy of the configuration, not committed), 2026-12-26: DNL 0.506 LSB worst
+  over 20 samples at tt; signoff/pending ``brief:r2:switches:wiring-r`` holds the figures.
 - ``python -m kimcoil.docs.capbank doc/reports/capbank4_array.rst`` (``signoff sim`` of
-  benches/capbank4_array.sp at tt, ss, ff), 2026-12-25: each bit within 0.04 % of 2^k units.
+  benches/capbank4_array.sp at tt, ss, ff), 2026-12-25: each bit within 0.6 % of 2^k x bit 0.
 - ``python -m kimcoil.docs.bank doc/reports/bank.rst``, 2026-12-25: every code's C and Q at tt,
   ss, ff and the DNL of 20 mismatch samples.
 - ``python -m kimcoil.docs.core_sizing``, ``kimcoil.docs.pairs``, ``kimcoil.docs.bank_sizing``,

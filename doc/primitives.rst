@@ -196,17 +196,17 @@ kimcoil.docs.capbank``; tests/test_capbank_report.py holds it current). From tha
      - ss, 85 C, cap wcs
      - ff, -40 C, cap bcs
    * - bit 0, fF
-     - 218.6
-     - 240.25
-     - 196.95
+     - 220.46
+     - 242.11
+     - 198.81
    * - bit 3, fF (8 units)
-     - 1748.1
-     - 1921.3
-     - 1574.9
-   * - largest departure of a bit from 2^k x bit 0
-     - -0.04 %
-     - -0.04 %
-     - -0.04 %
+     - 1755.6
+     - 1928.8
+     - 1582.5
+   * - largest departure of a bit from 2^k x bit 0 (bit 2)
+     - -0.52 %
+     - -0.47 %
+     - -0.57 %
    * - C to VSS, BP0 / BP3, fF
      - 139.43 / 173.74
      - the same
@@ -215,10 +215,16 @@ kimcoil.docs.capbank``; tests/test_capbank_report.py holds it current). From tha
      - 29.172
      - the same
      - the same
-   * - LSB, differential, ideal switch, fF
-     - 109.3
-     - 120.1
-     - 98.47
+   * - LSB, differential, ideal switch, fF (half of bit 0)
+     - 110.23
+     - 121.055
+     - 99.405
+
+The departures are Magic's wiring C between each top plate and its bit port, which does not scale
+with the bit: 2.54, 3.62, 5.59 and 12.27 fF for bits 0 to 3 (the extracted netlist's C lines between
+TP and BPk in build/extracted/capbank4_array.spice, ``make extract`` (``signoff extract``) in a
+clean clone, 2026-12-26), against 2^k x 2.54 fF; the units alone, by the kit's model without
+mismatch, are exactly binary.
 
 Magic extracts capacitance only here (no wiring resistance), so no Q is printed; the bank's Q
 is in sec. 11. A bottom port's C to VSS is about 134 fF of tracks and trunk, the same for every
@@ -413,12 +419,18 @@ model, the array's extracted bottom-plate C; design/capbank4.toml [sizing] holds
      - margins: f_min +16.1 MHz at ff, f_max +31.3 MHz at ss, with the 3 % L error and the bench's
        2 MHz counted; steps 26 to 52 MHz
 
-The bottom plates sit at VSS through the resistors: an on switch sees Vgs = VDD with no level
-shift; the off nodes sit at 0 V, where the junctions' C is largest (counted). The study took the
-array's bottom-plate C to VSS from capbank4_array's first extraction (14 to 28 fF, read under the
-no-fill boxes, sec. 4); the switched bank's own extraction reads 19 to 78 fF (sec. 11). The study
-is to be run again on the bank's extracted figures with the fixed capacitance
-(``brief:r2:switches:fixed-cap``).
+The switch Q and the bias resistors' loss are schematic figures, without the layout's wiring (sec.
+11 says what the drawn tracks, trunks and via cuts add). The bottom plates sit at VSS through the
+resistors: an on switch sees Vgs = VDD with no level shift; the off nodes sit at 0 V, where the
+junctions' C is largest (counted). They sit there only at dc: with the gate at 0 V they swing with
+the tank about 0 V, so at the core sizing run's swing (1.26 to 2.73 V p-p differential,
+doc/reports/core_sizing.rst sec. 4) an off bit's switch conducts on each negative half-cycle, and
+the bank's C and Q then depend on the amplitude; the study's figures, like the bank's bench (sec.
+11), are small-signal; no large-signal run of the bank is in this repository (signoff/pending
+``brief:r2:switches:off-swing``). The study took the array's bottom-plate C to VSS from
+capbank4_array's first extraction (14 to 28 fF, read under the no-fill boxes, sec. 4); the switched
+bank's own extraction reads 19 to 78 fF (sec. 11). The study is to be run again on the bank's
+extracted figures with the fixed capacitance (``brief:r2:switches:fixed-cap``).
 
 10. The switches and the switched bank
 --------------------------------------
@@ -453,11 +465,17 @@ ports) and capbank4 (22 devices: 8 cap_cmim groups, 2 dummy groups, 4 switches, 
 ----------------------------------------------------
 
 benches/bank.sp on signoff's extraction of capbank4: the gates by dc sources, each of the 16 codes
-an .op and two one-point .ac runs at 2.4 GHz (TP driven, then TN), Y_d of the bank across TP-TN
-as the tank drives it, C = Im(Y_d) / omega, Q = Im(Y_d) / Re(Y_d); post script ``python -m
+an .op and two one-point .ac runs at 2.4 GHz (TP driven, then TN), Y_d of the bank across TP-TN for
+a small differential signal, C = Im(Y_d) / omega, Q = Im(Y_d) / Re(Y_d); post script ``python -m
 kimcoil.measure.bank``. doc/reports/bank.rst holds every code at tt, ss, ff and the 20 mismatch
-samples (``python -m kimcoil.docs.bank``, 2026-12-25; Magic's extraction, capacitance only, so Q
-holds the switches' channel and the unit's model R, not the wiring's):
+samples (``python -m kimcoil.docs.bank``, 2026-12-25). C, Q and DNL are small-signal figures on
+Magic's extraction without the wiring's resistance (capacitance only): Q holds the switches' channel
+and the unit's model R, not the wiring's. The drawn tracks, trunks and via cuts put more resistance
+in each bit's path from its units to its switch than the switch has, so the drawn bank's Q is far
+below these figures, and the row bank_dnl below is met on this extraction only: with the wiring's
+resistance extracted it is missed (signoff/pending ``brief:r2:switches:wiring-r`` holds the run and
+its figures). At the tank's swing an off bit's switch conducts (sec. 9;
+``brief:r2:switches:off-swing``).
 
 .. list-table::
    :header-rows: 1
@@ -488,15 +506,14 @@ holds the switches' channel and the unit's model R, not the wiring's):
      - 0.169
      - 0.193
 
-The row bank_dnl (primitives.limits.toml, at most 0.5 LSB in every one of 20 mismatch samples):
-worst 0.187 LSB, sample 18, at the step from code 7 to 8; ``signoff run
-signoff/primitives.toml``: spec PASS. With every bit's tracks at full width (capbank4_array's
+The row bank_dnl (primitives.limits.toml, at most 0.5 LSB in every one of 20 mismatch samples), on
+the capacitance-only extraction: worst 0.187 LSB, sample 18, at the step from code 7 to 8; ``signoff
+run signoff/primitives.toml``: spec PASS. With every bit's tracks at full width (capbank4_array's
 wiring) the same bench read 1.09 LSB: a fixed ~130 fF on each bottom node shrinks the small bits'
-steps against the large ones (to first order DNL = 2 C_fixed / C_unit at the step from 7 to 8);
-with the tracks trimmed the bottom nodes read 18.7, 26.0, 38.8 and 77.6 fF to VSS (bits 0 to 3),
-about 10 fF fixed and 8.4 fF a unit. The C ratio with the fixed capacitance and the rest of the
-tank counted, against the band, is the sizing study's (sec. 9) until the study runs again on these
-figures.
+steps against the large ones (to first order DNL = 2 C_fixed / C_unit at the step from 7 to 8); with
+the tracks trimmed the bottom nodes read 18.7, 26.0, 38.8 and 77.6 fF to VSS (bits 0 to 3), about 10
+fF fixed and 8.4 fF a unit. The C ratio with the fixed capacitance and the rest of the tank counted,
+against the band, is the sizing study's (sec. 9) until the study runs again on these figures.
 
 Hand check: code 15's C from the extracted netlist's elements (the kit's cap_cmim model and one
 switch finger's on-resistance from its .op) against the bench, -0.02 % in C and -1.25 % in Q

@@ -57,11 +57,11 @@ signoff/primitives.toml`: SIGNOFF PASS (drc, lvs, pex on the five cells, the ban
 
 | cell | what | design file | figures (doc/reports/capbank4_array.rst, `signoff sim`, tt / ss / ff) |
 |---|---|---|---|
-| capbank4_array | the bank's MIM array alone, no switches: 4 binary bits, 15 active cap_cmim units of 12 x 12 um a half in a 3 x 5 common-centroid placement, a ring of 20 dummies a half, two halves mirrored, bottom plates routed to BP0..BP3 / BN0..BN3 and top plates to TP / TN (kimcoil.layout.mim) | design/capbank4_array.toml | bit 0 218.6 / 240.25 / 196.95 fF, each bit within 0.04 % of 2^k x bit 0; C to VSS 139.4 (BP0) to 173.7 fF (BP3) |
+| capbank4_array | the bank's MIM array alone, no switches: 4 binary bits, 15 active cap_cmim units of 12 x 12 um a half in a 3 x 5 common-centroid placement, a ring of 20 dummies a half, two halves mirrored, bottom plates routed to BP0..BP3 / BN0..BN3 and top plates to TP / TN (kimcoil.layout.mim) | design/capbank4_array.toml | bit 0 220.46 / 242.11 / 198.81 fF, each bit within 0.6 % of 2^k x bit 0; C to VSS 139.4 (BP0) to 173.7 fF (BP3) |
 | ccpair_n | the VCO's NMOS cross-coupled pair: 2 devices of 16 fingers x 5 um, L 0.13 um, common centroid (A B B A) with dummy fingers at both ends, gates and drains cross-wired alike, in a ptap guard ring (kimcoil.layout.ccpair, kimcoil.layout.guardring) | design/ccpair_n.toml (sizes from the core sizing run, doc/reports/core_sizing.rst) | gm of one device 12.3 / 9.56 / 15.4 mS at the core's bias; offset sigma 1.48 mV over 20 mismatch samples at tt (doc/reports/pairs.rst) |
 | ccpair_p | the PMOS pair: 2 devices of 32 fingers x 5 um, L 0.13 um, in an ntap guard ring in NWell, sources on VDD | design/ccpair_p.toml | gm 11.9 / 8.16 / 16.6 mS; offset sigma 0.60 mV (doc/reports/pairs.rst) |
 | swbank4 | the bank's switches alone: bit k one sg13_lv_nmos of 2^k unit switches (9 fingers x 5 um, L 0.13 um), in a ptap ring with tie strips between the rows (kimcoil.layout.switch) | design/swbank4.toml | - |
-| capbank4 | the switched bank: capbank4's array (unit 12.26 um, trunks at the axis, tracks trimmed), the switches, rppd bias resistors to VSS (R_k = R_0 / 2^k, R_0 80.5 kohm), ports TP TN B0..B3 VSS (kimcoil.layout.bank) | design/capbank4.toml (sizes from doc/reports/bank_sizing.rst) | C code 0 / 15 403.8 / 1729.9 fF, Q 108.7 / 42.0 at tt; DNL worst 0.187 LSB over 20 mismatch samples (row bank_dnl, at most 0.5: met; doc/reports/bank.rst) |
+| capbank4 | the switched bank: capbank4's array (unit 12.26 um, trunks at the axis, tracks trimmed), the switches, rppd bias resistors to VSS (R_k = R_0 / 2^k, R_0 80.5 kohm), ports TP TN B0..B3 VSS (kimcoil.layout.bank) | design/capbank4.toml (sizes from doc/reports/bank_sizing.rst) | small signal, on signoff's extraction without the wiring's resistance: C code 0 / 15 403.8 / 1729.9 fF, Q 108.7 / 42.0 at tt; DNL worst 0.187 LSB over 20 mismatch samples (row bank_dnl, at most 0.5: met on that extraction; doc/reports/bank.rst). The drawn tracks, trunks and via cuts put more resistance in each bit's path than its switch has, so the drawn bank's Q is far below these, and with the wiring's resistance extracted the DNL row is missed (signoff/pending `brief:r2:switches:wiring-r`); at the tank's swing an off bit's switch conducts on each negative half-cycle (`brief:r2:switches:off-swing`; doc/primitives.rst secs. 9, 11) |
 
 `make check-layout` judges every spiral's drawing inside the IND marker for a closed loop of
 conductor other than the spiral, on one layer or through cuts, enclosing more than 1 um^2
