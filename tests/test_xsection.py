@@ -186,3 +186,19 @@ def test_fit_tolerance_just_past_and_just_inside(monkeypatch, margin, fails):
             x.fit_ladder("TopMetal2", r0, _extra() * 1e-3)
     else:
         assert x.fit_ladder("TopMetal2", r0, _extra() * 1e-3).fit_error == pytest.approx(err)
+
+
+def test_log_grid_by_hand():
+    """Three points a decade apart land on the decades exactly, and FIT_HZ's ends are its bounds."""
+    assert x.log_grid(1e8, 1e10, 3) == (1e8, 1e9, 1e10)
+    assert x.FIT_HZ[0] == 1e8 and math.isclose(x.FIT_HZ[-1], 2e10, rel_tol=1e-15) and len(x.FIT_HZ) == 20
+    steps = np.diff(np.log10(x.FIT_HZ))
+    assert np.allclose(steps, (math.log10(2e10) - 8) / 19, rtol=1e-12)
+
+
+def test_fit_grid_is_the_committed_tables():
+    """The committed Rs table was solved on TABLE_HZ to the last bit (its grid hash holds it): a
+    grid that moves by one ulp on another host reads the table as stale and stops the build."""
+    from kimcoil import tables
+    with np.load(tables.TABLE_PATH) as z:
+        assert tuple(z["f_hz"].tolist()) == tables.TABLE_HZ
