@@ -580,11 +580,11 @@ their rings; none is a finding of the reviews.
        marker: whether Magic's part of their extraction (kimcoil.pex) is low for the same reason is
        not measured yet.
      - doc/reports/capbank4_array.rst (regenerated), doc/reports/bank.rst
-   * - capbank4's bench extracts no wiring R, which exceeds its switches' on R; off switches
-       conduct at the tank's swing.
+   * - capbank4's bench extracts no wiring R; the bit paths' R exceeds the switches' on R; off
+       switches conduct at the tank's swing.
      - high: with it, bank_dnl reads 0.506 LSB.
      - Conditions stated; redraw pending (``brief:r2:switches:wiring-r``, ``off-swing``).
-     - ``signoff sim`` bank, capbank4 rc, 2026-12-26
+     - ``signoff sim`` bank, capbank4 rc, 2026-12-26 (pending row)
    * - The guard-ring check wants every transistor of one kind in a cell inside one ring: a cell
        with two NMOS groups each in its own ring (the VCO core's pair and switches) fails.
      - low: a trap for the VCO core.

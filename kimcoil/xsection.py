@@ -225,15 +225,16 @@ def strip_extra(strips, senses, index: int, rho_ohm_m: float, f_hz, nx: int = NX
 
 # --- R-L ladder ---------------------------------------------------------------------------------
 
-# poles of every ladder: 3 a decade from 10 MHz to 200 GHz (one set for every spiral, so a
-# series library holds one topology); fit points: 8 a decade, 0.1 to 20 GHz
 def log_grid(lo_hz: float, hi_hz: float, n: int) -> tuple:
     """n points from lo_hz to hi_hz, evenly spaced in log f. The power is the C library's (Python's
-    **), not numpy's: numpy's vector power differs by one ulp between hosts (its AVX-512 path), and
-    these grids are hashed into the committed tables (kimcoil.tables.grid_hash)."""
+    **), not numpy's: on one host (an AMD EPYC with AVX-512) numpy's vector power put one point of
+    FIT_HZ one ulp off the C library's (6555451794.530389 against 6555451794.53039 Hz), and FIT_HZ
+    is hashed into the committed Rs table (kimcoil.tables.grid_hash)."""
     return tuple(10.0 ** float(e) for e in np.linspace(math.log10(lo_hz), math.log10(hi_hz), n))
 
 
+# poles of every ladder: 3 a decade from 10 MHz to 200 GHz (one set for every spiral, so a
+# series library holds one topology); fit points: 8 a decade, 0.1 to 20 GHz
 POLES_HZ = log_grid(1e7, 2e11, 14)
 FIT_HZ = log_grid(1e8, 2e10, 20)
 FIT_TOL = 0.01  # largest relative error of R(f) over FIT_HZ; a worse fit is an error
